@@ -27,10 +27,10 @@ def _cells(names):
 
 
 def command_layout(args):
-    from frond_keeper.layout.generate import build_cell
+    from frond_keeper.build import build_layout
     paths = Paths(args.root)
     for cell in _cells(args.cells):
-        result = build_cell(cell, paths)
+        result = build_layout(cell, paths)
         print(f"{cell}: {result.sites} sites, {result.width:.2f} by {result.height:.2f} um, "
               f"{len(result.fallbacks)} fallbacks, written to {paths.gds(cell)}")
     return 0
@@ -54,11 +54,10 @@ def command_redundancy(args):
 
 
 def command_views(args):
-    from frond_keeper.circuits import circuit
-    from frond_keeper.views.verilog import write_verilog
+    from frond_keeper.build import build_models
     paths = Paths(args.root)
     for cell in _cells(args.cells):
-        path = write_verilog(circuit(cell), paths.built("verilog", cell))
+        path = build_models(cell, paths)
         print(f"{cell}: wrote {path}")
     return 0
 

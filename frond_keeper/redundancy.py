@@ -7,7 +7,7 @@ import klayout.db as db
 
 from frond_keeper import full_name
 from frond_keeper.layout import layers
-from frond_keeper.layout.gds import read_cell
+from frond_keeper.gds import read_cell
 from frond_keeper.rules import load_rules
 
 # Shapes are read at four times the database resolution so that every true edge,

@@ -2,11 +2,11 @@ import klayout.db as db
 import pytest
 
 from frond_keeper import template as t
+from frond_keeper.build import build_layout, fallback_text
 from frond_keeper.circuits import NFET, circuit
 from frond_keeper.layout import layers
 from frond_keeper.layout.canvas import Canvas
 from frond_keeper.layout.domino import Floorplan
-from frond_keeper.layout.generate import build_cell, fallback_text
 from frond_keeper.layout.rows import Gate, Strip
 from frond_keeper.paths import Paths
 from frond_keeper.rules import load_rules
@@ -17,7 +17,7 @@ RULES = load_rules()
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     root = tmp_path_factory.mktemp("root")
-    result = build_cell("dor4_1", Paths(root))
+    result = build_layout("dor4_1", Paths(root))
     layout = db.Layout()
     layout.read(str(Paths(root).gds("dor4_1")))
     return result, layout, layout.top_cell(), Paths(root)

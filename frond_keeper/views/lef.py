@@ -9,7 +9,7 @@ from frond_keeper import full_name, short_name
 from frond_keeper.circuits import SUPPLIES, port_direction
 from frond_keeper.circuits import circuit as build_circuit
 from frond_keeper.layout import layers
-from frond_keeper.layout.gds import read_cell
+from frond_keeper.gds import read_cell
 from frond_keeper.template import CELL_HEIGHT, SITE_NAME, SITE_WIDTH
 
 LEF_HEADER = [
