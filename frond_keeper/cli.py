@@ -44,10 +44,13 @@ def command_redundancy(args):
         gds = args.gds or paths.gds(cell)
         report = redundancy_report(gds, cell)
         print(report.text(), end="")
-        if args.check and report.findings:
-            failed.append((cell, report.findings))
-    for cell, findings in failed:
-        for finding in findings:
+        if args.check and (report.unlabelled or report.findings):
+            failed.append((cell, report))
+    for cell, report in failed:
+        for node in report.unlabelled:
+            print(f"redundancy check failed: {cell} node {node}: the node carries no label, "
+                  f"so a finding on it could not be named", file=sys.stderr)
+        for finding in report.findings:
             print(f"redundancy check failed: {cell} node {finding.node}: {finding.describe()}",
                   file=sys.stderr)
     return 1 if failed else 0
@@ -75,7 +78,8 @@ def parser():
     redundancy.add_argument("cells", nargs="*")
     redundancy.add_argument("--gds", help="read this GDS instead of the built one")
     redundancy.add_argument("--check", action="store_true",
-                            help="fail on a single contact where the geometry has room for a second")
+                            help="fail on a single contact where the geometry has room for a second, "
+                                 "and on a node that carries no label")
     redundancy.set_defaults(run=command_redundancy)
 
     views = commands.add_parser("views", help="Verilog models of catalogue cells")

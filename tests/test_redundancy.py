@@ -3,15 +3,16 @@ import math
 import klayout.db as db
 import pytest
 
-from frond_keeper import cli, full_name
+from frond_keeper import cli, full_name, redundancy
 from frond_keeper.layout import layers
-from frond_keeper.redundancy import redundancy_report, write_report
-from frond_keeper.rules import load_rules
+from frond_keeper.redundancy import SCALE, _directions, redundancy_report, write_report
+from frond_keeper.rules import load_rules, parse
 
 CELL = "dor4_1"
 R = load_rules()
 LICON = R["licon.1"].relaxed
 MCON = R["ct.1"].relaxed
+VIA = R["via.1a"].relaxed
 
 # the least strip height that holds two licons one above the other: licon.5c is met
 # towards the gates, where the diffusion runs on under the poly, so licon.5a applies
@@ -357,3 +358,181 @@ def test_check_passes_on_a_clean_layout(tmp_path, capsys):
 def test_check_without_gds_fails(tmp_path, capsys):
     assert cli.main(["redundancy", CELL, "--gds", str(tmp_path / "absent.gds"), "--check"]) == 2
     assert "no GDS" in capsys.readouterr().err
+
+
+def test_check_fails_on_an_unlabelled_node(tmp_path, capsys):
+    path = strip(0.42, 1, label=None).write(tmp_path / "cell.gds")
+    assert cli.main(["redundancy", CELL, "--gds", str(path)]) == 0
+    assert "unlabelled node li1@0.425,-0.100" in capsys.readouterr().out
+    assert cli.main(["redundancy", CELL, "--gds", str(path), "--check"]) == 1
+    assert ("redundancy check failed: dor4_1 node li1@0.425,-0.100: the node carries no label"
+            in capsys.readouterr().err)
+
+
+def test_check_passes_on_the_same_node_labelled(tmp_path, capsys):
+    path = strip(0.42, 1).write(tmp_path / "cell.gds")
+    assert cli.main(["redundancy", CELL, "--gds", str(path), "--check"]) == 0
+    assert capsys.readouterr().err == ""
+
+
+def via_overlap(length, vias, met1_side=None, met2_side=None):
+    """Met1 and met2 straps, length long, each as wide as a via and the named rule on either side."""
+    sketch = Sketch()
+    for spec, rule in ((layers.MET1, met1_side or "via.5a"), (layers.MET2, met2_side or "m2.5")):
+        side = R[rule].relaxed
+        sketch.box(spec, -side, 0.0, round(VIA + side, 3), length)
+    edge = max(R["via.4a"].relaxed, R["m2.4"].relaxed, R["via.5a"].relaxed, R["m2.5"].relaxed)
+    places = {1: [edge], 2: [edge, length - edge - VIA]}[vias]
+    for y in places:
+        sketch.box(layers.VIA, 0.0, round(y, 3), VIA, round(y + VIA, 3))
+    sketch.label(layers.MET1_LABEL, "Q", VIA / 2, length / 2)
+    return sketch
+
+
+def test_met1_met2_joint_with_one_and_two_vias(tmp_path):
+    report = report_of(via_overlap(0.8, 2), tmp_path)
+    assert report.singles == ()
+    assert "Q met1-met2: 1 joint, 2 contacts (2)" in report.text()
+
+    report = report_of(via_overlap(0.8, 1), tmp_path)
+    assert [(finding.node, finding.change) for finding in report.findings] == [("Q", "met1-met2")]
+
+
+@pytest.mark.parametrize("met1_side, met2_side, along", [
+    ("via.5a", "m2.5", ("via.4a", "m2.4")),
+    ("via.4a", "m2.5", ("via.5a", "m2.4")),
+    ("via.5a", "m2.4", ("via.4a", "m2.5")),
+])
+def test_short_met1_met2_joint_holds_one_via(tmp_path, met1_side, met2_side, along):
+    # a strap with its all-around rule at the sides takes its one-way rule at the ends
+    least = round(2 * VIA + R["via.2"].relaxed + 2 * max(R[rule].relaxed for rule in along), 3)
+    assert len(report_of(via_overlap(least, 1, met1_side, met2_side), tmp_path).findings) == 1
+    report = report_of(via_overlap(round(least - 0.005, 3), 1, met1_side, met2_side), tmp_path)
+    assert report.findings == []
+    assert [single.room for single in report.singles] == [False]
+    short = f"met1/met2 overlap {least - 0.005:.3f} tall holds one via"
+    assert report.singles[0].reason.startswith(short)
+
+
+def gate_above_pad(gap):
+    """A poly pad as wide as a licon and licon.8 on either side, with a gate gap above a second licon."""
+    sketch = Sketch()
+    width = round(LICON + 2 * R["licon.8"].relaxed, 3)
+    bottom = R["licon.8a"].relaxed
+    top = round(bottom + 2 * LICON + R["licon.2"].relaxed + gap, 3)
+    sketch.box(layers.POLY, 0.0, 0.0, width, round(top + 0.5, 3))
+    sketch.box(layers.DIFF, -0.3, top, round(width + 0.3, 3), round(top + 0.4, 3))
+    x = R["licon.8"].relaxed
+    sketch.box(layers.LI1, x, -0.1, round(x + LICON, 3), top)
+    sketch.box(layers.LICON, x, bottom, round(x + LICON, 3), round(bottom + LICON, 3))
+    sketch.label(layers.LI1_LABEL, "A", width / 2, 0.2)
+    return sketch
+
+
+def test_poly_licons_keep_licon_14_from_diffusion(tmp_path):
+    keep_away = R["licon.14"].relaxed
+    assert len(report_of(gate_above_pad(keep_away), tmp_path).findings) == 1
+    below = report_of(gate_above_pad(round(keep_away - 0.005, 3)), tmp_path)
+    assert below.findings == []
+    assert [single.room for single in below.singles] == [False]
+
+
+def poly_pad(width, height, x, y):
+    """A poly pad under a larger li1 plate, with one licon at x, y."""
+    sketch = Sketch()
+    sketch.box(layers.POLY, 0.0, 0.0, width, height)
+    margin = R["li.5"].relaxed
+    sketch.box(layers.LI1, -margin, -margin, round(width + margin, 3), round(height + margin, 3))
+    sketch.box(layers.LICON, x, y, round(x + LICON, 3), round(y + LICON, 3))
+    sketch.label(layers.LI1_LABEL, "B", width / 2, height / 2)
+    return sketch
+
+
+@pytest.mark.parametrize("along, across", [("licon.8a", "licon.8"), ("licon.8", "licon.8a")])
+def test_poly_enclosure_of_poly_licons(tmp_path, along, across):
+    # a pad just wide enough for a licon with one rule across it takes the other rule along it
+    width = round(LICON + 2 * R[across].relaxed, 3)
+    least = round(2 * LICON + R["licon.2"].relaxed + 2 * R[along].relaxed, 3)
+    x, y = R[across].relaxed, R[along].relaxed
+    assert len(report_of(poly_pad(width, least, x, y), tmp_path).findings) == 1
+    below = report_of(poly_pad(width, round(least - 0.005, 3), x, y), tmp_path)
+    assert below.findings == []
+    assert [single.room for single in below.singles] == [False]
+
+
+def li1_strap(length):
+    """An li1 strap as wide as a licon over a larger poly pad, with one licon li.5 in from its end."""
+    sketch = Sketch()
+    margin = max(R["licon.8"].relaxed, R["licon.8a"].relaxed)
+    sketch.box(layers.POLY, -margin, -margin, round(LICON + margin, 3), round(length + margin, 3))
+    sketch.box(layers.LI1, 0.0, 0.0, LICON, length)
+    end = R["li.5"].relaxed
+    sketch.box(layers.LICON, 0.0, end, LICON, round(end + LICON, 3))
+    sketch.label(layers.LI1_LABEL, "C", LICON / 2, length / 2)
+    return sketch
+
+
+@pytest.mark.parametrize("turn", [False, True])
+def test_li1_enclosure_of_licons(tmp_path, turn):
+    # li.5 holds on one pair of sides only, so the strap takes it at its ends
+    least = round(2 * LICON + R["licon.2"].relaxed + 2 * R["li.5"].relaxed, 3)
+
+    def sketch(length):
+        drawn = li1_strap(length)
+        return drawn.rotated() if turn else drawn
+
+    assert len(report_of(sketch(least), tmp_path).findings) == 1
+    below = report_of(sketch(round(least - 0.005, 3)), tmp_path)
+    assert below.findings == []
+    assert [single.room for single in below.singles] == [False]
+
+
+def test_licon_on_both_diffusion_and_poly_fails(tmp_path):
+    sketch = Sketch()
+    sketch.box(layers.POLY, 0.0, 0.0, 0.3, 0.5)
+    sketch.box(layers.DIFF, 0.3, 0.0, 0.8, 0.5)
+    sketch.box(layers.LI1, 0.2, 0.0, 0.4, 0.5)
+    sketch.box(layers.LICON, 0.215, 0.1, 0.385, 0.27)
+    with pytest.raises(ValueError, match="licon at 0.300,0.185 lands on both diffusion and poly"):
+        report_of(sketch, tmp_path)
+
+
+def test_licon_on_neither_diffusion_nor_poly_fails(tmp_path):
+    sketch = Sketch()
+    sketch.box(layers.LI1, 0.0, 0.0, 0.17, 0.5)
+    sketch.box(layers.LICON, 0.0, 0.1, 0.17, 0.27)
+    with pytest.raises(ValueError, match="licon at 0.085,0.185 lands on neither diffusion nor poly"):
+        report_of(sketch, tmp_path)
+
+
+def test_mcon_without_li1_fails(tmp_path):
+    sketch = Sketch()
+    sketch.box(layers.MET1, -0.06, 0.0, 0.23, 0.5)
+    sketch.box(layers.MCON, 0.0, 0.1, 0.17, 0.27)
+    with pytest.raises(ValueError, match="mcon at 0.085,0.185 has no li1 under it"):
+        report_of(sketch, tmp_path)
+
+
+def small_table(values):
+    rows = [f'[[rule]]\nname = "{name}"\nlayers = ["met1"]\nkind = "enclosure"\nminimum = {value}\n'
+            f'margin = 0.0\nrelaxed = {value}\nsource = "test"\nabout = "test rule"\n'
+            for name, value in values.items()]
+    return parse("\n".join(rows), "test table")
+
+
+def test_rule_off_the_database_grid_fails(monkeypatch):
+    monkeypatch.setattr(redundancy, "load_rules", lambda: small_table({"via.4a": 0.055}))
+    assert redundancy._Rules(0.005).units("via.4a") == 11 * SCALE
+    off_grid = r"rule via.4a \(0.055 um\) is off the GDS database grid 0.01 um"
+    with pytest.raises(ValueError, match=off_grid):
+        redundancy._Rules(0.01).units("via.4a")
+
+
+def test_directions_take_the_greater_rule(monkeypatch):
+    monkeypatch.setattr(redundancy, "load_rules", lambda: small_table({"wide": 0.08, "narrow": 0.05}))
+    rules = redundancy._Rules(0.001)
+    wide, narrow = 80 * SCALE, 50 * SCALE
+    assert set(_directions(rules, ("narrow", "wide"))) == {(wide, narrow), (narrow, wide)}
+    assert set(_directions(rules, ("wide", "narrow"))) == {(wide, wide)}
+    assert _directions(rules, ("narrow", None)) == [(narrow, narrow)]
+    assert set(_directions(rules, (None, "wide"))) == {(wide, 0), (0, wide)}
