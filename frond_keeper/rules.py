@@ -178,8 +178,3 @@ class DrawValues:
 
     def minimum(self, name):
         return self.table[name].minimum
-
-    def changed(self):
-        """The fallback rules whose minimum differs from their relaxed value."""
-        return sorted(name for name in self.fallback
-                      if self.table[name].minimum != self.table[name].relaxed)

@@ -7,9 +7,9 @@ from frond_keeper.circuits import NFET, circuit
 from frond_keeper.layout import layers
 from frond_keeper.layout.canvas import Canvas
 from frond_keeper.layout.domino import Floorplan
-from frond_keeper.layout.rows import Gate, Strip
+from frond_keeper.layout.rows import Gate, Row, Strip
 from frond_keeper.paths import Paths
-from frond_keeper.rules import load_rules
+from frond_keeper.rules import DrawValues, load_rules
 
 RULES = load_rules()
 
@@ -129,23 +129,71 @@ def test_fallback_only_where_a_site_is_saved(count):
         return
     assert row.length() <= room + 1e-9
     if floorplan.fallbacks:
-        names = {entry.split(" ")[0] for entry in floorplan.fallbacks}
-        assert names <= {"licon.11", "licon.5c", "poly.7", "poly.2", "li.3"}
         assert all("keeps the cell at 6 sites" in entry for entry in floorplan.fallbacks)
         relaxed = Floorplan(circuit("dor4_1"), RULES, Canvas("row"), 7).fit_row("test row", gates(count), 0.245, "up")
         assert relaxed.length() > room
 
+        # each logged rule shortens the row, which would not fit without it
+        names = [entry.split(" ")[0] for entry in floorplan.fallbacks]
+        for name in names:
+            rest = DrawValues(RULES, [other for other in names if other != name])
+            assert Row(rest, gates(count)(rest), 0.245, "up").length() > row.length() + 1e-9, name
 
-def test_fallback_cases_span_all_three_outcomes():
-    outcomes = set()
-    for count in range(3, 9):
-        floorplan, _ = row_lengths(6, count)
-        try:
-            floorplan.fit_row("test row", gates(count), 0.245, "up")
-            outcomes.add("fallback" if floorplan.fallbacks else "relaxed")
-        except ValueError:
-            outcomes.add("too long")
-    assert outcomes == {"relaxed", "fallback", "too long"}
+
+def test_row_without_pads_logs_no_pad_rules():
+    # five plain gates at six sites fit once licon.11 falls back; poly.2 and li.3 set
+    # no length of this row and stay at their relaxed values
+    floorplan, _ = row_lengths(6, 5)
+    floorplan.fit_row("test row", gates(5), 0.245, "up")
+    assert [entry.split(" ")[0] for entry in floorplan.fallbacks] == ["licon.11"]
+
+
+def padded(extra):
+    """Two gates around a middle strip set by poly.2 and a fixed length."""
+    def items(values):
+        middle = round(values.relaxed("poly.2") + extra, 3)
+        return [Strip("S"), Gate("M0", "G0", 0.42, 0.15, NFET), Strip("D", min_width=middle),
+                Gate("M1", "G1", 0.42, 0.15, NFET), Strip("S")]
+    return items
+
+
+def padded_room_at(sites):
+    """The middle strip's extra length that fills the room of a cell exactly at the relaxed values."""
+    floorplan = Floorplan(circuit("dor4_1"), RULES, Canvas("row"), sites)
+    values = DrawValues(RULES)
+    ends = Row(values, padded(1.0)(values), 0.245, "up").length() - (RULES.relaxed("poly.2") + 1.0)
+    return floorplan, round(floorplan.room() - ends - RULES.relaxed("poly.2"), 3)
+
+
+def test_row_exactly_at_the_room_stays_relaxed():
+    floorplan, extra = padded_room_at(4)
+    row = floorplan.fit_row("test row", padded(extra), 0.245, "up")
+    assert row.length() == floorplan.room()
+    assert floorplan.fallbacks == []
+
+
+def test_row_one_grid_step_over_the_room_falls_back_one_rule():
+    floorplan, extra = padded_room_at(4)
+    row = floorplan.fit_row("test row", padded(round(extra + 0.005, 3)), 0.245, "up")
+    assert row.length() <= floorplan.room()
+    assert [entry.split(" ")[0] for entry in floorplan.fallbacks] == ["licon.11"]
+    assert "0.050 um instead of 0.070 um" in floorplan.fallbacks[0]
+
+
+@pytest.mark.parametrize("order", [("licon.11", "poly.2"), ("poly.2", "licon.11")])
+def test_first_rule_in_order_that_fits_is_the_only_one_logged(order):
+    # either rule alone saves the site, so only the first one falls back
+    floorplan, extra = padded_room_at(4)
+    floorplan.fit_row("test row", padded(round(extra + 0.005, 3)), 0.245, "up", order=order)
+    assert [entry.split(" ")[0] for entry in floorplan.fallbacks] == [order[0]]
+
+
+def test_rule_that_changes_no_length_is_not_logged():
+    # licon.5c has the same minimum as relaxed value, and poly.7 sets no strip of this row
+    floorplan, extra = padded_room_at(4)
+    floorplan.fit_row("test row", padded(round(extra + 0.005, 3)), 0.245, "up",
+                      order=("licon.5c", "poly.7", "poly.2"))
+    assert [entry.split(" ")[0] for entry in floorplan.fallbacks] == ["poly.2"]
 
 
 def test_fallback_log_text():

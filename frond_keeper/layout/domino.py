@@ -8,7 +8,8 @@ from frond_keeper.layout.rows import Gate, Row, Strip
 from frond_keeper.rules import DrawValues
 from frond_keeper.template import snap
 
-# rules that set a row's pitch, taken at the kit minimum when a row would need another site
+# rules that set a row's pitch, in the order in which they fall back to the kit minimum
+# when a row would otherwise need another site
 PITCH_RULES = ("licon.11", "licon.5c", "poly.7", "poly.2", "li.3")
 
 
@@ -41,17 +42,37 @@ class Floorplan:
         """Length a row may take: the cell less half of difftap.3 at each side."""
         return snap(self.width - self.r("difftap.3"))
 
-    def fit_row(self, place, items, anchor, grows):
-        """A row at the relaxed values, or with its pitch rules at the minimum when that saves a site."""
-        relaxed = Row(DrawValues(self.rules), items(DrawValues(self.rules)), anchor, grows)
-        if relaxed.length() <= self.room() + 1e-9:
+    def fit_row(self, place, items, anchor, grows, order=PITCH_RULES):
+        """A row at the relaxed values, or with the fewest pitch rules at the minimum that fit it."""
+        def row(fallback):
+            values = DrawValues(self.rules, fallback)
+            return Row(values, items(values), anchor, grows, place)
+
+        def fits(drawn):
+            return drawn.length() <= self.room() + 1e-9
+
+        relaxed = row(())
+        if fits(relaxed):
             return relaxed
-        values = DrawValues(self.rules, PITCH_RULES)
-        tight = Row(values, items(values), anchor, grows)
-        if tight.length() > self.room() + 1e-9:
+
+        # one rule at a time, in order, until the row fits
+        fallback = []
+        for name in order:
+            fallback.append(name)
+            if fits(row(fallback)):
+                break
+        tight = row(fallback)
+        if not fits(tight):
             raise ValueError(f"the {place} of {relaxed.length()} um does not fit {self.sites} sites, "
                              f"nor at the kit minimum ({tight.length()} um)")
-        for name in values.changed():
+
+        # keep only the rules whose fallback shortens the row
+        for name in reversed(list(fallback)):
+            rest = [other for other in fallback if other != name]
+            if row(rest).length() <= tight.length() + 1e-9:
+                fallback = rest
+        tight = row(fallback)
+        for name in fallback:
             rule = self.rules[name]
             self.fallbacks.append(
                 f"{name} at the {place}: {rule.minimum:.3f} um instead of {rule.relaxed:.3f} um; "
@@ -144,6 +165,10 @@ class Floorplan:
         footer = circuit.device("MF")
         if footer.fingers != 2:
             raise ValueError("the conventional floorplan wants a footer of two fingers")
+        for device in circuit.devices:
+            if device is not footer and device.fingers != 1:
+                raise ValueError(f"the conventional floorplan draws {device.name} in one finger, "
+                                 f"not {device.fingers}")
 
         # lower nfet row, at the input pads' pitch
         def lower_items(values):
@@ -167,7 +192,7 @@ class Floorplan:
         items = [Strip("Z"), _gate(circuit, "MZP"), Strip("VPWR", most_licons=2, licon_align="low"),
                  _gate(circuit, "MK"), Strip("DYN", licon_align="low"), _gate(circuit, "MP"),
                  Strip("VPWR", licon_align="low")]
-        upper_p = Row(self.rules, items, anchor=t.BANDS["upper_pfet"].low, grows="up")
+        upper_p = Row(self.rules, items, anchor=t.BANDS["upper_pfet"].low, grows="up", name="upper pfet row")
         clock_column = lower.gate("MF.1")
         upper_p.place(snap(clock_column.x0 - upper_p.offset_of("MP")))
         upper_p.draw(self.canvas)
@@ -175,7 +200,7 @@ class Floorplan:
 
         # upper nfet row under the inverter's pfet
         items = [Strip("Z"), _gate(circuit, "MZN"), Strip("VGND")]
-        upper_n = Row(self.rules, items, anchor=t.mirror(t.NFET_FROM_EDGE), grows="down")
+        upper_n = Row(self.rules, items, anchor=t.mirror(t.NFET_FROM_EDGE), grows="down", name="upper nfet row")
         upper_n.place(snap(upper_p.gate("MZP").x0 - upper_n.offset_of("MZN")))
         upper_n.draw(self.canvas)
         self.upper_n = upper_n
@@ -383,7 +408,7 @@ class Floorplan:
         grow = self.r("hvtp.3")
         box = (keeper.x0 - grow, keeper.y0 - grow, keeper.x1 + grow, keeper.y1 + grow)
         if box[0] < t.IMPLANT_SIDE_CLEARANCE or box[2] > width - t.IMPLANT_SIDE_CLEARANCE:
-            raise ValueError("the keeper's hvtp comes within hvtp.2 of the cell side")
+            raise ValueError(f"the keeper's hvtp comes within {t.IMPLANT_SIDE_CLEARANCE} um of the cell side")
         canvas.box(layers.HVTP, *box)
 
         # body labels as sky130_fd_sc_hd draws them

@@ -56,14 +56,25 @@ class PlacedStrip:
 class Row:
     """One row of devices in a band, aligned to `anchor` (the y of its rail-side diffusion edge)."""
 
-    def __init__(self, rules, items, anchor, grows):
+    def __init__(self, rules, items, anchor, grows, name="row"):
         if grows not in ("up", "down"):
-            raise ValueError("a row grows up or down from its anchor")
+            raise ValueError(f"the {name} grows up or down from its anchor, not {grows}")
         if not items or not isinstance(items[0], Strip) or not isinstance(items[-1], Strip):
-            raise ValueError("a row starts and ends with a diffusion strip")
+            raise ValueError(f"the {name} starts and ends with a diffusion strip")
         for first, second in zip(items, items[1:]):
             if type(first) is type(second):
-                raise ValueError("strips and gates alternate in a row")
+                raise ValueError(f"strips and gates alternate in the {name}")
+
+        # the least transistor the kit allows in a standard cell
+        width, length = rules.relaxed("diff/tap.2"), rules.relaxed("poly.1a")
+        for gate in items:
+            if isinstance(gate, Gate) and gate.width < width - 1e-9:
+                raise ValueError(f"{gate.device} in the {name} is {gate.width} um wide, "
+                                 f"below diff/tap.2 ({width} um)")
+            if isinstance(gate, Gate) and gate.length < length - 1e-9:
+                raise ValueError(f"{gate.device} in the {name} is {gate.length} um long, "
+                                 f"below poly.1a ({length} um)")
+        self.name = name
         self.rules = rules
         self.items = items
         self.anchor = anchor
@@ -162,7 +173,7 @@ class Row:
                 else:
                     high = min(high, placed.x1 - to_poly - around)
             if high - low < contact - 1e-9:
-                raise ValueError(f"strip {index} of the row holds no licon ({high - low:.3f} um)")
+                raise ValueError(f"strip {index} of the {self.name} holds no licon ({high - low:.3f} um)")
             x0 = snap((low + high - contact) / 2) if placed.strip.licon_align == "centre" else None
             if left is None:
                 x0 = snap(high - contact)
@@ -176,7 +187,7 @@ class Row:
             if placed.strip.most_licons:
                 count = min(count, placed.strip.most_licons)
             if count < 1:
-                raise ValueError(f"strip {index} of the row is too short for a licon")
+                raise ValueError(f"strip {index} of the {self.name} is too short for a licon")
             block = count * contact + (count - 1) * gap
             align = placed.strip.licon_align
             if align == "low":
