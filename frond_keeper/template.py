@@ -26,10 +26,10 @@ LI_RAIL_MIN_PIECE = 0.33
 NWELL_Y = (1.305, 4.135)
 NWELL_SIDE_OVERHANG = 0.19
 
-# implant bands of sky130_fd_sc_hd at the cell sides, lower hd row, mirrored above 2.72
+# implant bands of sky130_fd_sc_hd at the cell sides, lower hd row, mirrored above 2.72.
+# There is no hvtp band, since hvtp covers the keeper alone and never reaches a side.
 NSDM_BAND = (-0.19, 1.015)
 PSDM_BAND = (1.355, 2.91)
-HVTP_BAND = (1.25, 2.72)
 # an implant that does not follow the band edge stops this far short of the side (hvtp.2, nsdm.1, psdm.1)
 IMPLANT_SIDE_CLEARANCE = 0.38
 
@@ -131,5 +131,4 @@ def implant_bands():
     return {
         "nsdm": [NSDM_BAND, mirror_span(NSDM_BAND)],
         "psdm": [(PSDM_BAND[0], mirror(PSDM_BAND[0]))],
-        "hvtp": [(HVTP_BAND[0], mirror(HVTP_BAND[0]))],
     }

@@ -318,9 +318,3 @@ def test_hvtp_rules_sum_to_the_magic_gate_spacing():
 @pytest.mark.parametrize("name, layer, around", [("licon.15", "NPC", "pc"), ("hvtp.3", "HVTP", "scpfethvt")])
 def test_drawn_layers_match_the_magic_output_rules(name, layer, around):
     assert math.isclose(load_rules()[name].minimum, magic_drawn_growth(layer, around), abs_tol=1e-9)
-
-
-def test_kit_rules_fail_without_pdk_root(monkeypatch):
-    monkeypatch.delenv("PDK_ROOT", raising=False)
-    with pytest.raises(AssertionError, match="PDK_ROOT is not set"):
-        deck_rules()

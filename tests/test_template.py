@@ -1,78 +1,221 @@
+import math
+import os
+import re
+from pathlib import Path
+
+import klayout.db as db
 import pytest
 
 from frond_keeper import template
+from frond_keeper.rules import load_rules
 from frond_keeper.template import (BANDS, CELL_HEIGHT, GRID, cell_width, implant_bands, mirror,
                                    mirror_span, sites_for, snap, track_xs, track_ys)
+
+HD = ("libs.ref", "sky130_fd_sc_hd")
+# the hd cell whose rails, well, implants and diffusion the template's lower row copies
+KIT_CELL = "sky130_fd_sc_hd__inv_1"
 
 
 def on_grid(value):
     return abs(value / GRID - round(value / GRID)) < 1e-6
 
 
-def test_site_and_height():
-    assert template.SITE_NAME == "frond_keeper_dh"
-    assert template.SITE_WIDTH == 0.46
-    assert template.HD_ROW_HEIGHT == 2.72
-    assert CELL_HEIGHT == 5.44
-    assert template.MIRROR_Y == 2.72
+def kit_file(*parts):
+    root = os.environ.get("PDK_ROOT")
+    assert root, "PDK_ROOT is not set, so the kit cannot be read"
+    path = Path(root, "sky130A", *parts)
+    assert path.is_file(), f"the kit has no {path}"
+    return path
 
 
-def test_rails():
+def block(text, keyword, name, where):
+    found = re.search(rf"^\s*{keyword} {re.escape(name)}\s*$(.*?)^\s*END {re.escape(name)}\s*$",
+                      text, re.M | re.S)
+    assert found, f"{where} has no {keyword} {name}"
+    return found.group(1)
+
+
+def tech_lef(keyword, name):
+    path = kit_file(*HD, "techlef", "sky130_fd_sc_hd__nom.tlef")
+    return block(path.read_text(), keyword, name, path.name)
+
+
+def statement(text, keyword):
+    """The numbers of a LEF statement such as SIZE or PITCH."""
+    found = re.search(rf"^\s*{keyword}\s+([^;]*);", text, re.M)
+    assert found, f"no {keyword} statement"
+    return [float(word) for word in found.group(1).split() if word != "BY"]
+
+
+def kit_site(name):
+    width, height = statement(tech_lef("SITE", name), "SIZE")
+    return snap(width), snap(height)
+
+
+def kit_macro(name):
+    """Width of an hd cell in the kit's LEF, and its rectangles by pin (OBS for obstructions) and layer."""
+    path = kit_file(*HD, "lef", "sky130_fd_sc_hd.lef")
+    body = block(path.read_text(), "MACRO", name, path.name)
+    width, _ = statement(body, "SIZE")
+    shapes, owner, layer = {}, None, None
+    for line in body.splitlines():
+        words = line.replace(";", " ").split()
+        if not words:
+            continue
+        if words[0] == "PIN":
+            owner = words[1]
+        elif words[0] == "OBS":
+            owner = "OBS"
+        elif words[0] == "LAYER":
+            layer = words[1]
+        elif words[0] == "RECT":
+            shapes.setdefault((owner, layer), []).append(tuple(snap(float(word)) for word in words[1:5]))
+    return snap(width), shapes
+
+
+def kit_layer(name):
+    """GDS layer and datatype of a drawing layer, from the kit's KLayout layer properties."""
+    text = kit_file("libs.tech", "klayout", "tech", "sky130A.lyp").read_text()
+    found = re.search(rf"<name>{name}\.drawing - (\d+)/(\d+)</name>", text)
+    assert found, f"the kit's layer properties have no {name}.drawing"
+    return int(found.group(1)), int(found.group(2))
+
+
+@pytest.fixture(scope="module")
+def kit_gds():
+    layout = db.Layout()
+    layout.read(str(kit_file(*HD, "gds", "sky130_fd_sc_hd.gds")))
+    assert layout.has_cell(KIT_CELL), f"the kit's hd GDS has no {KIT_CELL}"
+    return layout
+
+
+def kit_region(layout, name):
+    index = layout.find_layer(*kit_layer(name))
+    assert index is not None, f"the kit's hd GDS has no {name}"
+    return db.Region(layout.cell(KIT_CELL).begin_shapes_rec(index)).merged()
+
+
+def y_spans(layout, region):
+    return sorted((snap(box.bottom), snap(box.top))
+                  for box in (polygon.bbox().to_dtype(layout.dbu) for polygon in region.each()))
+
+
+def side_spans(layout, name):
+    """The spans of a layer along both sides of the kit cell, which must agree."""
+    region = kit_region(layout, name)
+    width, _ = kit_macro(KIT_CELL)
+    box = layout.cell(KIT_CELL).dbbox()
+    sides = []
+    for x in (0, width - GRID):
+        probe = db.Region(db.DBox(x, box.bottom, x + GRID, box.top).to_itype(layout.dbu))
+        sides.append(y_spans(layout, region & probe))
+    assert sides[0] == sides[1], f"{name} differs between the sides of {KIT_CELL}: {sides}"
+    return sides[0]
+
+
+def merged(spans):
+    """Spans that overlap or touch joined into one."""
+    result = []
+    for low, high in sorted(spans):
+        if result and low <= result[-1][1]:
+            result[-1] = (result[-1][0], max(result[-1][1], high))
+        else:
+            result.append((low, high))
+    return result
+
+
+def test_site_and_heights_are_the_kit_hd_sites():
+    width, height = kit_site("unithd")
+    assert template.SITE_WIDTH == width
+    assert template.HD_ROW_HEIGHT == template.MIRROR_Y == height
+    assert (template.SITE_WIDTH, CELL_HEIGHT) == kit_site("unithddbl")
+
+
+def test_met1_rails_are_the_kit_rails_and_their_mirror():
+    _, shapes = kit_macro(KIT_CELL)
     half = template.RAIL_HALF_WIDTH
-    assert [(snap(y - half), snap(y + half)) for y in
-            (template.VGND_LOWER_Y, template.VPWR_Y, template.VGND_UPPER_Y)] == [
-        (-0.24, 0.24), (2.48, 2.96), (5.20, 5.68)]
-    assert snap(2 * template.LI_RAIL_HALF_WIDTH) == 0.17
-    assert template.LI_RAIL_MIN_PIECE == 0.33
+
+    def rail(y):
+        return (snap(y - half), snap(y + half))
+
+    assert [rail(template.VGND_LOWER_Y)] == [(y0, y1) for _, y0, _, y1 in shapes["VGND", "met1"]]
+    assert [rail(template.VPWR_Y)] == [(y0, y1) for _, y0, _, y1 in shapes["VPWR", "met1"]]
+    assert rail(template.VGND_UPPER_Y) == mirror_span(rail(template.VGND_LOWER_Y))
 
 
-def test_nwell_straddles_the_middle_rail():
-    assert template.NWELL_Y == (1.305, 4.135)
-    assert template.NWELL_SIDE_OVERHANG == 0.19
-    assert mirror_span(template.NWELL_Y) == template.NWELL_Y
+def test_li1_rails_are_the_kit_rails():
+    width, shapes = kit_macro(KIT_CELL)
+    half = template.LI_RAIL_HALF_WIDTH
+    kit = sorted((y0, y1) for x0, y0, x1, y1 in shapes["OBS", "li1"] if x0 <= 0 and x1 >= width)
+    assert kit == [(snap(y - half), snap(y + half)) for y in (template.VGND_LOWER_Y, template.VPWR_Y)]
 
 
-def test_implant_bands_mirror_about_the_middle_rail():
-    assert template.NSDM_BAND == (-0.19, 1.015)
-    assert template.PSDM_BAND == (1.355, 2.91)
-    assert template.HVTP_BAND == (1.25, 2.72)
-    assert template.IMPLANT_SIDE_CLEARANCE == 0.38
+def test_li1_rail_piece_is_the_least_that_meets_the_kit_area():
+    li1 = tech_lef("LAYER", "li1")
+    (area,), (width,) = statement(li1, "AREA"), statement(li1, "WIDTH")
+    least = snap(math.ceil(area / width / GRID - 1e-6) * GRID)
+    assert template.LI_RAIL_MIN_PIECE == least
 
-    # psdm and hvtp meet their mirror images across 2.72, so each is one span
-    bands = implant_bands()
-    assert bands == {
-        "nsdm": [(-0.19, 1.015), (4.425, 5.63)],
-        "psdm": [(1.355, 4.085)],
-        "hvtp": [(1.25, 4.19)],
+
+def test_nwell_is_the_kit_well_joined_to_its_mirror():
+    width, shapes = kit_macro(KIT_CELL)
+    (x0, y0, x1, y1), = shapes["VPB", "nwell"]
+    assert template.NWELL_SIDE_OVERHANG == snap(-x0) == snap(x1 - width)
+    assert [template.NWELL_Y] == merged([(y0, y1), mirror_span((y0, y1))])
+
+
+def test_implants_at_the_sides_are_the_kit_implants_and_their_mirror(kit_gds):
+    nsdm = side_spans(kit_gds, "nsdm")
+    psdm = side_spans(kit_gds, "psdm")
+    assert [template.NSDM_BAND] == nsdm
+    assert [template.PSDM_BAND] == psdm
+
+    # psdm meets its mirror image across the middle rail, so it is one span; hvtp is none
+    assert implant_bands() == {
+        "nsdm": merged(nsdm + [mirror_span(span) for span in nsdm]),
+        "psdm": merged(psdm + [mirror_span(span) for span in psdm]),
     }
-    assert bands["nsdm"][1] == mirror_span(bands["nsdm"][0])
-    for name in ("psdm", "hvtp"):
-        (low, high), = bands[name]
-        assert snap(low + high) == CELL_HEIGHT, name
 
 
-def test_device_bands():
-    assert {name: (band.kind, band.low, band.high, band.rail_side) for name, band in BANDS.items()} == {
-        "lower_nfet": ("n", 0.235, 0.885, "low"),
-        "lower_pfet": ("p", 1.485, 2.485, "high"),
-        "upper_pfet": ("p", 2.955, 3.955, "low"),
-        "upper_nfet": ("n", 4.555, 5.205, "high"),
-    }
-    assert mirror_span((BANDS["lower_nfet"].low, BANDS["lower_nfet"].high)) == (
-        BANDS["upper_nfet"].low, BANDS["upper_nfet"].high)
-    assert mirror_span((BANDS["lower_pfet"].low, BANDS["lower_pfet"].high)) == (
-        BANDS["upper_pfet"].low, BANDS["upper_pfet"].high)
+def test_implant_side_clearance_is_the_implant_spacing():
+    # a kit neighbour draws its nsdm, psdm and hvtp up to the shared side
+    rules = load_rules()
+    assert template.IMPLANT_SIDE_CLEARANCE == max(
+        rules.minimum(name) for name in ("hvtp.2", "nsdm.1", "psdm.1"))
 
-    # nfets outside the nwell, pfets inside it
+
+def test_lower_bands_are_the_kit_diffusion(kit_gds):
+    diffusion = kit_region(kit_gds, "diff")
+    nfet = y_spans(kit_gds, diffusion & kit_region(kit_gds, "nsdm"))
+    pfet = y_spans(kit_gds, diffusion & kit_region(kit_gds, "psdm"))
+    assert nfet == [template.NFET_BAND] == [(BANDS["lower_nfet"].low, BANDS["lower_nfet"].high)]
+    assert pfet == [template.PFET_BAND] == [(BANDS["lower_pfet"].low, BANDS["lower_pfet"].high)]
+
+
+def test_upper_bands_mirror_the_lower_ones():
+    for lower, upper in (("lower_nfet", "upper_nfet"), ("lower_pfet", "upper_pfet")):
+        assert BANDS[upper].kind == BANDS[lower].kind, upper
+        assert (BANDS[upper].low, BANDS[upper].high) == mirror_span((BANDS[lower].low, BANDS[lower].high))
+
+
+def test_nfets_outside_and_pfets_inside_the_nwell():
     well_low, well_high = template.NWELL_Y
-    assert BANDS["lower_nfet"].high < well_low and BANDS["upper_nfet"].low > well_high
-    for name in ("lower_pfet", "upper_pfet"):
-        assert well_low < BANDS[name].low and BANDS[name].high < well_high, name
+    for band in BANDS.values():
+        assert band.name.endswith(f"_{band.kind}fet"), band.name
+        if band.kind == "n":
+            assert band.high < well_low or band.low > well_high, band.name
+        else:
+            assert well_low < band.low and band.high < well_high, band.name
+
+
+def test_devices_align_to_the_nearest_rail_of_their_kind():
+    rails = {"n": (template.VGND_LOWER_Y, template.VGND_UPPER_Y), "p": (template.VPWR_Y,)}
+    for band in BANDS.values():
+        rail = min(rails[band.kind], key=lambda y: min(abs(y - band.low), abs(y - band.high)))
+        assert band.rail_side == ("low" if rail <= band.low else "high"), band.name
 
 
 def test_finger_limits_fill_the_bands():
-    assert template.NFET_FINGER_MAX == 0.65
-    assert template.PFET_FINGER_MAX == 1.00
     for band in BANDS.values():
         limit = template.NFET_FINGER_MAX if band.kind == "n" else template.PFET_FINGER_MAX
         assert band.height == limit, band.name
@@ -82,8 +225,8 @@ def test_numbers_lie_on_the_grid():
     numbers = [template.SITE_WIDTH, template.HD_ROW_HEIGHT, template.RAIL_HALF_WIDTH,
                template.LI_RAIL_HALF_WIDTH, template.LI_RAIL_MIN_PIECE, *template.NWELL_Y,
                template.NWELL_SIDE_OVERHANG, *template.NSDM_BAND, *template.PSDM_BAND,
-               *template.HVTP_BAND, template.IMPLANT_SIDE_CLEARANCE, *template.NFET_BAND,
-               *template.PFET_BAND, template.TRACK_X0, template.TRACK_X_PITCH,
+               template.IMPLANT_SIDE_CLEARANCE, *template.NFET_BAND, *template.PFET_BAND,
+               template.NFET_FROM_EDGE, template.TRACK_X0, template.TRACK_X_PITCH,
                template.TRACK_Y0, template.TRACK_Y_PITCH]
     assert [number for number in numbers if not on_grid(number)] == []
 
@@ -135,6 +278,13 @@ def test_mirror():
     assert mirror(0.0) == 5.44
     assert mirror(mirror(1.485)) == 1.485
     assert mirror_span((0.235, 0.885)) == (4.555, 5.205)
+
+
+def test_tracks_are_the_kit_li1_tracks():
+    li1 = tech_lef("LAYER", "li1")
+    (x_pitch, y_pitch), (x0, y0) = statement(li1, "PITCH"), statement(li1, "OFFSET")
+    assert (template.TRACK_X0, template.TRACK_X_PITCH) == (snap(x0), snap(x_pitch))
+    assert (template.TRACK_Y0, template.TRACK_Y_PITCH) == (snap(y0), snap(y_pitch))
 
 
 def test_track_ys_keep_clear_of_the_rails():
