@@ -18,6 +18,10 @@ CELLS = $(CENTRAL_CELLS) $(OTHER_CELLS)
 
 MAKEFLAGS += --no-print-directory
 
+# Python's byte code goes under build/ with the rest of what the build writes. The path
+# is relative, so a copy of the project that signoff makes writes into its own build/.
+export PYTHONPYCACHEPREFIX := build/pycache
+
 .PHONY: library views check install install-test test build-cells signoff-run
 .DELETE_ON_ERROR:
 

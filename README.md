@@ -20,21 +20,22 @@ signoff/pending. The reference manual describes each target and the CI stages un
 Build.
 
 The project needs Python 3.11 or later, the SKY130 kit under `$PDK_ROOT`, and ngspice,
-Magic, Netgen and KLayout on PATH. It also needs the command `signoff` on PATH, which is
-the sign-off for DRC, LVS, LEF, Liberty, arcs and the specification table. A run is
-signed off only when the last line that `signoff run signoff/frond_keeper.toml` prints
-is SIGNOFF PASS.
+Magic, Netgen and KLayout on PATH. The tests simulate the Verilog models with Icarus
+Verilog (`iverilog` and `vvp`) and read them with Yosys, so those must be on PATH too.
+The project also needs the command `signoff` on PATH, which is the sign-off for DRC,
+LVS, LEF, Liberty, arcs and the specification table. A run is signed off only when the
+last line that `signoff run signoff/frond_keeper.toml` prints is SIGNOFF PASS.
 
 ## Views
 
 The build writes every view under build/views and never over a committed file. The
-committed copies are what the sign-off judges and what users take.
+committed copies are what the sign-off judges and what users take. Liberty files will
+join them in lib/ once the characteriser is built.
 
 | folder | committed views |
 | --- | --- |
 | cells/ | CDL schematic and Verilog model of each cell |
 | lef/ | LEF of each cell and of the site |
-| lib/ | Liberty of each corner |
 | reports/ | contact redundancy and fallback reports of each cell |
 
 GDS files and extracted netlists are not committed and stay in build/gds and
