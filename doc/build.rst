@@ -3,7 +3,10 @@ Build
 
 The Makefile builds the library, refreshes the committed views and runs the checks.
 Every target runs from the project's root and writes only under build/, except
-``make views``, which writes the committed copies.
+``make views``, which writes the committed copies. That includes what the tools write
+beside the sources by default. pyproject.toml sends setuptools' egg-info to build/ and
+pytest's cache to build/pytest_cache, and the Makefile sends Python's byte code to
+build/pycache.
 
 Targets
 -------
@@ -21,7 +24,8 @@ Targets
        the Verilog models (``frond-keeper views``).
    * - ``make views``
      - Copies build/views/cells, build/views/lef and build/views/reports over cells/,
-       lef/ and reports/, after a change that moves a view.
+       lef/ and reports/, after a change that moves a view. signoff's rebuilt check
+       compares every one of these committed copies with its fresh build.
    * - ``make check``
      - Installs the test requirements, runs pytest, then ``make library``, then
        ``signoff run signoff/frond_keeper.toml``, and prints signoff/pending.
@@ -66,8 +70,9 @@ Continuous integration
 
 CI runs ``.ci/run`` in a fresh clone, without standard input. The script installs the
 Debian packages it uses that are missing (make, patch, rsync and python3-venv) and
-checks that ngspice, Magic, Netgen, KLayout and signoff are on PATH and that
-``$PDK_ROOT`` holds sky130A. It stops with a message naming what is missing, since it
+checks that ngspice, Magic, Netgen, KLayout, Yosys, Icarus Verilog (iverilog and vvp) and
+signoff are on PATH and that ``$PDK_ROOT`` holds sky130A. The tests simulate the Verilog
+models in Icarus Verilog and read them in Yosys. It stops with a message naming what is missing, since it
 does not install these. When ``HOME`` is unset or not writable it sets ``HOME`` to an
 empty temporary folder. It then runs ``make check`` and fails when that fails, which
 includes a failing ``signoff run``.

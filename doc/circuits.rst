@@ -87,16 +87,41 @@ from a li1 bus above the nfet row through a break in the VPWR li1 rail to MP's d
 to the contact on the inverter's gate. The output wire crosses the upper row above the
 keeper, where it contacts the keeper's gate, and carries the Z pin.
 
-The plan aimed at 6 sites at most. Three things hold dor4_1 at 8. The lower row carries
-six gates at a pitch of 0.51 um, which the input pads (0.27 um of poly and poly.2 at its
-relaxed value) and the li1 over each strip set. The upper pfet row is 2.68 um long,
-mostly for the keeper's 1.0 um gate and the hvtp spacing on each side of it. And the
-outer li1 rails cannot carry a signal, because the cell in the row above or below draws
-its own li1 rail across the shared edge. Moving the footer into the upper nfet row would
-shorten the lower row to four gates, but the upper row then has to fit the keeper's gate
-contact, the inverter's gate contact and a FOOT crossing into the gap between its pfet
-and nfet rows, and that has not been drawn.
+dor4_1 misses the library's own target of 6 sites at most, and three things hold it at
+8. The lower row carries six gates at a pitch of 0.51 um, which the input pads (0.27 um
+of poly and poly.2 at its relaxed value) and the li1 over each strip set. The upper pfet
+row is 2.68 um long, mostly for the keeper's 1.0 um gate and the hvtp spacing on each
+side of it. And the outer li1 rails cannot carry a signal, because the cell in the row
+above or below draws its own li1 rail across the shared edge. The wide cells use all four
+bands, with half of the pull-down network and its own footer fingers in each nfet band
+(frond-keeper architecture, section 4, Floorplans). dor4_1 is redrawn on that floorplan
+if it comes out narrower there.
 
-No rule of dor4_1 falls back to the kit minimum. Its fallback report is empty, and its
-redundancy report lists three single contacts, each where the geometry holds only one:
-the two 0.42 um strips of MZN and the right-hand piece of the VPWR li1 rail.
+Rule values
+-----------
+
+The generator draws every shape at the relaxed value of its rule in the rule table, the
+kit minimum plus the margin that the row states. A device row that would need one more
+site at the relaxed values may take some of the rules that set its pitch at the kit
+minimum instead. Those rules are tried one at a time in a fixed order, licon.11,
+licon.5c, poly.7, poly.2 and li.3, until the row fits. A rule that shortens nothing
+there is then put back to its relaxed value, so the fallback log of the cell
+(reports/CELL.fallbacks.txt) names only rules that changed the row's length, each with
+the place, the two values and the site that it saved. A row that does not fit even with
+all five rules at the minimum stops the generator with an error.
+
+No rule of dor4_1 falls back to the kit minimum, and its fallback log is empty.
+
+Contact redundancy
+------------------
+
+The redundancy report of a cell (reports/CELL.redundancy.txt) is read back from the
+written GDS. For each node and layer change it counts the contacts on every joint, and it
+lists each joint that holds one contact with the reason that the geometry gives.
+``frond-keeper redundancy --check`` fails on a single contact where the joint has room
+for a second at the relaxed values, and on a node that carries no label, since a finding
+there could not say which node it is on. Both failures name the node.
+
+The report of dor4_1 lists three single contacts, each where the geometry holds only one.
+They are on the two 0.42 um strips of MZN and on the right-hand piece of the VPWR li1
+rail.

@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan, frond-keeper architecture, has been reviewed twice. Section numbers on this
-page are the plan's. A finding is open until the run that covers it has been made on the
-part that it concerns.
+The plan, frond-keeper architecture, has been reviewed three times. Section numbers on
+this page are the plan's. A finding is open until the run that covers it has been made
+on the part that it concerns, and each status says what has been run so far.
 
 First review
 ------------
@@ -32,8 +32,8 @@ forward with the test or run that must show each fix.
        is on VPB and every nfet body on VNB, the nwell and the substrate carry those
        labels, and the CDL, LEF and Liberty list both ports (sections 1 and 3).
      - signoff lvs on every cell.
-     - LVS of dor4_1 matched, 9 devices and 10 ports, in the sign-off run recorded under
-       Build. Open for the cells not built yet.
+     - signoff lvs matched dor4_1, 9 devices and 10 ports, in the sign-off run recorded
+       under Build. Not run on the other cells, which are not built.
    * - R2
      - The ugdn_mv sweep of dor16_2 at ss starts with no precharge history. With CLK high
        and the inputs at 0 V the gate has a second DC state (DYN low, Z high, keeper and
@@ -44,7 +44,7 @@ forward with the test or run that must show each fix.
        and the bench fails when Z is above 10% of VDD at the first point (section 7).
      - A bench test started in the wrong state, which must fail, and a cross-check of
        ugdn_mv against a slow transient ramp after a real precharge.
-     - Open until the benches of section 7 are built.
+     - Not run, since the benches of section 7 are not built.
    * - R3
      - Tables taken with every other input low are much faster than the slowest side
        state that signoff's arcs check simulates. Without a rule on the word lines that
@@ -57,8 +57,8 @@ forward with the test or run that must show each fix.
        the precharge arc with every data input high (sections 3 and 6).
      - signoff arcs on dmux8_1 and dor16_2, and a characteriser test that picks the
        slowest of unequal states in both orders.
-     - Open until the characteriser of section 6 and the delayed and mux cells of
-       sections 3 and 4 are built. The second case of the second review concerns the
+     - Not run, since the characteriser of section 6 and the delayed and mux cells of
+       sections 3 and 4 are not built. The second case of the second review concerns the
        precharge rule of this fix.
    * - R4
      - The fault that lengthens dor8_1's delay buffer patches generator source but had no
@@ -69,9 +69,9 @@ forward with the test or run that must show each fix.
      - Every fault has a build that regenerates its cell. DYN, FOOT, CLKB, CLKD, KB and KX
        carry plain li1 labels, which the LEF leaves out (sections 1 and 10).
      - signoff faults, all four entries caught.
-     - The fourth entry is the redundant-contact case of L4. The other three need dor8_1,
-       dmux8_1 and their benches, and are open until the cells of sections 3 and 4 and
-       the benches of section 7 are built.
+     - The fourth entry, the redundant-contact case of L4, was caught in the sign-off run
+       recorded under Build. The other three need dor8_1, dmux8_1 and their benches,
+       which are not built, so they have not been run.
    * - R5
      - A generator change moves pin A2 of dor8_1. A build that writes the committed LEF
        in place makes the rebuilt check compare the file with itself, so the stale LEF
@@ -80,10 +80,12 @@ forward with the test or run that must show each fix.
      - The build writes every view under build/views, ``make views`` copies them over the
        committed views, and the rebuilt check compares the two (section 5).
      - signoff rebuilt, and a test that a changed view is reported.
-     - The build writes build/views and ``make views`` copies it over the committed views.
-       signoff rebuilt compared the committed CDL and LEFs of dor4_1 with the fresh build
-       and passed in the sign-off run recorded under Build. The project writes no test of
-       its own for what the rebuilt check does.
+     - signoff rebuilt compared the committed CDL, Verilog model, LEFs and reports of
+       dor4_1 with the fresh build and passed in the sign-off run recorded under Build. In
+       a scratch copy with a stale line added to the committed Verilog model and to both
+       reports, the same check failed on those three files and passed the other three.
+       The scratch run is not part of CI, and the project writes no test of its own for
+       what the rebuilt check does.
    * - L1
      - pdngen puts VPWR follow-pins on the top edge of every unflipped row whatever its
        height. On a double-height row it draws VPWR over the cells' VGND rail at
@@ -94,7 +96,7 @@ forward with the test or run that must show each fix.
        leaving the rows out makes detailed placement's check fail with DPL-0004
        (section 9).
      - signoff routed, with LVS of the block.
-     - Open until the block of section 9 is built.
+     - Not run, since the block of section 9 is not built.
    * - L2
      - A li1 rail that stops 0.085 short of the side leaves a gap of 0.085 to an hd
        neighbour's full-width li1 rail, against li.3's 0.17. An implant that ends between
@@ -112,7 +114,7 @@ forward with the test or run that must show each fix.
        array holds tapvpwrvgnd_1, dfxtp_1, and2_1 and conb_1 in real hd-row orientation,
        unflipped in the lower hd row of each double row and flipped in the upper one, so
        the flipped taps that the planning probe saw (section 14) did not appear and no
-       stand-in is needed. routed is open until the block is built.
+       stand-in is needed. routed has not been run, since the block is not built.
    * - L3
      - The block needs all nine cells but was to be routed right after the four central
        ones. On a clean machine def2stream finds no GDS for the other five and stops, and
@@ -122,7 +124,7 @@ forward with the test or run that must show each fix.
        and a full variant that replaces it once every cell is built. CI routes one of
        them (section 9).
      - signoff routed on the central variant, then on the full one.
-     - Open until the block of section 9 is built.
+     - Not run, since the block of section 9 is not built.
    * - L4
      - A redundancy report written from the generator's own record either stops on a
        single contact that it cannot explain or gives a reason that the geometry does not
@@ -147,8 +149,10 @@ forward with the test or run that must show each fix.
        time per run are printed (section 6).
      - The characterisation counts and times in CI's log, and CI within 60 minutes on two
        cores.
-     - Open until the characteriser of section 6 and the CI of section 11 are built. The
-       fourth case of the second review finds that the packed plan still does not fit.
+     - Not run. CI is built and the stage times of a clean run stand under Build, but CI
+       has no characterisation stage, since the characteriser of section 6 is not built.
+       The fourth case of the second review finds that the packed plan still does not
+       fit, and T4 of the third review changes it again.
    * - B2
      - Mux stack devices of 0.84 exceed the 0.65 nfet finger limit, so each takes two
        fingers and dmux16_1 grows to 32 sites (80 um\ :sup:`2`), more than the
@@ -157,8 +161,8 @@ forward with the test or run that must show each fix.
      - Stack devices are 0.65/0.15 in one finger, and the mux keeper ratio is stated
        against the branch of two stacked devices (section 4).
      - dmux16_1's width in its LEF, and the area row of ``make compare``.
-     - Open until the mux cells of sections 3 and 4 and the comparison of section 8 are
-       built.
+     - Not run, since the mux cells of sections 3 and 4 and the comparison of section 8
+       are not built.
    * - B3
      - A long-channel delay buffer slows by about 1.67 from tt to ss while the contention
        window slows by about 1.27, so no single length keeps the buffer within 0.8 to 1.0
@@ -168,8 +172,8 @@ forward with the test or run that must show each fix.
        setting its delay (section 3).
      - The specification's margin and contention rows at tt and ss in CI, and at ff, sf
        and fs in ``make corners``.
-     - Open until the delayed cells of section 3 and their benches of section 7 are
-       built.
+     - Not run, since the delayed cells of section 3 and their benches of section 7 are
+       not built.
 
 The first review left one question to simulation. A schematic probe while planning gave a
 UGDN of 0.56 V for a sixteen-input gate with a 0.42/1.0 keeper at ss, close to the
@@ -208,7 +212,7 @@ until its part is built.
      - OR-cell setup is searched with every data input falling together, and mux setup
        in the worst combination that the one-hot rule allows. Hold stays on the slowest
        single input.
-     - not built yet; listed in signoff/pending
+     - Not run, since the part is not built. Listed in signoff/pending.
    * - **Hold at the capture flip-flops** (``plan:review:hold_fastest_state``).
        The capture flip-flops sample Z on the CLK falling edge that starts precharge, so
        their hold check needs the earliest fall of Z. The only CLK falling to Z falling
@@ -222,7 +226,7 @@ until its part is built.
      - The slowest-state tables stay for setup and signoff. CLK falling to Z falling in
        the fastest legal state, one data path on, goes into a minimum-delay Liberty file
        that OpenSTA reads with ``read_liberty -min`` for hold.
-     - not built yet; listed in signoff/pending
+     - Not run, since the part is not built. Listed in signoff/pending.
    * - **Mux noise with stored ones** (``plan:review:mux_noise_stored_ones``).
        With every S and D on one source, both devices of a stack are barely on at
        500 mV. In a register file a dmux16_1 can have every D at VDD and 500 mV of noise
@@ -238,7 +242,7 @@ until its part is built.
      - For the mux cells ugdn_mv and pulse_dyn_end_pct report the worse of two cases,
        every S and D driven together, and every D at VDD with every S driven. The limits
        stay as they are.
-     - not built yet; listed in signoff/pending
+     - Not run, since the part is not built. Listed in signoff/pending.
    * - **Characterisation time** (``plan:review:characterisation_device_time``).
        Packing cuts runs but not work. Two constraints, nine table points and up to 14
        bisection steps make 252 runs per cell even with every pin moved at once, and
@@ -255,7 +259,7 @@ until its part is built.
        netlist is timed first. Constraints are searched on the worst pin only, starting
        from the neighbouring table point's result, and the other pins are confirmed in
        one run.
-     - not built yet; listed in signoff/pending
+     - Not run, since the part is not built. Listed in signoff/pending.
 
 After the review, the hold and setup cases were probed on dor4_1, the one cell built so
 far, with its extracted netlist at tt, 1.80 V and 25 C under the bench conditions of the
@@ -273,3 +277,74 @@ pull-down devices from the moment CLK rises, which the delayed keeper does not. 
 probes say nothing about the setup of the delayed cells, nor about the hold
 gap of wider cells with more charge on FOOT, and the review's estimate of about 0.3 ns
 for dor16_1 remains unchecked until those cells are built.
+
+Third review
+------------
+
+A third review read the plan after the four-band floorplans, the second review's rules
+and the routing probe's findings had been added to it. It worked by reading and hand
+calculation, and reported four faults. All four were accepted and the plan was changed
+for each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 26 17 17
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - T1
+     - The setup that dor4_1 needs with every input falling together, -34 ps, goes into
+       A0's table. Had signoff's arcs check moved A0 alone about 10 ps later and expected
+       Z to be disturbed, A0 alone would have tolerated it, since it needs -232 ps, and
+       the item would fail for every pin of every OR cell.
+     - high
+     - The plan records a probe with a trial Liberty in which signoff simulated no setup
+       or hold of a precharged cell at all, since no allowed input sequence shows them,
+       so the failure cannot occur. The stricter value stays in the Liberty, and the
+       constraints become the project's own to check. A test re-simulates the
+       all-inputs-falling setup and the single-input hold at one grid point of each
+       table, at tt and ss, on the extracted netlist. The cell must work at the value and
+       be disturbed 30% short of it (section 6).
+     - The project's constraint test on the extracted netlists, and signoff's printed
+       note that it simulated no constraint.
+     - Not run, since the characteriser of section 6 is not built. Listed in
+       signoff/pending.
+   * - T2
+     - With one row of gates in each nfet band and about 0.43 g + 0.52 um for g gates at
+       the kit minimum, the 15 nfet gates of dor8_1 need 9 sites and the 24 of dor16_2
+       need 13, not the 7 and 12 that the plan then targeted. The band table also loaded
+       the upper nfet band with 10 to 15 gates.
+     - high
+     - The site targets follow the gate budget, 9 sites for dor8_1, 13 for dor16_2 and
+       12 for dmux8_1, and the nfets of the inverter, the buffer and the NAND go to
+       whichever band balances the two (section 4).
+     - Each cell's width in its LEF, and the area goal rows of the signoff configuration.
+     - Not run, since dor8_1, dor16_2 and dmux8_1 are not built. Listed in
+       signoff/pending.
+   * - T3
+     - The taps come before the domino cells, every 14 um as a double row sees them. A
+       cell wider than about 6 um leaves a piece narrower than a dfxtp_1 (7.36 um) beside
+       it, which the detailed placer cannot fill, and the floorplan text still placed the
+       cells before the taps.
+     - medium
+     - Taps first, the cells between them, and placement blockages on pieces narrower
+       than a dfxtp_1 (section 9). A later routing probe saw detailed placement legalise
+       8-site double-height cells by itself, so the placer now places them, and the tap
+       windows of cells wider than about 6 um are to be shown on the full block.
+     - signoff routed on the central block and on the full block.
+     - Not run, since the block of section 9 is not built. Listed in signoff/pending.
+   * - T4
+     - Neighbouring points of a 3 by 3 constraint table differ by 200 to 420 ps, so a
+       search that starts from its neighbour's result still takes 8 steps or more. The
+       setup and hold tables of nine cells then take about 1,404 runs, and with the delay
+       sweeps over 1,530 runs per corner, past the limit of 1,500.
+     - medium
+     - The nine points of a table run as nine instances of one transient, so one
+       bisection of at most 14 runs settles the whole table (section 6).
+     - The characteriser's run counts printed in CI's log.
+     - Not run, since the characteriser of section 6 is not built. Listed in
+       signoff/pending.

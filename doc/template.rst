@@ -96,11 +96,10 @@ for a pfet, and wider devices are split into fingers.
 Implants
 --------
 
-nsdm covers the nfets and psdm the pfets. hvtp covers every pfet_01v8_hvt, which is the
-keeper and nothing else, with the kit's enclosure. At the cell sides each implant either
-follows the band edges of sky130_fd_sc_hd or stops at least 0.38 short of the side. That
-is the least width and spacing of all three implants, so the implant of a neighbouring hd
-cell meets ours either edge to edge or across a legal gap.
+nsdm covers the nfets and psdm the pfets. Each runs across the full width of the cell and
+follows the band edges of sky130_fd_sc_hd at the sides, so the implant of a neighbouring
+hd cell meets ours edge to edge. The psdm bands of the two hd rows overlap across the
+middle rail and are drawn as one box.
 
 .. list-table::
    :header-rows: 1
@@ -115,12 +114,13 @@ cell meets ours either edge to edge or across a legal gap.
    * - psdm
      - 1.355 to 2.91
      - 2.53 to 4.085
-   * - hvtp
-     - 1.25 to 2.72
-     - 2.72 to 4.19
 
-The upper row mirrors the lower about y = 2.72. The psdm bands of the two rows overlap
-and the hvtp bands meet, so each forms one band across the middle of the cell.
+hvtp covers every pfet_01v8_hvt, which is the keeper and nothing else. It is one box
+around the keeper's gate, grown by hvtp.3 and kept hvtp.4 from every other pfet gate. The
+box stops at least 0.38 short of each side of the cell, which is the least width and
+spacing of all three implants, so the full-width hvtp of a neighbouring hd cell meets it
+across a legal gap. In dor4_1 the box runs from x = 1.475 to 2.835 and y = 2.775 to
+3.555.
 
 Ports and labels
 ----------------
@@ -159,9 +159,22 @@ Ports and labels
      - left out
 
 Every pfet body is on VPB and every nfet body on VNB. Both body ports are labelled in the
-layout and listed in the CDL, LEF and Liberty as in sky130_fd_sc_hd. The cell holds no
-tap, so the row's tapvpwrvgnd_1 ties the wells, and OpenROAD's global connections join
-VPB to VPWR and VNB to VGND.
+layout and listed in the CDL and LEF as in sky130_fd_sc_hd. The cell holds no tap, so
+the row's tapvpwrvgnd_1 ties the wells, and OpenROAD's global connections join VPB to
+VPWR and VNB to VGND.
+
+VNB is drawn as sky130_fd_sc_hd draws it, a pwell pin box (122/16) with its label on the
+lower VGND rail. Magic makes a p-well region around the n diffusion of each nfet band,
+and the nwell across the middle of the cell parts the two regions in its plane. Only the
+lower region holds the label, so the extraction of dor4_1 logs ``Missing substrate
+connection of device at (224 955)``. In Magic's units of 0.005 um that point is
+(1.12, 4.775), the inverter's nfet MZN in the upper band. Magic then ties the body of
+that device to the substrate node, which is VNB, and the extracted netlist has MZN's
+body on VNB, so LVS matches and the benches simulate the right body. In silicon both
+bands lie in one p-substrate, which a block's taps tie in every hd row. The warning is
+therefore harmless, and every cell with nfets in its upper band gives it. A second VNB
+label on the upper rail does not silence it, because signoff's extraction keeps one
+label for each port, also with VNB declared joined.
 
 DYN and FOOT carry inner labels so that the benches can probe them on extracted
 netlists and under layout faults. They are not pins. The delayed cells, not built yet,
