@@ -149,7 +149,7 @@ def test_output_licons_too_close_to_the_vpwr_rail_fail():
 @pytest.mark.parametrize("beyond, inside", [(0.085, 0.08), (-0.085, -0.08)])
 def test_output_strips_out_of_line_fail(beyond, inside):
     # draw_upper_wiring directly, since both output strips end their rows at one gate edge in
-    # every floorplan; here the upper nfet row is moved along by hand
+    # every floorplan; here the test moves the upper nfet row along
     def moved(offset):
         plan = floorplan()
         plan.build()

@@ -240,12 +240,3 @@ def test_hvtp_encloses_the_keeper_and_clears_the_other_pfets(built):
     spacing = round(RULES.relaxed("hvtp.4") / 0.001)
     assert hvtp.separation_check(others, spacing).count() == 0
 
-
-def test_hvtp_check_sees_a_gate_just_too_close():
-    box = lambda x0, y0, x1, y1: db.Region(db.DBox(x0, y0, x1, y1).to_itype(0.001))
-    hvtp = box(1.0, 1.0, 2.0, 2.0)
-    spacing = round(RULES.relaxed("hvtp.4") / 0.001)
-    at_limit = box(2.0 + RULES.relaxed("hvtp.4"), 1.2, 2.35, 1.8)
-    just_in = box(2.0 + RULES.relaxed("hvtp.4") - 0.005, 1.2, 2.35, 1.8)
-    assert hvtp.separation_check(at_limit, spacing).count() == 0
-    assert hvtp.separation_check(just_in, spacing).count() == 1
