@@ -94,8 +94,8 @@ its budget is a defect of that stage and stands in signoff/pending until it is f
      - 2 cores
    * - system packages and install
      - 3 min
+     - 19 s
      - 16 s
-     - 15 s
    * - pytest (unit tests, flow runs only where a test needs one small cell)
      - 5 min
      - 2 s
@@ -103,7 +103,7 @@ its budget is a defect of that stage and stands in signoff/pending until it is f
    * - layout, CDL, LEF (dor4_1 alone)
      - 1 min
      - 0 s
-     - 0 s
+     - 1 s
    * - ``signoff extract`` (dor4_1 alone)
      - 2 min
      - 2 s
@@ -114,7 +114,7 @@ its budget is a defect of that stage and stands in signoff/pending until it is f
      - not built
    * - views (dor4_1 alone)
      - 1 min
-     - 0 s
+     - 1 s
      - 0 s
    * - block place and route (one variant)
      - 10 min
@@ -122,21 +122,21 @@ its budget is a defect of that stage and stands in signoff/pending until it is f
      - not built
    * - ``signoff run``, whole
      - 25 min
-     - 11 s
+     - 12 s
      - 15 s
    * - total
      - 57 min
-     - 31 s
-     - 34 s
+     - 36 s
+     - 36 s
 
-The figures come from two runs of ``.ci/run`` on fresh clones of commit d8b07f7, each
+The figures come from two runs of ``.ci/run`` on fresh clones of commit 2837479, each
 beside a read-only copy of shared/ and with an empty ``HOME``, on an 8-core machine. The
 2-core run was pinned to two cores with ``taskset -c 0,1``, so ``nproc`` and the
 extraction's ``-j`` saw two. Both ran without ``PYTHONDONTWRITEBYTECODE``, and neither
 left a file outside build/. The install stage fetches klayout, numpy and pytest from
-PyPI and takes most of the time. pytest ran 296 tests in each. Both runs ended with
+PyPI and takes most of the time. pytest ran 295 tests in each. Both runs ended with
 SIGNOFF OPEN, with routed, liberty, arcs and spec open as signoff/pending lists them.
-The commits after d8b07f7 change only documents.
+The commit after 2837479 changes only this page.
 
 Characterisation and the routed block are not part of the build yet, so CI prints no
 time for them.
