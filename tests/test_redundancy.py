@@ -7,6 +7,7 @@ from frond_keeper import cli, full_name, redundancy
 from frond_keeper.layout import layers
 from frond_keeper.redundancy import SCALE, _directions, redundancy_report, write_report
 from frond_keeper.rules import load_rules, parse
+from toml_text import toml_value
 
 CELL = "dor4_1"
 R = load_rules()
@@ -514,10 +515,11 @@ def test_mcon_without_li1_fails(tmp_path):
 
 
 def small_table(values):
-    rows = [f'[[rule]]\nname = "{name}"\nlayers = ["met1"]\nkind = "enclosure"\nminimum = {value}\n'
-            f'margin = 0.0\nrelaxed = {value}\nsource = "test"\nabout = "test rule"\n'
+    fields = {"layers": ["met1"], "kind": "enclosure", "margin": 0.0, "source": "test", "about": "test rule"}
+    rows = ["[[rule]]\n" + "\n".join(f"{key} = {toml_value(value)}" for key, value in
+                                      {"name": name, "minimum": value, "relaxed": value, **fields}.items())
             for name, value in values.items()]
-    return parse("\n".join(rows), "test table")
+    return parse("\n\n".join(rows), "test table")
 
 
 def test_rule_off_the_database_grid_fails(monkeypatch):

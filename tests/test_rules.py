@@ -1,11 +1,11 @@
 import math
-import os
 import re
 from pathlib import Path
 
 import pytest
 
 from frond_keeper.rules import KINDS, RuleError, load_rules, parse
+from kit import kit_file
 from toml_text import toml_value
 
 CASES = Path(__file__).parent / "cases" / "rules"
@@ -56,11 +56,7 @@ def failure(text):
 
 
 def kit_text(*parts):
-    root = os.environ.get("PDK_ROOT")
-    assert root, "PDK_ROOT is not set, so the kit's rules cannot be read"
-    path = Path(root, "sky130A", "libs.tech", *parts)
-    assert path.is_file(), f"the kit has no {path}"
-    return path.read_text()
+    return kit_file("libs.tech", *parts).read_text()
 
 
 def stated_name(rule):

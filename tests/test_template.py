@@ -1,7 +1,5 @@
 import math
-import os
 import re
-from pathlib import Path
 
 import klayout.db as db
 import pytest
@@ -10,6 +8,7 @@ from frond_keeper import template
 from frond_keeper.rules import load_rules
 from frond_keeper.template import (BANDS, CELL_HEIGHT, GRID, cell_width, implant_bands, mirror,
                                    mirror_span, sites_for, snap, track_xs, track_ys)
+from kit import kit_file
 
 HD = ("libs.ref", "sky130_fd_sc_hd")
 # the hd cell whose rails, well, implants and diffusion the template's lower row copies
@@ -18,14 +17,6 @@ KIT_CELL = "sky130_fd_sc_hd__inv_1"
 
 def on_grid(value):
     return abs(value / GRID - round(value / GRID)) < 1e-6
-
-
-def kit_file(*parts):
-    root = os.environ.get("PDK_ROOT")
-    assert root, "PDK_ROOT is not set, so the kit cannot be read"
-    path = Path(root, "sky130A", *parts)
-    assert path.is_file(), f"the kit has no {path}"
-    return path
 
 
 def block(text, keyword, name, where):
