@@ -136,7 +136,7 @@ extraction's ``-j`` saw two. Both ran without ``PYTHONDONTWRITEBYTECODE``, and n
 left a file outside build/. The install stage fetches klayout, numpy and pytest from
 PyPI and takes most of the time. pytest ran 295 tests in each. Both runs ended with
 SIGNOFF OPEN, with routed, liberty, arcs and spec open as signoff/pending lists them.
-The commit after 2837479 changes only this page.
+The later commits change only this page and two test helpers, and keep the 295 tests.
 
 Characterisation and the routed block are not part of the build yet, so CI prints no
 time for them.
