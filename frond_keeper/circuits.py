@@ -19,6 +19,11 @@ KINDS = ("or", "mux")
 SIZE_KEYS = ("pulldown", "footer", "precharge", "inverter_p", "inverter_n")
 ENTRY_KEYS = {"style", "kind", "fan_in", "drive", "central", "keeper_ratio",
               "keeper_length", *SIZE_KEYS}
+DELAYED_SIZE_KEYS = ("buffer_p", "buffer_n", "control_p", "control_n")
+DELAYED_KEYS = {"buffer_stages", "buffer_stack", *DELAYED_SIZE_KEYS}
+
+# the delay buffer is built from minimum-length devices only (plan section 3)
+BUFFER_LENGTH = 0.15
 
 
 class CatalogueError(ValueError):
@@ -60,6 +65,12 @@ class Params:
     inverter_p: tuple
     inverter_n: tuple
     central: bool = False
+    buffer_stages: int = None
+    buffer_stack: int = None
+    buffer_p: tuple = None
+    buffer_n: tuple = None
+    control_p: tuple = None
+    control_n: tuple = None
 
 
 @dataclass
@@ -111,9 +122,37 @@ def _pair(entry, key, cell):
     return (float(value[0]), float(value[1]))
 
 
+def _delayed_params(entry, cell):
+    """The delay buffer and keeper control of a delayed entry, checked."""
+    stages = entry["buffer_stages"]
+    if not isinstance(stages, int) or isinstance(stages, bool) or stages < 2 or stages % 2:
+        # an odd count would give CLKD the opposite sense of CLK
+        raise CatalogueError(f"catalogue cell {cell}: buffer_stages must be an even whole number "
+                             f"of at least 2, got {stages!r}")
+    stack = entry["buffer_stack"]
+    if not isinstance(stack, int) or isinstance(stack, bool) or stack < 1:
+        raise CatalogueError(f"catalogue cell {cell}: buffer_stack must be a whole number of at least 1, "
+                             f"got {stack!r}")
+    sizes = {key: _pair(entry, key, cell) for key in DELAYED_SIZE_KEYS}
+    for key in ("buffer_p", "buffer_n"):
+        if abs(sizes[key][1] - BUFFER_LENGTH) > 1e-9:
+            raise CatalogueError(f"catalogue cell {cell}: {key} length must be {BUFFER_LENGTH} um, "
+                                 f"the minimum, got {entry[key][1]!r}")
+    return {"buffer_stages": stages, "buffer_stack": stack, **sizes}
+
+
+def footer_half(params, cell="this cell"):
+    """Width of each of the two footers of a delayed cell, one under each half of the network."""
+    half = params.footer[0] / 2
+    if not _on_grid(half):
+        raise CatalogueError(f"catalogue cell {cell}: footer width {params.footer[0]} um does not "
+                             f"halve on the {GRID} um grid")
+    return snap(half)
+
+
 def params_from_entry(cell, entry):
     """Check one catalogue entry and return its parameter set."""
-    unknown = set(entry) - ENTRY_KEYS
+    unknown = set(entry) - ENTRY_KEYS - DELAYED_KEYS
     if unknown:
         raise CatalogueError(f"catalogue cell {cell}: unknown keys {sorted(unknown)}")
     missing = ENTRY_KEYS - {"central"} - set(entry)
@@ -123,6 +162,16 @@ def params_from_entry(cell, entry):
         raise CatalogueError(f"catalogue cell {cell}: style {entry['style']!r} is not one of {STYLES}")
     if entry["kind"] not in KINDS:
         raise CatalogueError(f"catalogue cell {cell}: kind {entry['kind']!r} is not one of {KINDS}")
+    delayed = entry["style"] == "delayed"
+    if delayed:
+        missing = DELAYED_KEYS - set(entry)
+        if missing:
+            raise CatalogueError(f"catalogue cell {cell}: missing keys {sorted(missing)} of the delayed style")
+    else:
+        stray = DELAYED_KEYS & set(entry)
+        if stray:
+            raise CatalogueError(f"catalogue cell {cell}: keys {sorted(stray)} belong to the delayed style, "
+                                 f"not the {entry['style']} one")
     fan_in, drive = entry["fan_in"], entry["drive"]
     if not isinstance(fan_in, int) or isinstance(fan_in, bool) or fan_in < 2:
         raise CatalogueError(f"catalogue cell {cell}: fan_in must be a whole number of at least 2, got {fan_in!r}")
@@ -139,13 +188,22 @@ def params_from_entry(cell, entry):
     if not isinstance(central, bool):
         raise CatalogueError(f"catalogue cell {cell}: central must be true or false, got {central!r}")
     sizes = {key: _pair(entry, key, cell) for key in SIZE_KEYS}
+    if delayed:
+        sizes.update(_delayed_params(entry, cell))
     params = Params(style=entry["style"], kind=entry["kind"], fan_in=fan_in, drive=drive,
                     keeper_ratio=float(ratio), keeper_length=float(length), central=central, **sizes)
     keeper_width(params, cell)
-    for key, limit in (("pulldown", NFET_FINGER_MAX), ("footer", NFET_FINGER_MAX),
-                       ("precharge", PFET_FINGER_MAX), ("inverter_p", PFET_FINGER_MAX),
-                       ("inverter_n", NFET_FINGER_MAX)):
-        width = sizes[key][0] * (drive if key.startswith("inverter") else 1)
+
+    # every device must split into equal fingers on the grid
+    footer = footer_half(params, cell) if delayed else sizes["footer"][0]
+    widths = [("pulldown", sizes["pulldown"][0], NFET_FINGER_MAX), ("footer", footer, NFET_FINGER_MAX),
+              ("precharge", sizes["precharge"][0], PFET_FINGER_MAX),
+              ("inverter_p", sizes["inverter_p"][0] * drive, PFET_FINGER_MAX),
+              ("inverter_n", sizes["inverter_n"][0] * drive, NFET_FINGER_MAX)]
+    if delayed:
+        widths += [(key, sizes[key][0], PFET_FINGER_MAX if key.endswith("_p") else NFET_FINGER_MAX)
+                   for key in DELAYED_SIZE_KEYS]
+    for key, width, limit in widths:
         _fingers_or_fail(width, limit, f"catalogue cell {cell}: {key}")
     return params
 
@@ -220,23 +278,74 @@ def _device(name, model, drain, gate, source, size, drive=1):
     return Device(name, model, drain, gate, source, bulk, width, length, fingers)
 
 
+def stage_nets(stages):
+    """Input and output net of each delay-buffer stage, from CLK to CLKD."""
+    outputs = ["CLKB", *(f"CLKB{stage}" for stage in range(2, stages)), "CLKD"]
+    return list(zip(["CLK", *outputs[:-1]], outputs))
+
+
+def _buffer(params):
+    """The delay buffer: inverters of stacked minimum-length devices, CLK to CLKD."""
+    stack = params.buffer_stack
+    devices = []
+    for stage, (stage_input, output) in enumerate(stage_nets(params.buffer_stages), start=1):
+        if stack == 1:
+            devices += [_device(f"MB{stage}P", PFET, output, stage_input, "VPWR", params.buffer_p),
+                        _device(f"MB{stage}N", NFET, output, stage_input, "VGND", params.buffer_n)]
+            continue
+
+        # pfets counted from VPWR, nfets counted from the output
+        inner_p = [f"B{stage}P{j}" for j in range(1, stack)]
+        inner_n = [f"B{stage}N{j}" for j in range(1, stack)]
+        p_nets = ["VPWR", *inner_p, output]
+        n_nets = [output, *inner_n, "VGND"]
+        devices += [_device(f"MB{stage}P{j}", PFET, p_nets[j], stage_input, p_nets[j - 1], params.buffer_p)
+                    for j in range(1, stack + 1)]
+        devices += [_device(f"MB{stage}N{j}", NFET, n_nets[j - 1], stage_input, n_nets[j], params.buffer_n)
+                    for j in range(1, stack + 1)]
+    return devices
+
+
 def build(cell, params):
     """The sized circuit of one cell."""
-    if params.style != "conventional" or params.kind != "or":
+    if params.kind != "or":
         raise CatalogueError(f"{cell}: the {params.style} {params.kind} circuit is not built yet")
+    delayed = params.style == "delayed"
     inputs = [f"A{i}" for i in range(params.fan_in)]
     ports = ["CLK", *inputs, *OUTPUTS, *SUPPLIES]
+    keeper = (keeper_width(params, cell), params.keeper_length)
     devices = [
         _device("MP", PFET, "DYN", "CLK", "VPWR", params.precharge),
-        _device("MK", PFET_HVT, "DYN", "Z", "VPWR", (keeper_width(params, cell), params.keeper_length)),
+        _device("MK", PFET_HVT, "DYN", "KB" if delayed else "Z", "VPWR", keeper),
     ]
-    devices += [_device(f"MN{i}", NFET, "DYN", name, "FOOT", params.pulldown)
-                for i, name in enumerate(inputs)]
+
+    # pull-down network and footer; a delayed cell gives each half of the network its own footer
+    if delayed:
+        half = math.ceil(params.fan_in / 2)
+        footer = (footer_half(params, cell), params.footer[1])
+        devices += [_device(f"MN{i}", NFET, "DYN", name, "FOOT" if i < half else "FOOTU", params.pulldown)
+                    for i, name in enumerate(inputs)]
+        devices += [_device("MF", NFET, "FOOT", "CLK", "VGND", footer),
+                    _device("MFU", NFET, "FOOTU", "CLK", "VGND", footer)]
+    else:
+        devices += [_device(f"MN{i}", NFET, "DYN", name, "FOOT", params.pulldown)
+                    for i, name in enumerate(inputs)]
+        devices.append(_device("MF", NFET, "FOOT", "CLK", "VGND", params.footer))
+
     devices += [
-        _device("MF", NFET, "FOOT", "CLK", "VGND", params.footer),
         _device("MZP", PFET, "Z", "DYN", "VPWR", params.inverter_p, params.drive),
         _device("MZN", NFET, "Z", "DYN", "VGND", params.inverter_n, params.drive),
     ]
+
+    # delay buffer and keeper control, KB = NAND(CLKD, DYN)
+    if delayed:
+        devices += _buffer(params)
+        devices += [
+            _device("M5", PFET, "KB", "CLKD", "VPWR", params.control_p),
+            _device("M8", PFET, "KB", "DYN", "VPWR", params.control_p),
+            _device("M6", NFET, "KX", "CLKD", "VGND", params.control_n),
+            _device("M7", NFET, "KB", "DYN", "KX", params.control_n),
+        ]
     return Circuit(full_name(cell), params, ports, devices)
 
 
