@@ -1,0 +1,288 @@
+"""ngspice sessions on the shared library, one corner each."""
+
+import ctypes
+import ctypes.util
+import itertools
+import math
+import os
+import re
+import shutil
+from pathlib import Path
+
+import numpy as np
+
+MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
+SETTINGS = ("set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck")
+
+# every line ngspice prints in a run that went well; any other line fails the run
+KNOWN_LINES = [re.compile(pattern) for pattern in (
+    r"$",
+    r"Note: Compatibility modes selected: ",
+    r"Circuit: ",
+    r"option SCALE: Scale is set to 1e-06 for instance and model parameters$",
+    r"Reset re-loads circuit ",
+    r"Doing analysis at TEMP = \S+ and TNOM = \S+$",
+    r"Using (SPARSE 1\.3|KLU) as Direct Linear Solver$",
+    r"Initial Transient Solution$",
+    r"-+$",
+    r"-+\s+-+$",
+    r"Node\s+Voltage$",
+    r"Source\s+Current$",
+    r"\S+\s+[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$",
+    r"Reference value\s*:\s*\S+$",
+    r"No\. of Data Rows\s*:\s*\d+$",
+)]
+# convergence aids that ngspice reports on standard error and that end well; one that
+# fails prints a further line, which fails the run
+KNOWN_NOTES = [re.compile(pattern) for pattern in (
+    r"Note: Starting dynamic gmin stepping$",
+    r"Note: Dynamic gmin stepping completed$",
+)]
+MEASURED = re.compile(r"(\w+)\s*=\s*(\S+)")
+
+_sessions = itertools.count(1)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def _split(line):
+    """Stream and text of a printed line. The progress line of a run comes with no
+    stream's name and ends in a carriage return; it counts as standard output."""
+    stream, _, text = line.partition(" ")
+    if stream not in ("stdout", "stderr"):
+        return "stdout", line.strip()
+    return stream, text.strip()
+
+
+class _VectorInfo(ctypes.Structure):
+    _fields_ = [("name", ctypes.c_char_p), ("type", ctypes.c_int), ("flags", ctypes.c_short),
+                ("real", ctypes.POINTER(ctypes.c_double)), ("complex", ctypes.c_void_p),
+                ("length", ctypes.c_int)]
+
+
+class _DlInfo(ctypes.Structure):
+    _fields_ = [("fname", ctypes.c_char_p), ("fbase", ctypes.c_void_p),
+                ("sname", ctypes.c_char_p), ("saddr", ctypes.c_void_p)]
+
+
+_SEND_CHAR = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_SEND_STAT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int,
+                         ctypes.c_void_p)
+
+
+def library_path():
+    """Where the system's libngspice lies, found through the dynamic loader."""
+    name = ctypes.util.find_library("ngspice")
+    if name is None:
+        raise SimulationError("libngspice is not installed: the loader finds no library ngspice")
+    library = ctypes.CDLL(name)
+    loader = ctypes.CDLL(None)
+    info = _DlInfo()
+    address = ctypes.cast(library.ngSpice_Init, ctypes.c_void_p)
+    if not loader.dladdr(address, ctypes.byref(info)) or not info.fname:
+        raise SimulationError(f"cannot tell where {name} was loaded from")
+    return Path(os.fsdecode(info.fname)).resolve()
+
+
+def model_header(process, temperature, vdd):
+    """Model, temperature and supply lines of a standalone deck at one corner.
+
+    The lines are those of the process's section of the kit's combined library, with
+    include paths made absolute. ngspice takes about 6 s over a .lib of that file and
+    0.3 s over the same lines, because it reads the whole library for each section.
+    """
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set; it must name the folder that holds sky130A")
+    library = Path(root) / MODELS
+    try:
+        text = library.read_text()
+    except OSError as error:
+        raise SimulationError(f"cannot read the model library {library}: {error.strerror}") from None
+
+    # the process's section
+    lines, inside = [], False
+    for line in text.splitlines():
+        words = line.split()
+        if words[:2] == [".lib", process]:
+            inside = True
+        elif inside and words[:1] == [".endl"]:
+            break
+        elif inside and words[:1] == [".include"] and len(words) == 2:
+            lines.append(f".include {library.parent / words[1]}")
+        elif inside and words[:1] == [".param"]:
+            lines.append(line.strip())
+        elif inside and words and not line.lstrip().startswith("*"):
+            raise SimulationError(f"{library}: section {process} holds a line this reader does not "
+                                  f"know: {line.strip()}")
+    else:
+        raise SimulationError(f"{library} has no complete section {process}")
+    return lines + [f".temp {temperature:g}", f".param vdd={vdd:g}"]
+
+
+class Waveforms:
+    """The vectors of one finished run, copied out of ngspice."""
+
+    def __init__(self, deck, analysis, vectors):
+        self.deck = deck
+        self.analysis = analysis
+        self.vectors = vectors
+
+    def __getitem__(self, name):
+        try:
+            return self.vectors[name.lower()]
+        except KeyError:
+            raise SimulationError(f"{self.deck}: the {self.analysis} run saved no vector {name} "
+                                  f"(saved: {', '.join(sorted(self.vectors))})") from None
+
+    def __contains__(self, name):
+        return name.lower() in self.vectors
+
+    def voltage(self, node):
+        return self[node]
+
+    def current(self, source):
+        return self[f"{source}#branch"]
+
+    @property
+    def time(self):
+        return self["time"]
+
+
+class Session:
+    """One ngspice instance holding one deck, run again with other parameters.
+
+    The library keeps its state in globals, so each session loads a copy of it of its
+    own; a second session on the same file would share the first one's circuit.
+    """
+
+    def __init__(self, deck, folder, name):
+        self.name = name
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.deck = self.folder / f"{name}.sp"
+        self.deck.write_text(deck if deck.endswith("\n") else deck + "\n")
+        self.log = self.folder / f"{name}.log"
+        self.log.write_text("")
+        self.runs = 0
+        self.stopped = None
+        self._lines = []
+        self._measurable = False
+
+        # private copy of the library
+        copy = self.folder / f"libngspice.{os.getpid()}.{next(_sessions)}.so"
+        shutil.copyfile(library_path(), copy)
+        self._library = ctypes.CDLL(str(copy), mode=ctypes.RTLD_LOCAL)
+        self._library.ngSpice_Command.argtypes = [ctypes.c_char_p]
+        self._library.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
+        self._library.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
+        self._library.ngSpice_CurPlot.restype = ctypes.c_char_p
+        self._library.ngSpice_AllVecs.argtypes = [ctypes.c_char_p]
+        self._library.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
+        self._callbacks = (_SEND_CHAR(self._receive), _SEND_STAT(self._status), _EXIT(self._exit))
+        self._library.ngSpice_Init(*self._callbacks, None, None, None, None)
+
+        # settings, then the deck once
+        for setting in SETTINGS:
+            self._command(setting)
+        self._command(f"source {self.deck}")
+
+    def _receive(self, text, ident, user):
+        line = text.decode(errors="replace")
+        self._lines.append(line)
+        with open(self.log, "a") as log:
+            log.write(line + "\n")
+        return 0
+
+    def _status(self, text, ident, user):
+        return 0
+
+    def _exit(self, status, unload, quit, ident, user):
+        self.stopped = status
+        return 0
+
+    def _fail(self, reason, line=None):
+        where = f"{self.deck.name}"
+        detail = f": {line}" if line else ""
+        raise SimulationError(f"{where}: {reason}{detail} (log {self.log})")
+
+    def _command(self, command, measured=False):
+        """Send one command; any line that is not known from a good run fails it."""
+        if self.stopped is not None:
+            self._fail(f"ngspice stopped with status {self.stopped} and takes no more commands")
+        start = len(self._lines)
+        returned = self._library.ngSpice_Command(command.encode())
+        printed = self._lines[start:]
+        for line in printed:
+            stream, text = _split(line)
+            if stream == "stdout" and any(pattern.match(text) for pattern in KNOWN_LINES):
+                continue
+            if stream == "stdout" and measured and MEASURED.match(text):
+                continue
+            if any(pattern.match(text) for pattern in KNOWN_NOTES):
+                continue
+            self._fail(f"'{command}' printed a line that a good run does not", text)
+        if returned != 0 or self.stopped is not None:
+            self._fail(f"'{command}' failed (ngspice returned {returned})")
+        return [_split(line)[1] for line in printed]
+
+    def alter(self, **values):
+        """Set parameters of the deck and rebuild the circuit with them."""
+        for name, value in values.items():
+            if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+                self._fail(f"parameter {name} must be a finite number, got {value!r}")
+            self._command(f"alterparam {name}={value!r}")
+        self._command("reset")
+        self._measurable = False
+
+    def _run(self, analysis, command):
+        self._measurable = False
+        self._command("destroy all")
+        self.runs += 1
+        printed = self._command(command)
+        plot = self._library.ngSpice_CurPlot()
+        plot = plot.decode() if plot else ""
+        if not plot or plot == "const" or not any(line.startswith("No. of Data Rows") for line in printed):
+            self._fail(f"'{command}' left no results")
+        vectors = {}
+        names = self._library.ngSpice_AllVecs(plot.encode())
+        for index in itertools.count():
+            if not names[index]:
+                break
+            name = names[index].decode()
+            info = self._library.ngGet_Vec_Info(f"{plot}.{name}".encode())
+            if not info or not info.contents.real or info.contents.length < 1:
+                self._fail(f"'{command}' gave vector {name} with no real values")
+            values = np.ctypeslib.as_array(info.contents.real, shape=(info.contents.length,)).copy()
+            if not np.all(np.isfinite(values)):
+                self._fail(f"'{command}' gave vector {name} with values that are not finite")
+            vectors[name.lower()] = values
+        self._measurable = analysis == "tran"
+        return Waveforms(self.deck.name, analysis, vectors)
+
+    def tran(self, step, stop, max_step=None):
+        limit = f" 0 {max_step:g}" if max_step is not None else ""
+        return self._run("tran", f"tran {step:g} {stop:g}{limit}")
+
+    def dc(self, source, start, stop, step):
+        return self._run("dc", f"dc {source} {start:g} {stop:g} {step:g}")
+
+    def measure(self, name, condition):
+        """One .meas of the last transient run, read back as a number."""
+        if not self._measurable:
+            self._fail(f"measurement {name} has no finished transient run to read")
+        printed = self._command(f"meas tran {name} {condition}", measured=True)
+        for line in printed:
+            match = MEASURED.match(line)
+            if match and match.group(1).lower() == name.lower():
+                try:
+                    value = float(match.group(2))
+                except ValueError:
+                    self._fail(f"measurement {name} is not a number", line)
+                if not math.isfinite(value):
+                    self._fail(f"measurement {name} is not finite", line)
+                return value
+        self._fail(f"measurement {name} printed no value")
