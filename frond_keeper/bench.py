@@ -370,6 +370,9 @@ def supply_energy(time, current, vdd, start, end, source):
 
 def dc_margin(swept, output, vdd, tag):
     """Unity-gain noise margin of one instance, which must start precharged."""
+    if len(swept) < 2 or len(output) != len(swept):
+        raise BenchError(f"instance x{tag}: the noise sweep gave {len(output)} points of Z against "
+                         f"{len(swept)} of the input")
     if output[0] > START_LIMIT * vdd:
         raise BenchError(f"instance x{tag}: Z is at {output[0]:.3f} V at the first point of the noise "
                          f"sweep, above {START_LIMIT:.0%} of VDD, so the sweep did not start from the "
@@ -377,7 +380,8 @@ def dc_margin(swept, output, vdd, tag):
     return unity_gain_point(swept, output, name=f"Z of x{tag}")
 
 
-def print_figures(figures, stream=sys.stdout):
+def print_figures(figures, stream=None):
+    stream = sys.stdout if stream is None else stream
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", file=stream)
 

@@ -47,6 +47,11 @@ class SimulationError(RuntimeError):
     pass
 
 
+def _number(value):
+    """A number as ngspice reads it, with every digit of a double."""
+    return repr(float(value))
+
+
 def _split(line):
     """Stream and text of a printed line. The progress line of a run comes with no
     stream's name and ends in a carriage return; it counts as standard output."""
@@ -162,6 +167,9 @@ class Session:
     def __init__(self, deck, folder, name):
         self.name = name
         self.folder = Path(folder)
+        if any(character.isspace() for character in str(self.folder.resolve()) + name):
+            raise SimulationError(f"session {name}: ngspice cannot source a deck from a path with a "
+                                  f"space ({self.folder / name})")
         self.folder.mkdir(parents=True, exist_ok=True)
         self.deck = self.folder / f"{name}.sp"
         self.deck.write_text(deck if deck.endswith("\n") else deck + "\n")
@@ -176,6 +184,9 @@ class Session:
         copy = self.folder / f"libngspice.{os.getpid()}.{next(_sessions)}.so"
         shutil.copyfile(library_path(), copy)
         self._library = ctypes.CDLL(str(copy), mode=ctypes.RTLD_LOCAL)
+
+        # the loaded library stays mapped without its file
+        copy.unlink()
         self._library.ngSpice_Command.argtypes = [ctypes.c_char_p]
         self._library.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
         self._library.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
@@ -231,10 +242,20 @@ class Session:
 
     def alter(self, **values):
         """Set parameters of the deck and rebuild the circuit with them."""
+
+        # every value checked before any is sent
+        numbers = {}
         for name, value in values.items():
-            if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+            try:
+                number = float(value)
+            except (TypeError, ValueError):
+                number = math.nan
+            if isinstance(value, (bool, str)) or not math.isfinite(number):
                 self._fail(f"parameter {name} must be a finite number, got {value!r}")
-            self._command(f"alterparam {name}={value!r}")
+            numbers[name] = number
+
+        for name, number in numbers.items():
+            self._command(f"alterparam {name}={_number(number)}")
         self._command("reset")
         self._measurable = False
 
@@ -264,11 +285,11 @@ class Session:
         return Waveforms(self.deck.name, analysis, vectors)
 
     def tran(self, step, stop, max_step=None):
-        limit = f" 0 {max_step:g}" if max_step is not None else ""
-        return self._run("tran", f"tran {step:g} {stop:g}{limit}")
+        limit = f" 0 {_number(max_step)}" if max_step is not None else ""
+        return self._run("tran", f"tran {_number(step)} {_number(stop)}{limit}")
 
     def dc(self, source, start, stop, step):
-        return self._run("dc", f"dc {source} {start:g} {stop:g} {step:g}")
+        return self._run("dc", f"dc {source} {_number(start)} {_number(stop)} {_number(step)}")
 
     def measure(self, name, condition):
         """One .meas of the last transient run, read back as a number."""

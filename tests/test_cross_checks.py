@@ -1,0 +1,167 @@
+"""Each bench figure that signoff does not simulate again, against a second simulation or a
+figure worked out from the circuit, tightly enough to catch a factor of 2 or a swapped edge."""
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from frond_keeper.bench import (EDGE, EVALUATION, KEEPER_CURRENT, Bench, contention,
+                                supply_energy)
+from frond_keeper.circuits import circuit
+from frond_keeper.measure import unity_gain_point
+from frond_keeper.spice import Session, model_header
+
+ROOT = Path(__file__).resolve().parent.parent
+VDD = 1.8
+HEADER = model_header("tt", 25, VDD)
+
+
+def schematic_bench(cell, folder):
+    netlist = ROOT / "cells" / f"frond_keeper__{cell}.cdl"
+    return Bench(circuit(cell), netlist.read_text(), HEADER, f".include {netlist}", VDD, folder, cell,
+                 where=str(netlist))
+
+
+@pytest.fixture(scope="module")
+def dor4_1(tmp_path_factory):
+    bench = schematic_bench("dor4_1", tmp_path_factory.mktemp("dor4_1"))
+    bench.transients()
+    return bench
+
+
+@pytest.fixture(scope="module")
+def dor8_1(tmp_path_factory):
+    bench = schematic_bench("dor8_1", tmp_path_factory.mktemp("dor8_1"))
+    bench.transients()
+    return bench
+
+
+def test_clk_to_z_against_meas(dor4_1):
+    # .meas reads the transient that transients() ran last
+    tag = f"s{dor4_1.slowest}"
+    measured = dor4_1.session.measure(
+        "clkz", f"trig v(clk_{tag}) val={VDD / 2} rise=1 targ v(z_{tag}) val={VDD / 2} rise=1")
+    assert dor4_1.figures["clk_z_one_ps"] == pytest.approx(measured * 1e12, abs=0.5)
+
+    # the falling edge, in the all-ones read
+    measured = dor4_1.session.measure(
+        "clkzfall", f"trig v(clk_all) val={VDD / 2} fall=1 targ v(z_all) val={VDD / 2} fall=1")
+    assert dor4_1.figures["clk_fall_z_all_ps"] == pytest.approx(measured * 1e12, abs=0.5)
+
+
+def test_buffer_delay_against_meas(dor8_1):
+    tag = f"s{dor8_1.slowest}"
+    measured = dor8_1.session.measure(
+        "buffer", f"trig v(clk_{tag}) val={VDD / 2} rise=1 targ v(x{tag}.clkd) val={VDD / 2} rise=1")
+    assert dor8_1.figures["buffer_ps"] == pytest.approx(measured * 1e12, abs=0.5)
+
+
+def test_margin_is_window_less_buffer_read_apart(dor8_1):
+    dor8_1.delayed()
+    figures = dor8_1.figures
+
+    # the window read again by .meas on the gated run: the keeper's peak, then its fall to a tenth
+    current = KEEPER_CURRENT.format(instance="xgated", device="xmk")
+    dor8_1.session.alter(noise_amplitude=0, pulse_at=0)
+    dor8_1.session.tran(1e-12, 3e-9, 2e-12)
+    highest = dor8_1.session.measure("highest", f"max {current} from=1n to=3n")
+    at = dor8_1.session.measure("at", f"when {current}={highest * 0.999} rise=1 from=1n")
+    end = dor8_1.session.measure("end", f"when {current}={highest * 0.1} fall=1 td={at}")
+    rise = dor8_1.session.measure("rise", f"when v(clk_gated)={VDD / 2} rise=1")
+    assert figures["window_ps"] == pytest.approx((end - rise) * 1e12, abs=1.0)
+    assert figures["margin_ps"] == pytest.approx(figures["window_ps"] - figures["buffer_ps"], abs=1e-6)
+    assert figures["contention_ratio"] == pytest.approx(
+        figures["contention_peak_ua"] / (highest * 1e6), rel=0.01)
+
+
+def test_noise_margin_against_a_slow_ramp(dor4_1, tmp_path):
+    dor4_1.noise_margin()
+
+    # every input ramps slowly after a real precharge and with CLK then held high
+    netlist = ROOT / "cells" / "frond_keeper__dor4_1.cdl"
+    ramp_start, ramp_end = 4e-9, 4e-9 + 4e-6
+    deck = "\n".join([
+        "* slow ramp of dor4_1", *HEADER, f".include {netlist}",
+        "vpwr vpwr 0 {vdd}",
+        "vclk clk 0 pwl(0 0 1n 0 1.05n {vdd})",
+        f"vin in 0 pwl(0 0 {ramp_start:g} 0 {ramp_end:g} {{vdd}})",
+        "cz z 0 9f",
+        "xdut clk in in in in z vpwr 0 vpwr 0 frond_keeper__dor4_1",
+        ".save v(in) v(z)", ".end"])
+    session = Session(deck, tmp_path, "ramp")
+    waves = session.tran(1e-10, ramp_end, 2e-9)
+    inside = (waves.time > ramp_start) & (waves.time < ramp_end)
+    assert waves.voltage("z")[inside][0] < 0.1 * VDD
+    ramped = unity_gain_point(waves.voltage("in")[inside], waves.voltage("z")[inside]) * 1e3
+    assert dor4_1.figures["ugdn_all_mv"] == pytest.approx(ramped, abs=10)
+
+
+def test_energy_against_c_v_squared(tmp_path):
+    # a bare 10 fF capacitor charged from VPWR through one switch and emptied through another
+    capacitance = 10e-15
+    deck = "\n".join([
+        "* bare capacitor", ".param vdd=1.8",
+        "vpwr vpwr 0 {vdd}",
+        "vcharge on 0 pulse(0 1 1n 10p 10p 2n 4n)",
+        "vempty off 0 pulse(1 0 1n 10p 10p 2n 4n)",
+        "s1 vpwr c on 0 switch", "s2 c 0 off 0 switch",
+        ".model switch sw vt=0.5 vh=0 ron=100 roff=1e12",
+        f"cload c 0 {capacitance}",
+        "vclk clk 0 pwl(0 0 975p 0 1025p {vdd} 2975p {vdd} 3025p 0)",
+        f"cclk clk 0 {capacitance}",
+        ".end"])
+    session = Session(deck, tmp_path, "capacitor")
+    waves = session.tran(1e-12, 6e-9, 5e-12)
+    expected = capacitance * VDD ** 2
+    energy = supply_energy(waves.time, waves.current("vpwr"), VDD, 0.5e-9, 4.5e-9, "vpwr")
+    assert energy == pytest.approx(expected, rel=0.01)
+
+    # a CLK pin takes its energy over the high phase, from the start of the rising edge
+    clock = supply_energy(waves.time, waves.current("vclk"), VDD, 1e-9 - EDGE / 2,
+                          1e-9 + EVALUATION - EDGE / 2, "vclk")
+    assert clock == pytest.approx(expected, rel=0.01)
+
+
+def test_contention_charge_against_peak_times_width(tmp_path):
+    # a rectangular 20 uA current of 500 ps between the 50% points
+    deck = "\n".join([
+        "* rectangular current",
+        "vmeter a 0 0",
+        "irect 0 a pulse(0 20u 1n 2p 2p 498p 10n)",
+        ".end"])
+    session = Session(deck, tmp_path, "rectangle")
+    waves = session.tran(1e-12, 3e-9, 1e-12)
+    current = waves.current("vmeter")
+    at, highest, charge = contention(waves.time, current, 0.5e-9, 2.5e-9, "vmeter")
+    assert highest == pytest.approx(20e-6, rel=0.001)
+    assert 1e-9 < at < 1.5e-9
+    assert charge == pytest.approx(highest * 500e-12, rel=0.01)
+
+
+def test_keeper_current_is_the_channel_current(tmp_path):
+    # An hvt keeper with its drain held at 0.9 V and its gate swung in 50 ps, as Z swings
+    # the keeper's gate. The channel current is known from the steady states on either side
+    # of the edge; the ammeter at the drain also carries the gate overlap's current.
+    deck = "\n".join([
+        "* keeper current", *HEADER,
+        "vpwr vpwr 0 {vdd}",
+        "vgate z 0 pwl(0 0 1n 0 1.05n {vdd})",
+        "vdrain drain 0 0.9",
+        "vmeter drain dyn 0",
+        "xkeeper dyn z vpwr vpwr sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1",
+        ".save i(vmeter) " + KEEPER_CURRENT.format(instance="", device="xkeeper").replace("@m..", "@m."),
+        ".end"])
+    session = Session(deck, tmp_path, "keeper")
+    waves = session.tran(1e-12, 2e-9, 2e-12)
+    channel = waves[KEEPER_CURRENT.format(instance="", device="xkeeper").replace("@m..", "@m.")]
+    meter = -waves.current("vmeter")
+    on = np.interp(0.9e-9, waves.time, meter)
+    assert 1e-6 < on < 100e-6
+    assert np.interp(0.9e-9, waves.time, channel) == pytest.approx(on, rel=0.01)
+
+    # through the edge the channel stays between its two steady values
+    edge = (waves.time > 0.95e-9) & (waves.time < 1.2e-9)
+    assert channel[edge].max() <= on * 1.01
+    assert channel[edge].min() >= -0.01 * on
+    assert np.abs(meter[edge]).max() > 2 * on
