@@ -20,7 +20,8 @@ signoff/pending. The reference manual describes each target and the CI stages un
 Build.
 
 The project needs Python 3.11 or later, the SKY130 kit under `$PDK_ROOT`, and ngspice,
-Magic, Netgen and KLayout on PATH. The tests simulate the Verilog models with Icarus
+Magic, Netgen and KLayout on PATH. The benches drive ngspice through its shared library,
+libngspice, which the dynamic loader must find. The tests simulate the Verilog models with Icarus
 Verilog (`iverilog` and `vvp`) and read them with Yosys, so those must be on PATH too.
 The project also needs the command `signoff` on PATH, which is the sign-off for DRC,
 LVS, LEF, Liberty, arcs and the specification table. A run is signed off only when the
