@@ -172,10 +172,12 @@ class Deck:
             if drive is None:
                 nodes[name] = "0"
             elif drive == "swept":
-                # the data waveform in transients, the sweep source in DC
+                # the data waveform in transients, the sweep source in DC; a single input
+                # takes the sweep only when its gain parameter is set
+                gain = "1" if len(inputs) > 1 else f"{{swept_{tag}}}"
                 nodes[name] = node
                 lines += [f"va_{tag}_{name.lower()} {node} m{node} {data_wave()}",
-                          f"ea_{tag}_{name.lower()} m{node} 0 sweep 0 1"]
+                          f"ea_{tag}_{name.lower()} m{node} 0 sweep 0 {gain}"]
                 self.saved.append(f"v({node})")
             elif drive.startswith("gate"):
                 nodes[name] = node
@@ -199,6 +201,7 @@ class Deck:
         if self.delayed:
             lines += gated_copy(self.netlist)
         parameters = {"clock_held": 0, "noise_amplitude": 0, "pulse_at": 0}
+        parameters.update({f"swept_s{index}": 0 for index in range(len(self.inputs))})
         if self.delayed:
             parameters.update({f"gate{index}": 0 for index in range(len(self.inputs))})
         lines.append(".param " + " ".join(f"{name}={value}" for name, value in parameters.items()))
@@ -212,7 +215,8 @@ class Deck:
         for instance in self.instances:
             nodeset += [f"v(x{instance.tag}.dyn)={{vdd}}", f"v(z_{instance.tag})=0"]
         lines.append(".nodeset " + " ".join(nodeset))
-        lines.append(".save " + " ".join(["v(sweep)", *self.saved]))
+        saved = ["v(sweep)", *(["v(noise)"] if self.delayed else []), *self.saved]
+        lines.append(".save " + " ".join(saved))
         lines.append(".end")
         return "\n".join(lines) + "\n"
 
@@ -227,6 +231,8 @@ class Bench:
         self.deck = Deck(circuit, self.netlist, header, netlist_line)
         self.session = Session(self.deck.text(), folder, name)
         self.figures = {}
+        self.slowest = None
+        self.one = None
 
     # reading one instance
 
@@ -303,17 +309,23 @@ class Bench:
             add("buffer_ps", one["buffer"] * 1e12)
 
     def noise_margin(self):
+        """The DC margin with the slowest single input swept and with every input swept."""
+        if self.slowest is None:
+            raise BenchError(f"{self.netlist.name}: the noise sweep needs the slowest input, "
+                             f"which the transients find")
+
         # CLK held high through a source that stands at 0 V in transients
-        self.session.alter(clock_held=self.vdd)
+        single = f"swept_s{self.slowest}"
+        self.session.alter(clock_held=self.vdd, **{single: 1})
         sweep = self.session.dc("vsweep", 0, self.vdd, SWEEP_STEP)
-        self.session.alter(clock_held=0)
+        self.session.alter(clock_held=0, **{single: 0})
+
         swept = sweep.voltage("sweep")
-        margins = []
-        for tag in [f"s{index}" for index in range(len(self.deck.inputs))] + ["all"]:
-            margins.append(dc_margin(swept, sweep.voltage(f"z_{tag}"), self.vdd, tag))
-        self.figures["ugdn_one_mv"] = min(margins[:-1]) * 1e3
-        self.figures["ugdn_all_mv"] = margins[-1] * 1e3
-        self.figures["ugdn_mv"] = min(margins) * 1e3
+        one = dc_margin(swept, sweep.voltage(f"z_s{self.slowest}"), self.vdd, f"s{self.slowest}")
+        every = dc_margin(swept, sweep.voltage("z_all"), self.vdd, "all")
+        self.figures["ugdn_one_mv"] = one * 1e3
+        self.figures["ugdn_all_mv"] = every * 1e3
+        self.figures["ugdn_mv"] = min(one, every) * 1e3
 
     def delayed(self):
         """Window and contention ratio on the output-gated copy, then the noise pulse."""

@@ -157,14 +157,20 @@ def test_deck_of_dor4_1():
         "xs3 clk_s3 0 0 0 a3_s3 z_s3 vpwr_s3 0 vpwr_s3 0 frond_keeper__dor4_1",
         "xall clk_all a0_all a1_all a2_all a3_all z_all vpwr_all 0 vpwr_all 0 frond_keeper__dor4_1",
     ]
-    assert len([line for line in lines if line.endswith(" sweep 0 1")]) == 8
+
+    # every input of the all-ones read takes the sweep, a single input only when its gain is set
+    assert [line for line in lines if line.startswith("ea_")] == [
+        "ea_s0_a0 ma0_s0 0 sweep 0 {swept_s0}", "ea_s1_a1 ma1_s1 0 sweep 0 {swept_s1}",
+        "ea_s2_a2 ma2_s2 0 sweep 0 {swept_s2}", "ea_s3_a3 ma3_s3 0 sweep 0 {swept_s3}",
+        "ea_all_a0 ma0_all 0 sweep 0 1", "ea_all_a1 ma1_all 0 sweep 0 1",
+        "ea_all_a2 ma2_all 0 sweep 0 1", "ea_all_a3 ma3_all 0 sweep 0 1"]
 
     # every instance precharged
     assert ".nodeset v(xs0.dyn)={vdd} v(z_s0)=0 v(xs1.dyn)={vdd} v(z_s1)=0 v(xs2.dyn)={vdd} v(z_s2)=0 " \
            "v(xs3.dyn)={vdd} v(z_s3)=0 v(xall.dyn)={vdd} v(z_all)=0" in lines
 
     # CLK is the clock waveform on top of the hold source, which stands at 0 V in transients
-    assert ".param clock_held=0 noise_amplitude=0 pulse_at=0" in lines
+    assert ".param clock_held=0 noise_amplitude=0 pulse_at=0 swept_s0=0 swept_s1=0 swept_s2=0 swept_s3=0" in lines
     assert "vhold hold 0 {clock_held}" in lines
     assert "vclk_s0 clk_s0 mclk_s0 pwl(0 0 975p 0 1025p {vdd} 2975p {vdd} 3025p 0 " \
            "4975p 0 5025p {vdd} 6975p {vdd} 7025p 0)" in lines
@@ -180,8 +186,8 @@ def test_deck_of_dor8_1_adds_the_gated_copy_and_the_noise_instance():
     assert lines[3:3 + len(copy)] == copy
     assert [instance.tag for instance in built.instances] == [
         "s0", "s1", "s2", "s3", "s4", "s5", "s6", "s7", "all", "gated", "noise"]
-    assert ".param clock_held=0 noise_amplitude=0 pulse_at=0 " \
-           "gate0=0 gate1=0 gate2=0 gate3=0 gate4=0 gate5=0 gate6=0 gate7=0" in lines
+    assert ".param clock_held=0 noise_amplitude=0 pulse_at=0 " + " ".join(f"swept_s{index}=0" for index in range(8)) \
+           + " gate0=0 gate1=0 gate2=0 gate3=0 gate4=0 gate5=0 gate6=0 gate7=0" in lines
 
     # the gated copy takes each input from its own gate parameter, the noise copy every input from the pulse
     inputs = " ".join(f"a{index}_gated" for index in range(8))
@@ -202,6 +208,13 @@ def test_port_the_bench_cannot_drive_fails():
 
 
 # the command
+
+def test_noise_sweep_before_the_transients_fails(tmp_path):
+    tested = Bench(circuit("dor4_1"), DOR4_1.read_text(), model_header("tt", 25, VDD), f".include {DOR4_1}",
+                   VDD, tmp_path, "dor4_1")
+    with pytest.raises(BenchError, match="the noise sweep needs the slowest input, which the transients find"):
+        tested.noise_margin()
+
 
 def test_main_without_the_signoff_variables_fails(monkeypatch, capsys):
     for name in SIGNOFF:
@@ -258,6 +271,9 @@ def test_noise_sweep_starts_from_the_state_that_the_nodeset_gives(tmp_path):
     # with DYN low and Z high (design review R2), and the .nodeset picks the state.
     tested = Bench(circuit("dor8_1"), DOR8_1.read_text(), model_header("ff", -40, 1.95),
                    f".include {DOR8_1}", 1.95, tmp_path, "dor8_1_ff")
+
+    # the sweep takes one single input besides the all-ones read, and any one shows the start
+    tested.slowest = 0
     tested.noise_margin()
     assert tested.figures["ugdn_mv"] > 500
 

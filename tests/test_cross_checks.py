@@ -44,6 +44,12 @@ def test_clk_to_z_against_meas(dor4_1):
         "clkz", f"trig v(clk_{tag}) val={VDD / 2} rise=1 targ v(z_{tag}) val={VDD / 2} rise=1")
     assert dor4_1.figures["clk_z_one_ps"] == pytest.approx(measured * 1e12, abs=0.5)
 
+    # data to Z in the second evaluation, the greatest over the inputs
+    data = [dor4_1.session.measure(
+        f"az{index}", f"trig v(a{index}_s{index}) val={VDD / 2} rise=2 targ v(z_s{index}) val={VDD / 2} rise=2")
+        for index in range(4)]
+    assert dor4_1.figures["a_z_ps"] == pytest.approx(max(data) * 1e12, abs=0.5)
+
     # the falling edge, in the all-ones read
     measured = dor4_1.session.measure(
         "clkzfall", f"trig v(clk_all) val={VDD / 2} fall=1 targ v(z_all) val={VDD / 2} fall=1")
@@ -57,9 +63,16 @@ def test_buffer_delay_against_meas(dor8_1):
     assert dor8_1.figures["buffer_ps"] == pytest.approx(measured * 1e12, abs=0.5)
 
 
-def test_margin_is_window_less_buffer_read_apart(dor8_1):
+def test_delayed_figures_against_meas(dor8_1):
     dor8_1.delayed()
     figures = dor8_1.figures
+
+    # the noise run is the last: its pulse starts 50 ps after the window, and DYN is read at
+    # the start of CLK's falling edge
+    start = dor8_1.session.measure("start", "when v(noise)=0.01 rise=1")
+    assert (start - 1e-9) * 1e12 == pytest.approx(figures["window_ps"] + 50, abs=1.0)
+    ending = dor8_1.session.measure("ending", f"find v(xnoise.dyn) at={1e-9 + EVALUATION - EDGE / 2}")
+    assert figures["pulse_dyn_end_pct"] == pytest.approx(ending / VDD * 100, abs=0.01)
 
     # the window read again by .meas on the gated run: the keeper's peak, then its fall to a tenth
     current = KEEPER_CURRENT.format(instance="xgated", device="xmk")
