@@ -72,8 +72,8 @@ def test_gated_copy_rewires_only_the_keeper_gate():
     assert copy[0] == ".subckt frond_keeper__dor8_1__gated " + " ".join(read.ports)
     assert copy[-1] == ".ends frond_keeper__dor8_1__gated"
     changed = [(before, after) for before, after in zip(read.lines, copy[1:-1]) if before != after]
-    assert changed == [("XMK DYN KB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1",
-                        "XMK DYN Z VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1")]
+    assert changed == [("XMK DYN KB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.855 l=1",
+                        "XMK DYN Z VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.855 l=1")]
     assert len(copy) == len(read.lines) + 2
 
 

@@ -60,7 +60,7 @@ def test_text_follows_the_circuit():
 
 DOR8_1_DEVICES = [
     "XMP DYN CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15",
-    "XMK DYN KB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1",
+    "XMK DYN KB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.855 l=1",
     "XMN0 DYN A0 FOOT VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15",
     "XMN1 DYN A1 FOOT VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15",
     "XMN2 DYN A2 FOOT VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15",

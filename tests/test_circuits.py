@@ -215,7 +215,7 @@ def test_fingers_add_up_to_the_device_width(tmp_path, width):
     assert round(device.finger_width * device.fingers, 3) == device.width
 
 
-def test_keeper_width_by_hand():
+def test_keeper_width_from_the_ratio():
     params = load_catalogue()["dor4_1"]
 
     # 0.098 * (0.64 / 0.15) * 1.0 = 0.418, which snaps to 0.42
@@ -224,7 +224,7 @@ def test_keeper_width_by_hand():
     assert keeper_ratio(circuit("dor4_1")) == pytest.approx(0.098, abs=0.001)
 
 
-def test_keeper_width_of_a_mux_branch_by_hand():
+def test_keeper_width_of_a_mux_branch():
     params = dataclasses.replace(load_catalogue()["dor4_1"], kind="mux", pulldown=(0.65, 0.15),
                                  keeper_ratio=0.2)
 
@@ -352,7 +352,7 @@ def test_dor8_1_sizes_as_the_catalogue_states():
     sizes = {device.name: (device.width, device.length, device.fingers) for device in circuit("dor8_1").devices}
     assert sizes == {
         "MP": (0.84, 0.15, 1),
-        "MK": (0.42, 1.0, 1),
+        "MK": (0.855, 1.0, 1),
         **{f"MN{i}": (0.64, 0.15, 1) for i in range(8)},
         "MF": (0.64, 0.15, 1),
         "MFU": (0.64, 0.15, 1),
@@ -367,7 +367,7 @@ def test_dor16_2_sizes_as_the_catalogue_states():
     sizes = {device.name: (device.width, device.length, device.fingers) for device in result.devices}
     assert sizes == {
         "MP": (1.68, 0.15, 2),
-        "MK": (0.42, 1.0, 1),
+        "MK": (0.855, 1.0, 1),
         **{f"MN{i}": (0.64, 0.15, 1) for i in range(16)},
         "MF": (0.64, 0.15, 1),
         "MFU": (0.64, 0.15, 1),
@@ -587,7 +587,9 @@ def test_garbled_delayed_toml_fails_and_names_the_file():
         load_catalogue(CASES / "garbled_delayed.toml")
 
 
-def test_keeper_width_of_a_delayed_cell_by_hand():
-    # the keeper ratio counts against one pull-down branch as in the conventional style
-    assert circuit("dor8_1").device("MK").width == 0.42
-    assert keeper_ratio(circuit("dor16_2")) == pytest.approx((0.42 / 1.0) / (0.64 / 0.15))
+def test_keeper_width_of_a_delayed_cell():
+    # the keeper ratio counts against one pull-down branch as in the conventional style:
+    # 0.2 * (0.64 / 0.15) * 1.0 = 0.853, which snaps to 0.855
+    assert circuit("dor8_1").device("MK").width == 0.855
+    assert keeper_ratio(circuit("dor16_2")) == pytest.approx((0.855 / 1.0) / (0.64 / 0.15))
+    assert keeper_ratio(circuit("dor16_2")) == pytest.approx(0.2, abs=0.001)
