@@ -21,7 +21,8 @@ Targets
      - Installs the package into build/venv, then builds the central cells and after
        them the other cells. For each group it writes the layout, CDL, LEF and reports
        (``frond-keeper layout``), extracts the layout (``signoff extract``) and writes
-       the Verilog models (``frond-keeper views``).
+       the Verilog models (``frond-keeper views``). It also writes the CDL alone of the
+       cells that have a circuit but no layout yet (``frond-keeper schematic``).
    * - ``make views``
      - Copies build/views/cells, build/views/lef and build/views/reports over cells/,
        lef/ and reports/, after a change that moves a view. signoff's rebuilt check
@@ -43,7 +44,8 @@ signoff/pending also fails the check.
 Cells and order
 ---------------
 
-The Makefile lists the cells once, in ``CENTRAL_CELLS`` and ``OTHER_CELLS``. The
+The Makefile lists the cells once, in ``CENTRAL_CELLS`` and ``OTHER_CELLS``, and the
+cells without a layout yet in ``SCHEMATIC_CELLS``. The
 library builds the central cells first and stops at the first failure, so the other
 cells are built only after the central ones have passed every stage. ``make build-cells CELLS="dor4_1"`` rebuilds the
 named cells alone.
@@ -65,13 +67,29 @@ run from the copy's root builds the patched source.
 ``make install`` repeats only when pyproject.toml changes. ``JOBS`` sets the cores given
 to extraction, and defaults to the machine's count.
 
+Studies
+-------
+
+The studies under studies/ are scripts, not Makefile targets, and CI does not run them.
+Each writes a report under reports/ that says it is generated and by which script. The
+keeper sizing study reads dor4_1's extraction, so ``make library`` comes first.
+
+.. code-block:: sh
+
+   build/venv/bin/python studies/keeper_sizing.py
+
+It runs each bench in a process of its own on all but one of the machine's cores, works in
+build/studies/keeper_sizing and writes reports/keeper_sizing.txt. It exits with 1 when no
+candidate of a cell meets every limit at every corner.
+
 Continuous integration
 ----------------------
 
 CI runs ``.ci/run`` in a fresh clone, without standard input. The script installs the
 Debian packages it uses that are missing (make, patch, rsync and python3-venv) and
 checks that ngspice, Magic, Netgen, KLayout, Yosys, Icarus Verilog (iverilog and vvp) and
-signoff are on PATH and that ``$PDK_ROOT`` holds sky130A. The tests simulate the Verilog
+signoff are on PATH, that the dynamic loader finds libngspice, and that ``$PDK_ROOT``
+holds sky130A. The tests simulate the Verilog
 models in Icarus Verilog and read them in Yosys. It stops with a message naming what is missing, since it
 does not install these. When ``HOME`` is unset or not writable it sets ``HOME`` to an
 empty temporary folder. It then runs ``make check`` and fails when that fails, which
@@ -94,16 +112,16 @@ its budget is a defect of that stage and stands in signoff/pending until it is f
      - 2 cores
    * - system packages and install
      - 3 min
-     - 19 s
      - 16 s
-   * - pytest (unit tests, flow runs only where a test needs one small cell)
+     - 19 s
+   * - pytest (unit tests, and benches of the committed schematics at tt)
      - 5 min
-     - 2 s
-     - 2 s
-   * - layout, CDL, LEF (dor4_1 alone)
+     - 33 s
+     - 43 s
+   * - layout, CDL, LEF (dor4_1), CDL alone (dor8_1, dor16_2)
      - 1 min
-     - 0 s
      - 1 s
+     - 2 s
    * - ``signoff extract`` (dor4_1 alone)
      - 2 min
      - 2 s
@@ -114,29 +132,30 @@ its budget is a defect of that stage and stands in signoff/pending until it is f
      - not built
    * - views (dor4_1 alone)
      - 1 min
-     - 1 s
+     - 0 s
      - 0 s
    * - block place and route (one variant)
      - 10 min
      - not built
      - not built
-   * - ``signoff run``, whole
+   * - ``signoff run``, whole, with the dor4_1 bench at tt and ss
      - 25 min
      - 12 s
-     - 15 s
+     - 25 s
    * - total
      - 57 min
-     - 36 s
-     - 36 s
+     - 64 s
+     - 91 s
 
-The figures come from two runs of ``.ci/run`` on fresh clones of commit 2837479, each
+The figures come from two runs of ``.ci/run`` on fresh clones of commit e49f079, each
 beside a read-only copy of shared/ and with an empty ``HOME``, on an 8-core machine. The
 2-core run was pinned to two cores with ``taskset -c 0,1``, so ``nproc`` and the
 extraction's ``-j`` saw two. Both ran without ``PYTHONDONTWRITEBYTECODE``, and neither
 left a file outside build/. The install stage fetches klayout, numpy and pytest from
-PyPI and takes most of the time. pytest ran 295 tests in each. Both runs ended with
-SIGNOFF OPEN, with routed, liberty, arcs and spec open as signoff/pending lists them.
-The later commits change only this page and two test helpers, and keep the 295 tests.
+PyPI. pytest ran 531 tests in each, and the simulations of the bench, engine and
+cross-check tests take most of its time. Both runs ended with SIGNOFF OPEN, with routed,
+liberty, arcs and spec open as signoff/pending lists them. The later commits change only
+the documents.
 
 Characterisation and the routed block are not part of the build yet, so CI prints no
 time for them.

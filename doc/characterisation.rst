@@ -1,11 +1,277 @@
 Characterisation
 ================
 
-The characteriser (``frond-keeper characterise``) and the benches
-(``python3 -m frond_keeper.bench``) are not built yet, and no Liberty file or bench
-figure exists. This page holds only the rules that the second review added to them (see
-:doc:`design_review`), so that the description of each part carries them when it is
-built. The rest of the method stands in frond-keeper architecture, sections 6 and 7.
+Every figure of the library comes from one simulation engine. The benches that signoff
+runs for the specification use it now. The characteriser that will write the Liberty
+files (``frond-keeper characterise``) is not built yet, and the sections after the
+benches hold the rules that the reviews added to it (see :doc:`design_review`).
+
+Simulation engine
+-----------------
+
+``frond_keeper/spice.py`` drives ngspice 45 through its shared library, loaded with
+ctypes. A session holds one deck at one corner. It loads the deck, models included, once,
+and every later measurement sets parameters with ``alterparam`` and ``reset`` and runs a
+transient or a DC sweep, whose vectors come back as numpy arrays. Each session runs ngspice
+with one thread, writes its deck and log into its own folder and counts its runs.
+
+The library keeps its state in globals, so each session loads a private copy of it. A
+second session on the same file would share the first one's circuit.
+
+A run fails when ngspice prints any line that a good run does not print. The engine
+knows the lines of loading, of the operating-point table, of progress and of a finished
+run, and the notes of a dynamic gmin stepping that completes. Any other line, an error
+code, a stop of ngspice or a run that leaves no results raises an error that names the
+deck, the command and the line. Nothing is read from a run that failed. A ``.meas`` must
+print a finite number under its own name.
+
+A deck outside signoff takes its models from the process's section of
+``$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice``. The engine writes that
+section's parameters and includes into the deck instead of a ``.lib`` line. In a probe of
+dor4_1's deck on an 8-core machine, made while the engine was written, ngspice took 5.9 s
+to load the ``.lib`` and 0.3 s to load the same lines.
+
+Benches
+-------
+
+Each cell's bench is the command ``build/venv/bin/python -m frond_keeper.bench CELL``,
+which signoff runs once per corner as a ``command`` bench on the netlist that ``signoff
+extract`` wrote. The bench
+reads the cell's subcircuit from ``$SIGNOFF_NETLIST``, writes one deck that includes
+``$SIGNOFF_HEADER`` and the netlist, runs it in one engine session in ``$SIGNOFF_DIR`` and
+prints one ``name = value`` line for each figure. It exits with 1 when any run or
+measurement fails.
+
+.. list-table:: Bench conditions
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Condition
+     - Value
+   * - CLK and data edges
+     - straight ramps of 50 ps from rail to rail
+   * - clock
+     - period 4 ns, evaluation 2 ns, first rising edge at 1 ns
+   * - load on Z
+     - 9 fF per unit of drive
+   * - time step
+     - at most 2 ps
+   * - noise sweep
+     - 0 V to VDD in 5 mV steps
+
+The deck holds one instance of the cell for each data input, driven alone, and one for
+the all-ones read. Each instance has its own VPWR and CLK sources and its own load, so
+that its supply and clock currents are its own. A data input rises 500 ps before the
+first CLK edge and falls 500 ps after CLK falls, and rises again 500 ps into the second
+evaluation, which gives the data-to-Z delay. The slowest single input is the one with the
+greatest CLK-to-Z delay, and the single-input figures are that input's. A delayed cell's
+deck adds the output-gated copy, in which the keeper's gate is rewired to Z, and an
+instance that takes the noise pulse. The cell's own netlist is never edited.
+
+A dor4_1 bench makes two runs, a transient and the noise sweep. A delayed cell's bench
+makes two more, the output-gated copy with the slowest input high and the noise pulse.
+
+Figures
+-------
+
+Each figure is printed in the unit that its name ends in. "One" is the slowest single
+data input high and "all" is the all-ones read.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Definition
+   * - clk_z_one_ps, clk_z_all_ps
+     - CLK rising at 50% to Z rising at 50%
+   * - a_z_ps, a_z_all_ps
+     - data rising at 50% to Z rising at 50% with CLK high. The single-input figure is the
+       greatest over the inputs.
+   * - clk_fall_z_one_ps, clk_fall_z_all_ps
+     - CLK falling at 50% to Z falling at 50%, with the data still high
+   * - contention_peak_ua, contention_peak_all_ua
+     - the keeper's greatest channel current over the first evaluation
+   * - contention_charge_fc, contention_charge_all_fc
+     - the keeper's channel current integrated over the first evaluation
+   * - energy_one_fj, energy_all_fj
+     - energy drawn from VPWR over one period, from the start of the data's rising edge
+   * - energy_clk_one_fj, energy_clk_all_fj
+     - VDD times the charge into the CLK pin over its high phase, from the start of the
+       rising edge to the start of the falling edge
+   * - ugdn_one_mv, ugdn_all_mv
+     - unity-gain DC noise margin with the slowest single input swept and with every
+       input swept together
+   * - ugdn_mv
+     - the lower of the two, which the specification's row judges
+   * - buffer_ps
+     - CLK rising at 50% to CLKD rising at 50% (delayed cells)
+   * - window_ps
+     - on the output-gated copy with the slowest input high, CLK rising at 50% until the
+       keeper current falls below 10% of its peak
+   * - margin_ps
+     - window_ps less buffer_ps
+   * - contention_ratio
+     - contention_peak_ua over the output-gated copy's peak current
+   * - pulse_dyn_end_pct
+     - DYN at the end of evaluation, in percent of VDD, after a 500 mV pulse of 1 ns on
+       every data input whose rising edge starts 50 ps after the window ends
+   * - slowest_input, runs
+     - the index of the slowest single input, and the session's count of runs
+
+Keeper current
+~~~~~~~~~~~~~~
+
+The contention figures use the keeper's channel current, the drain current that ngspice
+reports for the keeper's transistor. An ammeter at the keeper's drain also carries the
+current that Z's edge couples through the gate overlap of the 1.0 um keeper. A probe on
+the extracted dor4_1 at tt, made before the bench was written, read a 46 uA peak on such
+an ammeter while the channel carried about 11 uA. The bench finds the keeper as the one
+pfet_01v8_hvt device of the cell's subcircuit, so it reads the same device in a schematic
+and in an extracted netlist.
+
+Noise margin
+~~~~~~~~~~~~
+
+CLK is held high through a source that stands at 0 V during transients and is set to VDD
+for the sweep. The sweep source reaches the inputs of the all-ones instance and the
+slowest input's instance, and the other instances stay at rest. Every instance starts the
+sweep from the precharged state, which ``.nodeset`` sets with DYN at VDD and Z at 0 V.
+The bench fails when Z stands above 10% of VDD at the first point of the sweep. The
+margin is the lowest input level at which the slope of Z against the input reaches 1.
+
+With CLK high and the inputs low a gate may also rest with DYN low and Z high (design
+review R2), and a DC sweep has no history to choose between the two states. A probe of
+the schematics of commit e49f079, each with its inputs on one source held at 0 V, looked
+for that state. On dor4_1, dor8_1 and dor16_2 at tt and ss the leakage into DYN leaves
+only the precharged state, and a ``.nodeset`` of the other state still lands there. At
+ff, at -40 C with little leakage, dor8_1 and dor16_2 also rest in the discharged state,
+and the ``.nodeset`` decides. On dor4_1 at ff ngspice found no start from the discharged
+``.nodeset``, and the engine stopped the run. A test runs the dor8_1 bench's sweep at ff
+from each state. The precharged start gives a margin and the discharged start fails the
+bench.
+
+Cross-checks
+------------
+
+Each figure that signoff does not simulate again is compared once with a second
+simulation or with a figure worked out from the circuit, in ``tests/test_cross_checks.py``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 50 20
+
+   * - Figure
+     - Second method
+     - Agreement
+   * - clk_z_one_ps, a_z_ps, clk_fall_z_all_ps
+     - ``.meas`` on the same transient
+     - 0.5 ps
+   * - buffer_ps
+     - ``.meas`` on the same transient of dor8_1
+     - 0.5 ps
+   * - window_ps, contention_ratio
+     - ``.meas`` of the keeper's peak and its fall to a tenth on a second run of the
+       output-gated copy
+     - 1 ps, 1%
+   * - pulse_dyn_end_pct
+     - ``.meas`` of the pulse's start and of DYN at the start of CLK's falling edge, on
+       the same run
+     - 1 ps, 0.01%
+   * - ugdn_all_mv
+     - every input ramped over 4 us after a real precharge, with CLK held high
+     - 10 mV
+   * - energy_one_fj, energy_clk_one_fj
+     - C V\ :sup:`2` of a bare 10 fF capacitor charged from the supply through a switch
+     - 1%
+   * - contention_charge_fc
+     - peak times width of a rectangular 20 uA current of 500 ps
+     - 1%
+   * - keeper current
+     - an hvt keeper with its drain held at 0.9 V and its gate swung in 50 ps. Its
+       channel current matches the steady current on either side of the edge, while the
+       drain ammeter's peak exceeds twice the on current.
+     - 1%
+
+The cross-checks run on the committed schematics at tt. The noise-margin check, run once
+more at commit e49f079 with its two values printed, gave 702.5 mV from the sweep of
+dor4_1's schematic and 703.4 mV from the ramp.
+
+dor4_1
+------
+
+The bench of dor4_1 runs in every sign-off on the extracted netlist. The figures below
+are those that the ``signoff run`` of ``.ci/run`` printed on a fresh clone of commit
+e49f079. The specification's row dor4_1_ugdn passed at both corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - tt_025C_1v80
+     - ss_100C_1v60
+   * - clk_z_one_ps
+     - 166.1
+     - 230.1
+   * - clk_z_all_ps
+     - 143.6
+     - 192.4
+   * - a_z_ps
+     - 156.9
+     - 215.2
+   * - a_z_all_ps
+     - 134.1
+     - 179.3
+   * - clk_fall_z_one_ps
+     - 191.1
+     - 281.1
+   * - clk_fall_z_all_ps
+     - 209.8
+     - 304.3
+   * - contention_peak_ua
+     - 10.52
+     - 5.77
+   * - contention_peak_all_ua
+     - 10.95
+     - 5.98
+   * - contention_charge_fc
+     - 0.741
+     - 0.592
+   * - contention_charge_all_fc
+     - 0.596
+     - 0.459
+   * - energy_one_fj
+     - 79.7
+     - 63.3
+   * - energy_all_fj
+     - 82.8
+     - 65.7
+   * - energy_clk_one_fj
+     - 13.2
+     - 10.2
+   * - energy_clk_all_fj
+     - 13.2
+     - 10.2
+   * - ugdn_one_mv
+     - 777.5
+     - 762.5
+   * - ugdn_all_mv
+     - 703.1
+     - 662.5
+   * - ugdn_mv
+     - 703.1
+     - 662.5
+   * - slowest_input
+     - 1
+     - 2
+
+With every input high, CLK rises into a faster discharge than with one, but falls into a
+slower precharge, since the precharge pfet must also charge the inner nodes of every
+branch. A single input high makes Z fall 18.7 ps sooner at tt than all inputs high, the
+gap that the minimum-delay Liberty of the second review is for. The keeper's channel
+current peaks near 10.5 uA at tt and carries less than 1 fC, and the DC margin with every
+input on one source is 74 mV lower at tt than with one input swept.
 
 Setup and hold
 --------------

@@ -4,7 +4,8 @@ Circuits and layouts
 Each cell is described once, in ``frond_keeper/catalogue.toml``, as a style, a kind, a
 fan-in, a drive, a keeper ratio and device sizes. ``frond_keeper/circuits.py`` turns that
 description into sized devices, and both the CDL and the layout are generated from it.
-This page covers the cells that are built so far, which is dor4_1 alone.
+This page covers the cells that are built so far. dor4_1 has a circuit and a layout, and
+dor8_1 and dor16_2 have a circuit and a CDL schematic.
 
 Conventional domino OR
 ----------------------
@@ -68,6 +69,240 @@ with a keeper length of 1.0 um it gives a width of 0.42 um once snapped to the g
 built ratio is therefore 0.0984. Every pfet body is on VPB and every nfet body on VNB.
 The function is Z = CLK & (A0 | A1 | A2 | A3) while the inputs do not fall during
 evaluation.
+
+Contention-reduced domino OR
+----------------------------
+
+The delayed cells keep the precharge pfet, the pull-down network, the footer and the
+output inverter of the conventional cell, and gate the keeper from a delayed clock
+instead of from Z. Two inverters of minimum-length devices delay CLK into CLKD. The
+keeper MK is on when KB is low, and KB is NAND(CLKD, DYN), made of M5, M8, M6 and M7.
+While CLK is low and for the buffer's delay after it rises, CLKD is low and the keeper is
+off, so a pull-down path that discharges DYN early in evaluation does not fight it. Once
+CLKD is high the keeper holds a DYN that is still high against noise. M8 turns the keeper
+off again when DYN has fallen, so that a data input that rises after CLKD does not fight
+the keeper for the rest of evaluation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 10 10 10 26
+
+   * - Device
+     - Model
+     - Drain
+     - Gate
+     - Source
+     - Role
+   * - MP
+     - sky130_fd_pr__pfet_01v8
+     - DYN
+     - CLK
+     - VPWR
+     - precharge
+   * - MK
+     - sky130_fd_pr__pfet_01v8_hvt
+     - DYN
+     - KB
+     - VPWR
+     - keeper
+   * - MN0 to MNn-1
+     - sky130_fd_pr__nfet_01v8
+     - DYN
+     - A0 to An-1
+     - FOOT, FOOTU
+     - pull-down network
+   * - MF, MFU
+     - sky130_fd_pr__nfet_01v8
+     - FOOT, FOOTU
+     - CLK
+     - VGND
+     - footers
+   * - MZP, MZN
+     - pfet_01v8, nfet_01v8
+     - Z
+     - DYN
+     - VPWR, VGND
+     - output inverter
+   * - MB1P, MB1N
+     - pfet_01v8, nfet_01v8
+     - CLKB
+     - CLK
+     - VPWR, VGND
+     - delay buffer, first inverter
+   * - MB2P, MB2N
+     - pfet_01v8, nfet_01v8
+     - CLKD
+     - CLKB
+     - VPWR, VGND
+     - delay buffer, second inverter
+   * - M5, M8
+     - sky130_fd_pr__pfet_01v8
+     - KB
+     - CLKD, DYN
+     - VPWR
+     - NAND pull-up
+   * - M6
+     - sky130_fd_pr__nfet_01v8
+     - KX
+     - CLKD
+     - VGND
+     - NAND pull-down
+   * - M7
+     - sky130_fd_pr__nfet_01v8
+     - KB
+     - DYN
+     - KX
+     - NAND pull-down
+
+The first half of the inputs, A0 up to the middle, pulls DYN down through FOOT and MF,
+and the rest through FOOTU and MFU. Each footer has half the footer width of the
+catalogue. The split serves the four-band floorplan of the plan (frond-keeper
+architecture, section 4, Floorplans), in which each half of the network lies in its own
+nfet band with its own footer.
+
+The catalogue describes the buffer by its stage count, an even number so that CLKD has
+CLK's sense, and by the depth of the stack that makes each inverter. Stage outputs after
+CLKB are named CLKB3 and so on, the last stage drives CLKD, and a deeper stack numbers
+its devices MB1P1, MB1P2 and so on from VPWR and MB1N1, MB1N2 from the output. The
+buffer's devices must have the minimum length, 0.15 um, because a long channel scales
+over the corners differently from the pull-down network whose discharge sets the
+contention window (design review B3).
+
+Sizes of dor8_1 and dor16_2
+---------------------------
+
+The two cells take the plan's starting sizes except for the keeper. Each has a buffer of
+two unstacked inverters of 0.42/0.15 devices and a keeper ratio of 0.2, which gives an hvt
+keeper of 0.855/1.0 um. The NAND devices are 0.42/0.15, the footers two devices of
+0.64/0.15, and the output inverter 1.00/0.15 and 0.42/0.15 per unit of drive. dor16_2's
+precharge is 1.68/0.15 in two fingers.
+
+The keeper sizing study, ``studies/keeper_sizing.py``, chose the buffer and the keeper. It
+runs the bench of each candidate on the cell's schematic, with wiring capacitance on DYN
+and Z taken from dor4_1's extraction. dor4_1 carries 1.69 fF on DYN with four inputs and
+0.95 fF on Z at drive 1. The study scales the DYN load with the fan-in, to 3.37 fF for
+dor8_1 and 6.74 fF for dor16_2, and the Z load with the drive, and puts both to ground.
+The candidates have 2 or 4 buffer stages, stacks 1, 2 or 3 deep and keeper ratios of
+0.098, 0.125, 0.15 and 0.2, each at tt, ss, ff, sf and fs, which takes 960 ngspice runs.
+
+A candidate qualifies when margin_ps, contention_ratio, ugdn_mv and pulse_dyn_end_pct
+meet the specification's limits at all five corners. Its slack is the least, over the
+corners, of four shares. They are the margin over the window, one less the contention
+ratio over 0.5, the noise margin over 500 mV less one, and the pulse figure's excess over
+90% in tenths. The study keeps the qualifying candidates within 0.01 of the greatest slack,
+which is the resolution that the sweep's 5 mV step gives against 500 mV, and picks the
+least worst-corner CLK-to-Z delay among them.
+
+On the schematics the keeper hardly fights the pull-down network. The greatest
+contention ratio is 0.011, for dor16_2 with the smallest keeper and the shortest buffer,
+and every other is at most 0.001. By the time CLKD rises, DYN has fallen far enough that
+M8 holds KB high. The buffers with stacks three deep, and four stages two deep, come out
+longer than the window at some corner, so the margin row excludes them. For the other
+candidates the least slack is the noise margin, except in dor8_1 with two-deep stacks,
+where the buffer's margin is less. The noise margin does not depend on the buffer, grows
+with the keeper, and is lowest at sf for the picked sizes. The pick is therefore the
+largest keeper of the sweep, twice the plan's starting ratio, with the shortest buffer,
+which is also the fastest. A larger keeper would add noise margin at the cost of width in
+the pfet band, and the sweep stops at this one. From a keeper ratio of 0.098 to 0.2 the worst CLK-to-Z delay grows by 1.8 ps
+in dor8_1 and 1.8 ps in dor16_2.
+
+The figures below are schematic figures from the run of the study that wrote
+reports/keeper_sizing.txt in commit e49f079, which took about an hour on 7 of 8 cores.
+The extracted figures come with the layouts.
+
+.. list-table:: dor8_1, schematic with wiring loads
+   :header-rows: 1
+   :widths: 10 15 15 15 15 15 15
+
+   * - Corner
+     - buffer_ps
+     - window_ps
+     - margin_ps
+     - ugdn_mv
+     - pulse_dyn_end_pct
+     - clk_z_one_ps
+   * - tt
+     - 46.4
+     - 172.3
+     - 125.8
+     - 702.7
+     - 99.77
+     - 158.3
+   * - ss
+     - 66.3
+     - 258.6
+     - 192.3
+     - 665.0
+     - 98.83
+     - 235.8
+   * - ff
+     - 34.4
+     - 128.7
+     - 94.3
+     - 717.2
+     - 99.96
+     - 120.0
+   * - sf
+     - 50.3
+     - 163.9
+     - 113.5
+     - 616.1
+     - 99.54
+     - 158.4
+   * - fs
+     - 45.9
+     - 186.5
+     - 140.6
+     - 787.7
+     - 99.83
+     - 162.5
+
+.. list-table:: dor16_2, schematic with wiring loads
+   :header-rows: 1
+   :widths: 10 15 15 15 15 15 15
+
+   * - Corner
+     - buffer_ps
+     - window_ps
+     - margin_ps
+     - ugdn_mv
+     - pulse_dyn_end_pct
+     - clk_z_one_ps
+   * - tt
+     - 46.3
+     - 227.1
+     - 180.8
+     - 665.2
+     - 99.01
+     - 223.7
+   * - ss
+     - 66.1
+     - 352.3
+     - 286.2
+     - 625.0
+     - 96.86
+     - 343.9
+   * - ff
+     - 34.3
+     - 160.1
+     - 125.8
+     - 683.6
+     - 99.71
+     - 160.1
+   * - sf
+     - 50.1
+     - 210.3
+     - 160.2
+     - 578.4
+     - 97.87
+     - 216.5
+   * - fs
+     - 45.8
+     - 250.7
+     - 204.8
+     - 752.5
+     - 99.22
+     - 235.6
 
 Floorplan of dor4_1
 -------------------

@@ -44,7 +44,10 @@ forward with the test or run that must show each fix.
        and the bench fails when Z is above 10% of VDD at the first point (section 7).
      - A bench test started in the wrong state, which must fail, and a cross-check of
        ugdn_mv against a slow transient ramp after a real precharge.
-     - Not run, since the benches of section 7 are not built.
+     - The bench test runs dor8_1's schematic at ff, where both states exist. The
+       precharged start gives a margin and the discharged one fails the bench. The ramp
+       cross-check runs on dor4_1's schematic at tt. Both are in pytest. Not run on the
+       dor16 cells' extracted netlists, which do not exist yet.
    * - R3
      - Tables taken with every other input low are much faster than the slowest side
        state that signoff's arcs check simulates. Without a rule on the word lines that
@@ -172,12 +175,19 @@ forward with the test or run that must show each fix.
        setting its delay (section 3).
      - The specification's margin and contention rows at tt and ss in CI, and at ff, sf
        and fs in ``make corners``.
-     - Not run, since the delayed cells of section 3 and their benches of section 7 are
-       not built.
+     - The keeper sizing study ran both rows on the schematics of dor8_1 and dor16_2 at
+       all five corners. With the chosen buffer of two unstacked stages the buffer's
+       delay runs from 34 ps at ff to 66 ps at ss, and the margin stays between 94 ps and
+       286 ps (Circuits and layouts, Sizes of dor8_1 and dor16_2). Not run on extracted
+       netlists, since the delayed cells have no layout yet.
 
 The first review left one question to simulation. A schematic probe while planning gave a
 UGDN of 0.56 V for a sixteen-input gate with a 0.42/1.0 keeper at ss, close to the
 specification's 500 mV, and only the extracted bench of the dor16 cells can settle it.
+On dor16_2's schematic with wiring loads, the keeper sizing study found a least noise
+margin over its five corners of 545 mV with the starting keeper and 578 mV with the
+chosen keeper of ratio 0.2, which gives 625 mV at ss. The extracted figures wait for the
+layout.
 
 Second review
 -------------
