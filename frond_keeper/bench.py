@@ -1,14 +1,13 @@
 """The specification bench of one cell, run by signoff once per corner."""
 
 import os
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from frond_keeper import full_name, short_name
+from frond_keeper import short_name
 from frond_keeper.circuits import PFET_HVT, CatalogueError, circuit as build_circuit
 from frond_keeper.measure import MeasureError, crossing, integral, peak, unity_gain_point, value_at
 from frond_keeper.spice import Session, SimulationError
@@ -239,9 +238,9 @@ class Bench:
     def _keeper(self, waves, tag):
         return waves[KEEPER_CURRENT.format(instance=f"x{tag}", device=self.netlist.keeper.lower())]
 
-    def _rise_delay(self, waves, trigger, target, after):
+    def _rise_delay(self, waves, trigger, target):
         half = self.vdd / 2
-        start = crossing(waves.time, waves[trigger], half, "rise", after=after, name=trigger)
+        start = crossing(waves.time, waves[trigger], half, "rise", name=trigger)
         end = crossing(waves.time, waves[target], half, "rise", after=start, name=target)
         return end - start
 
@@ -276,7 +275,7 @@ class Bench:
         figures["energy_clk"] = supply_energy(time, clock_current, self.vdd, rise - EDGE / 2,
                                               fall - EDGE / 2, f"vclk_{tag}")
         if self.deck.delayed:
-            figures["buffer"] = self._rise_delay(waves, f"clk_{tag}", f"x{tag}.clkd", None)
+            figures["buffer"] = self._rise_delay(waves, f"clk_{tag}", f"x{tag}.clkd")
         return figures
 
     # the runs

@@ -12,7 +12,7 @@ from frond_keeper.bench import (Bench, BenchError, Deck, dc_margin, gated_copy, 
                                 slowest_input, supply_energy)
 from frond_keeper.circuits import circuit
 from frond_keeper.measure import MeasureError, unity_gain_point
-from frond_keeper.spice import Session, SimulationError, model_header
+from frond_keeper.spice import Session, model_header
 
 CASES = Path(__file__).parent / "cases" / "bench"
 CELLS = Path(__file__).parents[1] / "cells"
