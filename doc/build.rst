@@ -154,8 +154,9 @@ extraction's ``-j`` saw two. Both ran without ``PYTHONDONTWRITEBYTECODE``, and n
 left a file outside build/. The install stage fetches klayout, numpy and pytest from
 PyPI. pytest ran 531 tests in each, and the simulations of the bench, engine and
 cross-check tests take most of its time. Both runs ended with SIGNOFF OPEN, with routed,
-liberty, arcs and spec open as signoff/pending lists them. The later commits change only
-the documents.
+liberty, arcs and spec open as signoff/pending lists them. The later commits change the
+documents, and drop two unused imports and a parameter that was always None from the
+bench.
 
 Characterisation and the routed block are not part of the build yet, so CI prints no
 time for them.
