@@ -73,8 +73,8 @@ forward with the test or run that must show each fix.
        carry plain li1 labels, which the LEF leaves out (sections 1 and 10).
      - signoff faults, all four entries caught.
      - The fourth entry, the redundant-contact case of L4, was caught in the sign-off run
-       recorded under Build. The other three need dor8_1, dmux8_1 and their benches,
-       which are not built, so they have not been run.
+       recorded under Build. The other three need the layouts of dor8_1 and dmux8_1,
+       which are not drawn yet, so they have not been run.
    * - R5
      - A generator change moves pin A2 of dor8_1. A build that writes the committed LEF
        in place makes the rebuilt check compare the file with itself, so the stale LEF
