@@ -9,7 +9,8 @@ import numpy as np
 
 from frond_keeper import short_name
 from frond_keeper.circuits import PFET_HVT, CatalogueError, circuit as build_circuit
-from frond_keeper.measure import MeasureError, crossing, integral, peak, unity_gain_point, value_at
+from frond_keeper.measure import (MeasureError, crossing, delay, integral, peak, unity_gain_point,
+                                  value_at)
 from frond_keeper.spice import Session, SimulationError
 
 # bench conditions of plan section 7, in seconds, farads and volts
@@ -238,12 +239,6 @@ class Bench:
     def _keeper(self, waves, tag):
         return waves[KEEPER_CURRENT.format(instance=f"x{tag}", device=self.netlist.keeper.lower())]
 
-    def _rise_delay(self, waves, trigger, target):
-        half = self.vdd / 2
-        start = crossing(waves.time, waves[trigger], half, "rise", name=trigger)
-        end = crossing(waves.time, waves[target], half, "rise", after=start, name=target)
-        return end - start
-
     def _cycle(self, waves, tag):
         """Every figure of one instance's two clock cycles, in seconds, amperes, coulombs and joules."""
         time, half = waves.time, self.vdd / 2
@@ -275,7 +270,9 @@ class Bench:
         figures["energy_clk"] = supply_energy(time, clock_current, self.vdd, rise - EDGE / 2,
                                               fall - EDGE / 2, f"vclk_{tag}")
         if self.deck.delayed:
-            figures["buffer"] = self._rise_delay(waves, f"clk_{tag}", f"x{tag}.clkd")
+            figures["buffer"] = delay(time, clock, waves.voltage(f"x{tag}.clkd"), trigger_level=half,
+                                      target_level=half, trigger_edge="rise", target_edge="rise",
+                                      names=(f"clk_{tag}", f"x{tag}.clkd"))
         return figures
 
     # the runs
