@@ -155,8 +155,8 @@ left a file outside build/. The install stage fetches klayout, numpy and pytest 
 PyPI. pytest ran 531 tests in each, and the simulations of the bench, engine and
 cross-check tests take most of its time. Both runs ended with SIGNOFF OPEN, with routed,
 liberty, arcs and spec open as signoff/pending lists them. The later commits change the
-documents, and drop two unused imports and a parameter that was always None from the
-bench.
+documents and tidy the bench, which now takes the buffer delay from the measurement
+module and carries no unused import. Its figures are unchanged.
 
 Characterisation and the routed block are not part of the build yet, so CI prints no
 time for them.
