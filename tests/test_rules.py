@@ -61,7 +61,7 @@ def kit_text(*parts):
 
 def stated_name(rule):
     """The name under which the kit file that the row cites states its number."""
-    named = re.search(r"\(named (\S+) there", rule.source)
+    named = re.search(r"\(named (.+?) there", rule.source)
     return named.group(1) if named else rule.name
 
 

@@ -22,6 +22,7 @@ class Strip:
     min_width: float = 0.0
     most_licons: int = 0
     licon_align: str = "centre"
+    licon_side: str = "near"
 
 
 @dataclass
@@ -175,10 +176,13 @@ class Row:
             if high - low < contact - 1e-9:
                 raise ValueError(f"strip {index} of the {self.name} holds no licon ({high - low:.3f} um)")
             x0 = snap((low + high - contact) / 2) if placed.strip.licon_align == "centre" else None
+
+            # an end strip's licon sits by its gate, or at the far side when a wire rises from it
+            far = placed.strip.licon_side == "far"
             if left is None:
-                x0 = snap(high - contact)
+                x0 = snap(low if far else high - contact)
             elif right is None:
-                x0 = snap(low)
+                x0 = snap(high - contact if far else low)
             elif x0 is None:
                 x0 = snap(low)
 
