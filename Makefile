@@ -1,8 +1,5 @@
-CENTRAL_CELLS = dor4_1
+CENTRAL_CELLS = dor4_1 dor8_1 dor16_2
 OTHER_CELLS =
-
-# cells without a floorplan yet, for which the build writes the CDL alone
-SCHEMATIC_CELLS = dor8_1 dor16_2
 
 CONFIG = signoff/frond_keeper.toml
 BASE_PYTHON = python3
@@ -39,7 +36,6 @@ endef
 
 library: install
 	$(MAKE) build-cells CELLS="$(CENTRAL_CELLS)"
-	$(if $(strip $(SCHEMATIC_CELLS)),$(call timed,schematic ($(strip $(SCHEMATIC_CELLS))),$(FROND_KEEPER) schematic $(SCHEMATIC_CELLS)))
 	$(if $(strip $(OTHER_CELLS)),$(MAKE) build-cells CELLS="$(OTHER_CELLS)")
 
 build-cells: install

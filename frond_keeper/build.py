@@ -2,9 +2,8 @@
 
 from dataclasses import dataclass
 
-from frond_keeper import short_name
 from frond_keeper.circuits import circuit as build_circuit
-from frond_keeper.layout.draw import SITES, draw_cell
+from frond_keeper.layout.draw import draw_cell
 from frond_keeper.redundancy import redundancy_report, write_report
 from frond_keeper.rules import load_rules
 from frond_keeper.template import CELL_HEIGHT
@@ -14,7 +13,6 @@ from frond_keeper.views.verilog import write_verilog
 
 LAYOUT_COMMAND = "frond-keeper layout"
 MODELS_COMMAND = "frond-keeper views"
-SCHEMATIC_COMMAND = "frond-keeper schematic"
 
 
 @dataclass
@@ -35,8 +33,6 @@ def fallback_text(cell, fallbacks):
 def build_layout(cell, paths):
     """GDS, CDL, LEF, fallback log and redundancy report of one catalogue cell."""
     circuit = build_circuit(cell)
-    if circuit.params.style == "delayed":
-        raise ValueError(f"{cell}: the delayed floorplan is not drawn yet ({SCHEMATIC_COMMAND} writes its CDL)")
     gds = paths.gds(cell)
     drawn = draw_cell(circuit, load_rules(), gds)
 
@@ -55,13 +51,3 @@ def build_layout(cell, paths):
 def build_models(cell, paths):
     """The Verilog model of one catalogue cell; returns its path."""
     return write_verilog(build_circuit(cell), paths.built("verilog", cell), MODELS_COMMAND)
-
-
-def build_schematic(cell, paths):
-    """The CDL alone of a catalogue cell that has no layout yet; returns its path."""
-    circuit = build_circuit(cell)
-
-    # the CDL of a drawn cell comes from the layout build, which names itself in the file
-    if short_name(cell) in SITES:
-        raise ValueError(f"{cell} has a layout, so {LAYOUT_COMMAND} writes its CDL")
-    return write_cdl(circuit, paths.built("cdl", cell), SCHEMATIC_COMMAND)

@@ -56,15 +56,6 @@ def command_redundancy(args):
     return 1 if failed else 0
 
 
-def command_schematic(args):
-    from frond_keeper.build import build_schematic
-    paths = Paths(args.root)
-    for cell in _cells(args.cells):
-        path = build_schematic(cell, paths)
-        print(f"{cell}: wrote {path}")
-    return 0
-
-
 def command_views(args):
     from frond_keeper.build import build_models
     paths = Paths(args.root)
@@ -90,10 +81,6 @@ def parser():
                             help="fail on a single contact where the geometry has room for a second, "
                                  "and on a node that carries no label")
     redundancy.set_defaults(run=command_redundancy)
-
-    schematic = commands.add_parser("schematic", help="CDL alone of catalogue cells that have no layout yet")
-    schematic.add_argument("cells", nargs="+", help="cells by short or full name")
-    schematic.set_defaults(run=command_schematic)
 
     views = commands.add_parser("views", help="Verilog models of catalogue cells")
     views.add_argument("cells", nargs="*")

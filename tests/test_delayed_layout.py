@@ -1,0 +1,143 @@
+import dataclasses
+
+import klayout.db as db
+import pytest
+
+from frond_keeper import template as t
+from frond_keeper.build import build_layout
+from frond_keeper.circuits import build, circuit, load_catalogue
+from frond_keeper.layout import layers
+from frond_keeper.layout.canvas import Canvas
+from frond_keeper.layout.delayed import DelayedFloorplan
+from frond_keeper.paths import Paths
+from frond_keeper.rules import load_rules
+from frond_keeper.views.lef import read_pins
+
+RULES = load_rules()
+INNER = {"DYN", "FOOT", "FOOTU", "CLKB", "CLKD", "KB", "KX"}
+
+
+@pytest.fixture(scope="module", params=["dor8_1", "dor16_2"])
+def built(request, tmp_path_factory):
+    cell = request.param
+    root = tmp_path_factory.mktemp(cell)
+    result = build_layout(cell, Paths(root))
+    layout = db.Layout()
+    layout.read(str(Paths(root).gds(cell)))
+    return cell, result, layout, layout.top_cell(), Paths(root)
+
+
+def region(layout, cell, spec):
+    return db.Region(cell.begin_shapes_rec(layout.layer(*spec))).merged()
+
+
+def texts(layout, cell, spec):
+    return [(shape.text.string, shape.text.x / 1000, shape.text.y / 1000)
+            for shape in cell.shapes(layout.layer(*spec)).each() if shape.is_text()]
+
+
+def um(box):
+    return (box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000)
+
+
+def inputs(cell):
+    return [f"A{i}" for i in range(circuit(cell).params.fan_in)]
+
+
+def test_cell_is_a_whole_number_of_sites(built):
+    _, result, layout, cell, _ = built
+    assert result.width == t.cell_width(result.sites)
+    assert um(region(layout, cell, layers.PR_BOUNDARY).bbox()) == (0, 0, result.width, 5.44)
+    assert result.fallbacks == []
+
+
+def test_labels_name_every_port_and_inner_net(built):
+    name, _, layout, cell, _ = built
+    labels = [text[0] for text in texts(layout, cell, layers.LI1_LABEL)]
+    assert sorted(labels) == sorted(["CLK", "Z", *inputs(name), *INNER])
+
+
+def test_lef_leaves_the_inner_labels_out(built):
+    name, _, _, _, paths = built
+    _, _, pins, _ = read_pins(paths.gds(name), name)
+    assert {pin.name for pin in pins} == {"CLK", "Z", "VPWR", "VGND", "VPB", "VNB", *inputs(name)}
+    text = paths.built("lef", name).read_text()
+    assert not any(f"PIN {net}\n" in text for net in INNER)
+
+
+def test_each_input_pin_covers_two_y_tracks_on_an_x_track_of_its_own_half(built):
+    name, result, layout, cell, _ = built
+    pins = {text[0]: (text[1], text[2]) for text in texts(layout, cell, layers.LI1_LABEL)}
+    boxes = [um(p.bbox()) for p in region(layout, cell, layers.LI1_PIN).each()]
+    tracks = {False: [], True: []}
+    for net in [*inputs(name), "CLK", "Z"]:
+        x, y = pins[net]
+        box = next(b for b in boxes if b[0] <= x <= b[2] and b[1] <= y <= b[3])
+        covered = [ty for ty in t.track_ys() if box[1] <= ty <= box[3]]
+        assert x in t.track_xs(result.width) and len(covered) >= 2, net
+        tracks[y > t.VPWR_Y].append(x)
+    for half in tracks.values():
+        assert len(half) == len(set(half))
+
+
+def test_middle_li1_rail_has_one_break_for_dyn(built):
+    _, result, layout, cell, _ = built
+    rail = db.Region(db.DBox(0, t.VPWR_Y - 0.085, result.width, t.VPWR_Y + 0.085).to_itype(0.001))
+    pieces = (region(layout, cell, layers.LI1) & rail).merged()
+    crossing = [um(p.bbox()) for p in pieces.each() if um(p.bbox())[1] < t.VPWR_Y - 0.085 + 1e-9
+                and um(p.bbox())[3] > t.VPWR_Y + 0.085 - 1e-9]
+    assert len(crossing) == 3
+    labels = [text for text in texts(layout, cell, layers.LI1_LABEL) if text[0] == "DYN"]
+    assert len(labels) == 1 and labels[0][2] == t.VPWR_Y
+
+
+def test_inner_met1_is_the_two_foot_straps_and_the_dyn_strap(built):
+    _, result, layout, cell, _ = built
+    rails = db.Region([db.DBox(0, y - 0.24, result.width, y + 0.24).to_itype(0.001) for y in (0, 2.72, 5.44)])
+    inner = [um(p.bbox()) for p in (region(layout, cell, layers.MET1) - rails).each()]
+    assert len(inner) == 3
+    assert sum(1 for box in inner if box[3] < t.VPWR_Y) == 2
+
+
+def test_hvtp_encloses_the_keeper_and_clears_the_other_pfets(built):
+    # the kit's decks do not check hvtp.3 and hvtp.4 inside areaid.sc (see test_layout)
+    _, _, layout, cell, _ = built
+    hvtp = region(layout, cell, layers.HVTP)
+    gates = region(layout, cell, layers.POLY) & region(layout, cell, layers.DIFF) & region(layout, cell, layers.NWELL)
+    keeper = gates.interacting(hvtp)
+    assert keeper.count() == 1
+    assert (keeper.sized(round(RULES.relaxed("hvtp.3") / 0.001)) - hvtp).is_empty()
+    others = gates.not_interacting(hvtp)
+    assert hvtp.separation_check(others, round(RULES.relaxed("hvtp.4") / 0.001)).count() == 0
+
+
+def test_clock_spine_joins_both_footers(built):
+    _, _, layout, cell, _ = built
+    poly = region(layout, cell, layers.POLY)
+    nfets = region(layout, cell, layers.POLY) & region(layout, cell, layers.DIFF) - region(layout, cell, layers.NWELL)
+    spine = [p for p in poly.each() if um(p.bbox())[1] < 0.3 and um(p.bbox())[3] > 5.1]
+    assert len(spine) == 1
+    footers = nfets.interacting(db.Region(spine[0]))
+    assert sum(1 for g in footers.each() if um(g.bbox())[3] < 1) >= 2
+    assert sum(1 for g in footers.each() if um(g.bbox())[1] > 4.4) == 1
+
+
+def changed(cell, **values):
+    params = dataclasses.replace(load_catalogue()[cell], **values)
+    return build(cell, params)
+
+
+@pytest.mark.parametrize("values, message", [
+    ({"buffer_stages": 4}, "two unstacked stages, not 4 of 1"),
+    ({"buffer_stack": 2}, "two unstacked stages, not 2 of 2"),
+    ({"drive": 4}, "drive 1 or 2, not 4"),
+    ({"fan_in": 9}, "even fan-in, not 9"),
+])
+def test_circuits_the_floorplan_does_not_draw_fail(values, message):
+    with pytest.raises(ValueError, match=message):
+        DelayedFloorplan(changed("dor8_1", **values), RULES, Canvas("x")).build()
+
+
+def test_conventional_circuit_fails():
+    with pytest.raises(ValueError, match="draws the delayed OR only"):
+        DelayedFloorplan(circuit("dor4_1"), RULES, Canvas("x"))
