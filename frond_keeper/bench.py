@@ -133,9 +133,13 @@ class Instance:
 
 
 class Deck:
-    """The bench's one deck: every instance, every source and the saved vectors."""
+    """A deck of the bench: its instances, every source and the saved vectors.
 
-    def __init__(self, circuit, netlist, header, netlist_line):
+    Each run takes a deck of only the instances that it reads, since ngspice's time grows with
+    the devices of an extracted netlist; the instances do not touch one another.
+    """
+
+    def __init__(self, circuit, netlist, header, netlist_line, only=None):
         self.circuit = circuit
         self.netlist = netlist
         self.inputs = [port for port in circuit.ports if port.startswith("A")]
@@ -143,6 +147,7 @@ class Deck:
         self.load = LOAD_PER_DRIVE * circuit.params.drive
         self.header = header
         self.netlist_line = netlist_line
+        self.only = only
         self.instances = []
         self.lines = []
         self.saved = []
@@ -159,6 +164,8 @@ class Deck:
             self._instance("noise", netlist.name, {name: "noise" for name in self.inputs})
 
     def _instance(self, tag, cell, inputs):
+        if self.only is not None and tag not in self.only:
+            return
         self.instances.append(Instance(tag, cell, inputs))
         nodes = {"CLK": f"clk_{tag}", "Z": f"z_{tag}", "VPWR": f"vpwr_{tag}", "VGND": "0",
                  "VPB": f"vpwr_{tag}", "VNB": "0"}
@@ -198,7 +205,7 @@ class Deck:
 
     def text(self):
         lines = [f"* bench of {self.netlist.name}", *self.header, self.netlist_line]
-        if self.delayed:
+        if any(instance.tag == "gated" for instance in self.instances):
             lines += gated_copy(self.netlist)
         parameters = {"clock_held": 0, "noise_amplitude": 0, "pulse_at": 0}
         parameters.update({f"swept_s{index}": 0 for index in range(len(self.inputs))})
@@ -228,8 +235,13 @@ class Bench:
         self.circuit = circuit
         self.vdd = vdd
         self.netlist = read_netlist(netlist_text, circuit.name, where)
-        self.deck = Deck(circuit, self.netlist, header, netlist_line)
+        self.header, self.netlist_line = header, netlist_line
+        self.folder, self.name = folder, name
+        transient = [f"s{index}" for index in range(circuit.params.fan_in)] + ["all"]
+        self.deck = Deck(circuit, self.netlist, header, netlist_line, only=transient)
         self.session = Session(self.deck.text(), folder, name)
+        self.sweep_session = None
+        self.delayed_session = None
         self.figures = {}
         self.slowest = None
         self.one = None
@@ -278,7 +290,7 @@ class Bench:
     # the runs
 
     def transients(self):
-        waves = self.session.tran(1e-12, STOP, MAX_STEP)
+        waves = self.session.tran(MAX_STEP, STOP, MAX_STEP)
         singles = [self._cycle(waves, f"s{index}") for index in range(len(self.deck.inputs))]
         every = self._cycle(waves, "all")
         slowest = slowest_input([figures["clk_z"] for figures in singles])
@@ -311,10 +323,15 @@ class Bench:
                              f"which the transients find")
 
         # CLK held high through a source that stands at 0 V in transients
+        if self.sweep_session is None:
+            self.sweep_deck = Deck(self.circuit, self.netlist, self.header, self.netlist_line,
+                                   only=[f"s{self.slowest}", "all"])
+            self.sweep_session = Session(self.sweep_deck.text(), self.folder, f"{self.name}_sweep")
+        session = self.sweep_session
         single = f"swept_s{self.slowest}"
-        self.session.alter(clock_held=self.vdd, **{single: 1})
-        sweep = self.session.dc("vsweep", 0, self.vdd, SWEEP_STEP)
-        self.session.alter(clock_held=0, **{single: 0})
+        session.alter(clock_held=self.vdd, **{single: 1})
+        sweep = session.dc("vsweep", 0, self.vdd, SWEEP_STEP)
+        session.alter(clock_held=0, **{single: 0})
 
         swept = sweep.voltage("sweep")
         one = dc_margin(swept, sweep.voltage(f"z_s{self.slowest}"), self.vdd, f"s{self.slowest}")
@@ -325,8 +342,12 @@ class Bench:
 
     def delayed(self):
         """Window and contention ratio on the output-gated copy, then the noise pulse."""
-        self.session.alter(**{f"gate{self.slowest}": self.vdd})
-        waves = self.session.tran(1e-12, FIRST_CLOCK + EVALUATION, MAX_STEP)
+        if self.delayed_session is None:
+            deck = Deck(self.circuit, self.netlist, self.header, self.netlist_line, only=["gated", "noise"])
+            self.delayed_session = Session(deck.text(), self.folder, f"{self.name}_delayed")
+        session = self.delayed_session
+        session.alter(**{f"gate{self.slowest}": self.vdd})
+        waves = session.tran(MAX_STEP, FIRST_CLOCK + EVALUATION, MAX_STEP)
         time, half = waves.time, self.vdd / 2
         rise = crossing(time, waves.voltage("clk_gated"), half, "rise", name="clk_gated")
         end = rise + EVALUATION
@@ -341,8 +362,8 @@ class Bench:
         self.figures["contention_ratio"] = self.one["peak"] / highest
 
         # noise pulse after the window
-        self.session.alter(noise_amplitude=NOISE_AMPLITUDE, pulse_at=FIRST_CLOCK + window + NOISE_DELAY)
-        waves = self.session.tran(1e-12, FIRST_CLOCK + EVALUATION, MAX_STEP)
+        session.alter(noise_amplitude=NOISE_AMPLITUDE, pulse_at=FIRST_CLOCK + window + NOISE_DELAY)
+        waves = session.tran(MAX_STEP, FIRST_CLOCK + EVALUATION, MAX_STEP)
         rise = crossing(waves.time, waves.voltage("clk_noise"), half, "rise", name="clk_noise")
         end = rise + EVALUATION - EDGE / 2
         dynamic = value_at(waves.time, waves.voltage("xnoise.dyn"), end, name="dyn of xnoise")
@@ -353,7 +374,8 @@ class Bench:
         self.noise_margin()
         if self.deck.delayed:
             self.delayed()
-        self.figures["runs"] = self.session.runs
+        sessions = (self.session, self.sweep_session, self.delayed_session)
+        self.figures["runs"] = sum(session.runs for session in sessions if session is not None)
         return self.figures
 
 

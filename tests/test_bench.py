@@ -277,11 +277,11 @@ def test_noise_sweep_starts_from_the_state_that_the_nodeset_gives(tmp_path):
     tested.noise_margin()
     assert tested.figures["ugdn_mv"] > 500
 
-    # every instance discharged, DYN at 0 V and Z at VDD
-    text = tested.deck.text()
+    # both swept instances discharged, DYN at 0 V and Z at VDD
+    text = tested.sweep_deck.text()
     precharged = next(line for line in text.splitlines() if line.startswith(".nodeset "))
     discharged = ".nodeset " + " ".join(f"v(x{instance.tag}.dyn)=0 v(z_{instance.tag})={{vdd}}"
-                                        for instance in tested.deck.instances)
-    tested.session = Session(text.replace(precharged, discharged), tmp_path, "dor8_1_ff_discharged")
+                                        for instance in tested.sweep_deck.instances)
+    tested.sweep_session = Session(text.replace(precharged, discharged), tmp_path, "dor8_1_ff_discharged")
     with pytest.raises(BenchError, match="did not start from the precharged state"):
         tested.noise_margin()

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from frond_keeper.bench import (EDGE, EVALUATION, KEEPER_CURRENT, Bench, contention,
+from frond_keeper.bench import (EDGE, EVALUATION, KEEPER_CURRENT, MAX_STEP, Bench, contention,
                                 supply_energy)
 from frond_keeper.circuits import circuit
 from frond_keeper.measure import unity_gain_point
@@ -67,21 +67,22 @@ def test_delayed_figures_against_meas(dor8_1):
     dor8_1.delayed()
     figures = dor8_1.figures
 
-    # the noise run is the last: its pulse starts 50 ps after the window, and DYN is read at
-    # the start of CLK's falling edge
-    start = dor8_1.session.measure("start", "when v(noise)=0.01 rise=1")
-    assert (start - 1e-9) * 1e12 == pytest.approx(figures["window_ps"] + 50, abs=1.0)
-    ending = dor8_1.session.measure("ending", f"find v(xnoise.dyn) at={1e-9 + EVALUATION - EDGE / 2}")
+    # the noise run is the last in the session of the gated and noise copies: its pulse starts
+    # 50 ps after the window, and DYN is read at the start of CLK's falling edge
+    # (v(noise) reaches 10 mV a fiftieth of the way up its 50 ps edge, 1 ps after the start)
+    start = dor8_1.delayed_session.measure("start", "when v(noise)=0.01 rise=1")
+    assert (start - 1e-9) * 1e12 == pytest.approx(figures["window_ps"] + 50 + 1, abs=0.5)
+    ending = dor8_1.delayed_session.measure("ending", f"find v(xnoise.dyn) at={1e-9 + EVALUATION - EDGE / 2}")
     assert figures["pulse_dyn_end_pct"] == pytest.approx(ending / VDD * 100, abs=0.01)
 
     # the window read again by .meas on the gated run: the keeper's peak, then its fall to a tenth
     current = KEEPER_CURRENT.format(instance="xgated", device="xmk")
-    dor8_1.session.alter(noise_amplitude=0, pulse_at=0)
-    dor8_1.session.tran(1e-12, 3e-9, 2e-12)
-    highest = dor8_1.session.measure("highest", f"max {current} from=1n to=3n")
-    at = dor8_1.session.measure("at", f"when {current}={highest * 0.999} rise=1 from=1n")
-    end = dor8_1.session.measure("end", f"when {current}={highest * 0.1} fall=1 td={at}")
-    rise = dor8_1.session.measure("rise", f"when v(clk_gated)={VDD / 2} rise=1")
+    dor8_1.delayed_session.alter(noise_amplitude=0, pulse_at=0)
+    dor8_1.delayed_session.tran(MAX_STEP, 3e-9, MAX_STEP)
+    highest = dor8_1.delayed_session.measure("highest", f"max {current} from=1n to=3n")
+    at = dor8_1.delayed_session.measure("at", f"when {current}={highest * 0.999} rise=1 from=1n")
+    end = dor8_1.delayed_session.measure("end", f"when {current}={highest * 0.1} fall=1 td={at}")
+    rise = dor8_1.delayed_session.measure("rise", f"when v(clk_gated)={VDD / 2} rise=1")
     assert figures["window_ps"] == pytest.approx((end - rise) * 1e12, abs=1.0)
     assert figures["margin_ps"] == pytest.approx(figures["window_ps"] - figures["buffer_ps"], abs=1e-6)
     assert figures["contention_ratio"] == pytest.approx(
