@@ -201,6 +201,28 @@ def test_deck_of_dor8_1_adds_the_gated_copy_and_the_noise_instance():
     assert {"v(xs0.clkd)", "@m.xgated.xmk.msky130_fd_pr__pfet_01v8_hvt[id]"} <= set(built.saved)
 
 
+def test_deck_of_some_instances_holds_only_those():
+    sized = circuit("dor8_1")
+    swept = Deck(sized, netlist(DOR8_1, sized.name), ["* models"], f".include {DOR8_1}", only=["s5", "all"])
+    assert [instance.tag for instance in swept.instances] == ["s5", "all"]
+    lines = swept.text().splitlines()
+    assert not any(line.startswith(("xs0 ", "xgated ", "xnoise ", ".subckt")) for line in lines)
+    assert next(line for line in lines if line.startswith(".nodeset ")) == \
+        ".nodeset v(xs5.dyn)={vdd} v(z_s5)=0 v(xall.dyn)={vdd} v(z_all)=0"
+
+    # the gated copy's subcircuit comes with its instance
+    delayed = Deck(sized, netlist(DOR8_1, sized.name), ["* models"], f".include {DOR8_1}", only=["gated", "noise"])
+    assert [instance.tag for instance in delayed.instances] == ["gated", "noise"]
+    assert delayed.text().splitlines()[3] == gated_copy(delayed.netlist)[0]
+
+
+def test_bench_runs_each_part_on_its_own_deck(tmp_path):
+    tested = Bench(circuit("dor8_1"), DOR8_1.read_text(), model_header("tt", 25, VDD), f".include {DOR8_1}",
+                   VDD, tmp_path, "dor8_1")
+    assert [instance.tag for instance in tested.deck.instances] == [*(f"s{index}" for index in range(8)), "all"]
+    assert tested.sweep_session is None and tested.delayed_session is None
+
+
 def test_port_the_bench_cannot_drive_fails():
     with pytest.raises(BenchError, match=r"frond_keeper__dor4_1: the bench does not know how to drive "
                                          r"ports \['SLEEP'\]"):

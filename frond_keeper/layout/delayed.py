@@ -237,12 +237,9 @@ class DelayedFloorplan:
 
         # upper keeper logic: precharge on the spine, then keeper and inverter with the keeper over the finger
         drive = circuit.params.drive
-        precharge = circuit.device("MP")
-        if precharge.fingers == 1:
-            island_a = [Strip("VPWR"), _gate(circuit, "MP.0", device="MP"), Strip("DYN")]
-            island_b = [Strip("DYN")]
-        else:
-            island_a = [Strip("VPWR"), _gate(circuit, "MP.0", device="MP"), Strip("DYN")]
+        island_a = [Strip("VPWR"), _gate(circuit, "MP.0", device="MP"), Strip("DYN")]
+        island_b = [Strip("DYN")]
+        if circuit.device("MP").fingers == 2:
             island_b = [Strip("VPWR"), _gate(circuit, "MP.1", device="MP"), Strip("DYN")]
         island_b += [_gate(circuit, "MK"), Strip("VPWR")]
         inverter_n = [Strip("VGND")]
