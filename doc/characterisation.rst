@@ -36,11 +36,10 @@ Benches
 
 Each cell's bench is the command ``build/venv/bin/python -m frond_keeper.bench CELL``,
 which signoff runs once per corner as a ``command`` bench on the netlist that ``signoff
-extract`` wrote. The bench
-reads the cell's subcircuit from ``$SIGNOFF_NETLIST``, writes one deck that includes
-``$SIGNOFF_HEADER`` and the netlist, runs it in one engine session in ``$SIGNOFF_DIR`` and
-prints one ``name = value`` line for each figure. It exits with 1 when any run or
-measurement fails.
+extract`` wrote. The bench reads the cell's subcircuit from ``$SIGNOFF_NETLIST``, writes
+its decks, each of which includes ``$SIGNOFF_HEADER`` and the netlist, runs each in an
+engine session of its own in ``$SIGNOFF_DIR`` and prints one ``name = value`` line for
+each figure. It exits with 1 when any run or measurement fails.
 
 .. list-table:: Bench conditions
    :header-rows: 1
@@ -55,18 +54,24 @@ measurement fails.
    * - load on Z
      - 9 fF per unit of drive
    * - time step
-     - at most 2 ps
+     - 2 ps
    * - noise sweep
      - 0 V to VDD in 5 mV steps
 
-The deck holds one instance of the cell for each data input, driven alone, and one for
-the all-ones read. Each instance has its own VPWR and CLK sources and its own load, so
+The transient's deck holds one instance of the cell for each data input, driven alone,
+and one for the all-ones read. Each instance has its own VPWR and CLK sources and its own load, so
 that its supply and clock currents are its own. A data input rises 500 ps before the
 first CLK edge and falls 500 ps after CLK falls, and rises again 500 ps into the second
 evaluation, which gives the data-to-Z delay. The slowest single input is the one with the
-greatest CLK-to-Z delay, and the single-input figures are that input's. A delayed cell's
-deck adds the output-gated copy, in which the keeper's gate is rewired to Z, and an
-instance that takes the noise pulse. The cell's own netlist is never edited.
+greatest CLK-to-Z delay, and the single-input figures are that input's. The noise sweep
+runs on a deck of that input's instance and the all-ones one. A delayed cell's bench adds
+a deck of the output-gated copy, in which the keeper's gate is rewired to Z, and an
+instance that takes the noise pulse. The cell's own netlist is never edited. The
+instances meet only at ideal sources and ground, so a deck of fewer instances gives the
+same figures, while ngspice's time on an extracted netlist grows with its devices. On
+dor8_1's extraction at tt, in a probe made when the decks were split, the split bench
+gave the noise margin to within 0.001 mV and the window to within 0.01 ps of the earlier
+bench, which ran one deck with ngspice's step at 1 ps, and took 96 s instead of 229 s.
 
 A dor4_1 bench makes two runs, a transient and the noise sweep. A delayed cell's bench
 makes two more, the output-gated copy with the slowest input high and the noise pulse.

@@ -4,8 +4,8 @@ Circuits and layouts
 Each cell is described once, in ``frond_keeper/catalogue.toml``, as a style, a kind, a
 fan-in, a drive, a keeper ratio and device sizes. ``frond_keeper/circuits.py`` turns that
 description into sized devices, and both the CDL and the layout are generated from it.
-This page covers the cells that are built so far. dor4_1 has a circuit and a layout, and
-dor8_1 and dor16_2 have a circuit and a CDL schematic.
+This page covers the cells that are built so far, dor4_1, dor8_1 and dor16_2, each with a
+circuit and a layout.
 
 Conventional domino OR
 ----------------------
@@ -327,10 +327,86 @@ dor4_1 misses the library's own target of 6 sites at most, and three things hold
 of poly and poly.2 at its relaxed value) and the li1 over each strip set. The upper pfet
 row is 2.68 um long, mostly for the keeper's 1.0 um gate and the hvtp spacing on each
 side of it. And the outer li1 rails cannot carry a signal, because the cell in the row
-above or below draws its own li1 rail across the shared edge. The wide cells use all four
-bands, with half of the pull-down network and its own footer fingers in each nfet band
-(frond-keeper architecture, section 4, Floorplans). dor4_1 is redrawn on that floorplan
-if it comes out narrower there.
+above or below draws its own li1 rail across the shared edge.
+
+dor4_1 stays on this floorplan. On the four-band floorplan half of its network, two
+inputs with their footer, is a row of 2.035 um, and the output stage of MP, MK and MZP
+beside it a pfet row of 2.68 um that starts 0.3 um before the footer's column, so the cell
+would end near 4.26 um, 10 sites against its 8 now.
+
+Floorplan of dor8_1 and dor16_2
+-------------------------------
+
+``frond_keeper/layout/delayed.py`` draws the delayed cells on the four-band floorplan of
+the plan (frond-keeper architecture, section 4, Floorplans). Each hd row holds half of
+the pull-down network at its left, and the upper half mirrors the lower one in the same
+columns. Each half is one nfet row, FOOT, MN0, DYN, MN1, FOOT and so on, closed by the
+half's footer and a VGND strip. As in dor4_1, FOOT (FOOTU above) joins on a met1 strap low
+in the band, DYN on a li1 bus above the row, and the input pads, two licons each, stand
+in one row above the bus at a gate pitch of 0.51 um.
+
+Both footers stand on one column. A single poly line, the clock spine, runs from MF
+through the precharge pfet MP, which stands on it in the upper pfet band, to MFU, and
+carries the CLK pad in the lower row. A poly bridge from the spine feeds the first buffer
+stage.
+
+Right of the spine the lower row holds the keeper logic in two islands, each nfet under
+its pfet on one gate. The buffer island is CLKB, MB1, VGND (VPWR above), MB2, CLKD, and
+the NAND island is VGND (KB above), M6 and M5, KX (VPWR above), M7 and M8, KB. CLKB and
+CLKD reach the next gate's pad on li1, and the NAND's output joins its three drains on a
+li1 wire above its pads. The NAND's DYN input arrives on a short met1 strap from the DYN
+riser, since li1 cannot pass the buffer's outputs. The lower pfets stand 0.03 um back
+from the VPWR rail, so that their gates' end caps keep poly.2 from those of the upper
+pfets across it.
+
+The upper row holds MP on the spine, then an island of the keeper and the inverter's
+pfet or pfets with MZN below them. The keeper sits over the gap between the two lower
+islands, and its gate poly runs down from its rail-side edge across the middle rail to a
+pad on KB in that gap. DYN rises from the lower bus to the upper one on li1 through the
+one break in the middle li1 rail, just right of the spine, which carries the DYN label.
+The upper bus reaches the precharge and keeper drains and runs on under the keeper to the
+inverter's gate pad. In dor16_2 the second precharge finger stands in the upper island
+and takes CLK on a poly bridge from the spine, and the inverter's two columns share one Z
+strip.
+
+Each input pin covers two met1 tracks in y on an x track that no other pin of its hd row
+uses. The upper pins stand above the lower ones, so each of those x tracks carries one
+pin in each row. The inner li1 labels are DYN, FOOT, FOOTU, CLKB, CLKD, KB and KX, and
+the LEF leaves them out. Inner met1 is the two FOOT straps and the DYN strap, each an
+OBS in the LEF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 14 14 22 22
+
+   * - Cell
+     - Sites
+     - Width (um)
+     - Area (um2)
+     - Target of the plan
+     - Static reference (um2)
+   * - dor8_1
+     - 15
+     - 6.90
+     - 37.54
+     - 9 sites, 22.5 um2
+     - 16.27
+   * - dor16_2
+     - 20
+     - 9.20
+     - 50.05
+     - 13 sites, 32.5 um2
+     - 31.28
+
+Both cells miss the site targets, and each target stands in signoff/pending as a goal
+row. The targets count nfet gates, one row per nfet band, and take the pfet bands as
+free. Above each half of the network, though, the FOOT mcons reach 0.96 um, the DYN bus
+takes 1.14 to 1.31 um and the input pads 1.49 to 2.17 um, and no pfet fits between those
+pads and the VPWR rail. Pads at two heights, as the plan proposes, would need 1.58 um of
+height above the bus and end inside the VPWR rail's li1. The keeper logic therefore
+takes columns of its own beside the network, 3.81 um right of the spine in dor8_1 and
+4.04 um in dor16_2, where the second precharge finger and the inverter's second column
+make the upper row the longer.
 
 Rule values
 -----------
@@ -347,6 +423,12 @@ all five rules at the minimum stops the generator with an error.
 
 No rule of dor4_1 falls back to the kit minimum, and its fallback log is empty.
 
+The four-band floorplan draws every shape at the relaxed values and finds its own width.
+With every rule that sets a row's pitch or a column's place at the kit minimum, its
+longest rows would end at 6.45 um in dor8_1 and 8.645 um in dor16_2, so both cells would
+still take 15 and 20 sites. No fallback saves a site there, and both fallback logs are
+empty.
+
 Contact redundancy
 ------------------
 
@@ -359,4 +441,6 @@ there could not say which node it is on. Both failures name the node.
 
 The report of dor4_1 lists three single contacts, each where the geometry holds only one.
 They are on the two 0.42 um strips of MZN and on the right-hand piece of the VPWR li1
-rail.
+rail. The reports of dor8_1 and dor16_2 list single licons only on the strips of the
+0.42 um buffer, NAND and MZN devices and on the NAND's KX strip, which is 0.34 um wide,
+and no single mcon. The DYN strap has two mcons at each end.
