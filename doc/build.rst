@@ -21,8 +21,7 @@ Targets
      - Installs the package into build/venv, then builds the central cells and after
        them the other cells. For each group it writes the layout, CDL, LEF and reports
        (``frond-keeper layout``), extracts the layout (``signoff extract``) and writes
-       the Verilog models (``frond-keeper views``). It also writes the CDL alone of the
-       cells that have a circuit but no layout yet (``frond-keeper schematic``).
+       the Verilog models (``frond-keeper views``).
    * - ``make views``
      - Copies build/views/cells, build/views/lef and build/views/reports over cells/,
        lef/ and reports/, after a change that moves a view. signoff's rebuilt check
@@ -44,9 +43,9 @@ signoff/pending also fails the check.
 Cells and order
 ---------------
 
-The Makefile lists the cells once, in ``CENTRAL_CELLS`` and ``OTHER_CELLS``, and the
-cells without a layout yet in ``SCHEMATIC_CELLS``. The
-library builds the central cells first and stops at the first failure, so the other
+The Makefile lists the cells once, in ``CENTRAL_CELLS`` and ``OTHER_CELLS``.
+``CENTRAL_CELLS`` holds dor4_1, dor8_1 and dor16_2, the central cells drawn so far, and
+``OTHER_CELLS`` is empty. The library builds the central cells first and stops at the first failure, so the other
 cells are built only after the central ones have passed every stage. ``make build-cells CELLS="dor4_1"`` rebuilds the
 named cells alone.
 
@@ -108,55 +107,55 @@ its budget is a defect of that stage and stands in signoff/pending until it is f
 
    * - stage
      - budget
-     - 8 cores
+     - 6 cores
      - 2 cores
    * - system packages and install
      - 3 min
-     - 16 s
-     - 19 s
+     - 28 s
+     - 25 s
    * - pytest (unit tests, and benches of the committed schematics at tt)
      - 5 min
-     - 33 s
-     - 43 s
-   * - layout, CDL, LEF (dor4_1), CDL alone (dor8_1, dor16_2)
+     - 32 s
+     - 35 s
+   * - layout, CDL, LEF (dor4_1, dor8_1, dor16_2)
      - 1 min
      - 1 s
-     - 2 s
-   * - ``signoff extract`` (dor4_1 alone)
+     - 1 s
+   * - ``signoff extract`` (the same three)
      - 2 min
-     - 2 s
-     - 2 s
+     - 3 s
+     - 5 s
    * - characterisation, tt and ss side by side (at most 1,500 runs per corner)
      - 10 min
      - not built
      - not built
-   * - views (dor4_1 alone)
+   * - views (the same three)
      - 1 min
-     - 0 s
-     - 0 s
+     - 1 s
+     - 1 s
    * - block place and route (one variant)
      - 10 min
      - not built
      - not built
-   * - ``signoff run``, whole, with the dor4_1 bench at tt and ss
+   * - ``signoff run``, whole, with three benches at tt and ss and three faults
      - 25 min
-     - 12 s
-     - 25 s
+     - 492 s
+     - 686 s
    * - total
      - 57 min
-     - 64 s
-     - 91 s
+     - 557 s
+     - 753 s
 
-The figures come from two runs of ``.ci/run`` on fresh clones of commit e49f079, each
-beside a read-only copy of shared/ and with an empty ``HOME``, on an 8-core machine. The
-2-core run was pinned to two cores with ``taskset -c 0,1``, so ``nproc`` and the
-extraction's ``-j`` saw two. Both ran without ``PYTHONDONTWRITEBYTECODE``, and neither
-left a file outside build/. The install stage fetches klayout, numpy and pytest from
-PyPI. pytest ran 531 tests in each, and the simulations of the bench, engine and
-cross-check tests take most of its time. Both runs ended with SIGNOFF OPEN, with routed,
-liberty, arcs and spec open as signoff/pending lists them. The later commits change the
-documents and tidy the bench, which now takes the buffer delay from the measurement
-module and carries no unused import. Its figures are unchanged.
+The figures come from two runs of ``.ci/run`` on fresh clones of commit 9f0f572, each
+beside a read-only copy of shared/ and with an empty ``HOME``, side by side on an 8-core
+machine. One was pinned to cores 0 and 1 with ``taskset -c 0,1`` and the other to the
+other six, so ``nproc`` and the extraction's ``-j`` saw two and six. Both ran without
+``PYTHONDONTWRITEBYTECODE``, and neither left a file outside build/. The install stage
+fetches klayout, numpy and pytest from PyPI. pytest ran 549 tests in each. Both runs ended
+with SIGNOFF OPEN, with routed, liberty, arcs, spec and goals open as signoff/pending
+lists them, and printed the same bench figures. In signoff's report of the 2-core run the
+spec check took 531 s, most of it the bench of dor16_2 at each corner, and the faults
+154 s.
 
 Characterisation and the routed block are not part of the build yet, so CI prints no
 time for them.

@@ -207,7 +207,8 @@ dor4_1
 
 The bench of dor4_1 runs in every sign-off on the extracted netlist. The figures below
 are those that the ``signoff run`` of ``.ci/run`` printed on a fresh clone of commit
-e49f079. The specification's row dor4_1_ugdn passed at both corners.
+e49f079, and the run of commit 9f0f572 printed the same. The specification's row
+dor4_1_ugdn passed at both corners.
 
 .. list-table::
    :header-rows: 1
@@ -359,3 +360,142 @@ neighbouring point already found, rather than from the whole range. One run with
 instance per pin then confirms every other pin at the value found, and each pin's table
 takes that value. A pin that fails the confirming run is searched on its own, and its
 runs count in the budget.
+
+dor8_1 and dor16_2
+------------------
+
+The benches of the two delayed cells run in every sign-off on the extracted netlists, as
+dor4_1's does. The figures below are those that the ``signoff run`` of ``.ci/run``
+printed on a fresh clone of commit 9f0f572. The specification's rows ugdn, margin,
+contention and noise_pulse of both cells passed at both corners. The slowest single
+input is counted from A0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 17 17 17 17
+
+   * - Figure
+     - dor8_1 tt
+     - dor8_1 ss
+     - dor16_2 tt
+     - dor16_2 ss
+   * - slowest_input
+     - 1
+     - 2
+     - 5
+     - 5
+   * - clk_z_one_ps
+     - 198.2
+     - 294.0
+     - 261.9
+     - 397.5
+   * - clk_z_all_ps
+     - 135.2
+     - 188.4
+     - 163.5
+     - 230.6
+   * - a_z_ps
+     - 197.6
+     - 279.1
+     - 254.0
+     - 374.7
+   * - a_z_all_ps
+     - 125.3
+     - 171.2
+     - 149.6
+     - 209.9
+   * - clk_fall_z_one_ps
+     - 232.4
+     - 339.7
+     - 201.2
+     - 294.4
+   * - clk_fall_z_all_ps
+     - 294.9
+     - 419.6
+     - 262.5
+     - 372.0
+   * - contention_peak_ua
+     - 2.9e-12
+     - 1.2e-09
+     - 1.8e-12
+     - 1.2e-09
+   * - contention_peak_all_ua
+     - 4.4e-11
+     - 6.6e-09
+     - 1.3e-11
+     - 3.8e-09
+   * - contention_charge_fc
+     - 3.4e-13
+     - 4.4e-10
+     - 3.5e-13
+     - 4.5e-10
+   * - contention_charge_all_fc
+     - 8.9e-13
+     - 5.7e-10
+     - 5.7e-13
+     - 5.3e-10
+   * - energy_one_fj
+     - 101.3
+     - 81.7
+     - 162.8
+     - 130.7
+   * - energy_all_fj
+     - 118.6
+     - 95.2
+     - 193.8
+     - 154.9
+   * - energy_clk_one_fj
+     - 17.2
+     - 13.3
+     - 21.5
+     - 16.7
+   * - energy_clk_all_fj
+     - 17.5
+     - 13.5
+     - 21.9
+     - 17.0
+   * - buffer_ps
+     - 87.9
+     - 127.4
+     - 87.5
+     - 126.8
+   * - ugdn_one_mv
+     - 802.5
+     - 842.7
+     - 757.5
+     - 627.5
+   * - ugdn_all_mv
+     - 703.7
+     - 666.0
+     - 665.6
+     - 623.5
+   * - ugdn_mv
+     - 703.7
+     - 666.0
+     - 665.6
+     - 623.5
+   * - window_ps
+     - 213.3
+     - 318.6
+     - 265.6
+     - 407.1
+   * - margin_ps
+     - 125.4
+     - 191.2
+     - 178.2
+     - 280.3
+   * - contention_ratio
+     - 1.7e-13
+     - 1.2e-10
+     - 1.1e-13
+     - 1.3e-10
+   * - pulse_dyn_end_pct
+     - 99.54
+     - 98.06
+     - 98.58
+     - 96.01
+
+On the extracted netlists the keeper carries almost no current while a single input or
+all the inputs discharge DYN. KB is still high when the pull-down network has taken DYN
+low, so the contention figures of these cells are at the level of leakage, and the
+contention ratio sits far under its limit.

@@ -208,7 +208,7 @@ in dor8_1 and 1.8 ps in dor16_2.
 
 The figures below are schematic figures from the run of the study that wrote
 reports/keeper_sizing.txt in commit e49f079, which took about an hour on 7 of 8 cores.
-The extracted figures come with the layouts.
+The extracted figures follow them.
 
 .. list-table:: dor8_1, schematic with wiring loads
    :header-rows: 1
@@ -303,6 +303,66 @@ The extracted figures come with the layouts.
      - 752.5
      - 99.22
      - 235.6
+
+The extracted figures come from the sign-off run of ``.ci/run`` on a fresh clone of
+commit 9f0f572, on the netlists that ``signoff extract`` wrote from the layouts drawn
+below. Every row of the specification for the two cells passes at tt and ss.
+
+.. list-table:: dor8_1 and dor16_2, extracted
+   :header-rows: 1
+   :widths: 22 13 13 13 13
+
+   * - Figure
+     - dor8_1 tt
+     - dor8_1 ss
+     - dor16_2 tt
+     - dor16_2 ss
+   * - buffer_ps
+     - 87.9
+     - 127.4
+     - 87.5
+     - 126.8
+   * - window_ps
+     - 213.3
+     - 318.6
+     - 265.6
+     - 407.1
+   * - margin_ps
+     - 125.4
+     - 191.2
+     - 178.2
+     - 280.3
+   * - contention_ratio
+     - 1.7e-13
+     - 1.2e-10
+     - 1.1e-13
+     - 1.3e-10
+   * - ugdn_mv
+     - 703.7
+     - 666.0
+     - 665.6
+     - 623.5
+   * - pulse_dyn_end_pct
+     - 99.54
+     - 98.06
+     - 98.58
+     - 96.01
+   * - clk_z_one_ps
+     - 198.2
+     - 294.0
+     - 261.9
+     - 397.5
+
+Against the study's schematic figures, extraction slows the buffer and widens the window
+by about the same time, 38 to 42 ps at tt and 55 to 61 ps at ss, so the margin moves by
+0.4 to 5.9 ps. The noise margin, the figure that decided the pick, agrees within 1.5 mV, and the
+pulse figure is 0.2 to 0.9 points lower. The study's schematic has no junction
+capacitance and no wiring on CLK, CLKB and CLKD, and its wiring loads on DYN and Z go to
+ground, so the extracted cells add capacitance on every node of the buffer and the
+discharge. CLK-to-Z grows by 40 ps at tt in dor8_1 and 38 ps in dor16_2 for the same
+reason. No extracted figure misses a limit that the study met,
+and the figure that chose the keeper did not move, so the sizes stand and the study was
+not run again.
 
 Floorplan of dor4_1
 -------------------

@@ -33,7 +33,8 @@ forward with the test or run that must show each fix.
        labels, and the CDL, LEF and Liberty list both ports (sections 1 and 3).
      - signoff lvs on every cell.
      - signoff lvs matched dor4_1, 9 devices and 10 ports, in the sign-off run recorded
-       under Build. Not run on the other cells, which are not built.
+       under Build, and dor8_1 and dor16_2 in the run of commit 9f0f572. Not run on the
+       other cells, which are not built.
    * - R2
      - The ugdn_mv sweep of dor16_2 at ss starts with no precharge history. With CLK high
        and the inputs at 0 V the gate has a second DC state (DYN low, Z high, keeper and
@@ -46,8 +47,9 @@ forward with the test or run that must show each fix.
        ugdn_mv against a slow transient ramp after a real precharge.
      - The bench test runs dor8_1's schematic at ff, where both states exist. The
        precharged start gives a margin and the discharged one fails the bench. The ramp
-       cross-check runs on dor4_1's schematic at tt. Both are in pytest. Not run on the
-       dor16 cells' extracted netlists, which do not exist yet.
+       cross-check runs on dor4_1's schematic at tt. Both are in pytest. The sweeps of the
+       extracted dor8_1 and dor16_2 at tt and ss, in the sign-off run of commit 9f0f572,
+       started precharged and passed. No wrong start was tried on an extracted netlist.
    * - R3
      - Tables taken with every other input low are much faster than the slowest side
        state that signoff's arcs check simulates. Without a rule on the word lines that
@@ -72,9 +74,11 @@ forward with the test or run that must show each fix.
      - Every fault has a build that regenerates its cell. DYN, FOOT, CLKB, CLKD, KB and KX
        carry plain li1 labels, which the LEF leaves out (sections 1 and 10).
      - signoff faults, all four entries caught.
-     - The fourth entry, the redundant-contact case of L4, was caught in the sign-off run
-       recorded under Build. The other three need the layouts of dor8_1 and dmux8_1,
-       which are not drawn yet, so they have not been run.
+     - Three entries were caught in the sign-off run of commit 9f0f572 recorded under
+       Build: the redundant-contact case of L4, the lengthened buffer of dor8_1 by
+       spec:dor8_1_margin (-147.6 ps at tt, -237.6 ps at ss) and the keeper gated from Z
+       by spec:dor8_1_contention (1.003 at tt, 1.002 at ss). The fourth needs dmux8_1,
+       which is not generated yet.
    * - R5
      - A generator change moves pin A2 of dor8_1. A build that writes the committed LEF
        in place makes the rebuilt check compare the file with itself, so the stale LEF
@@ -178,16 +182,18 @@ forward with the test or run that must show each fix.
      - The keeper sizing study ran both rows on the schematics of dor8_1 and dor16_2 at
        all five corners. With the chosen buffer of two unstacked stages the buffer's
        delay runs from 34 ps at ff to 66 ps at ss, and the margin stays between 94 ps and
-       286 ps (Circuits and layouts, Sizes of dor8_1 and dor16_2). Not run on extracted
-       netlists, since the delayed cells have no layout yet.
+       286 ps (Circuits and layouts, Sizes of dor8_1 and dor16_2). On the extracted
+       netlists, in the sign-off run of commit 9f0f572, the buffer takes 87.5 ps to
+       127.4 ps and the margin stays between 125.4 ps and 280.3 ps, with both rows met at
+       tt and ss.
 
 The first review left one question to simulation. A schematic probe while planning gave a
 UGDN of 0.56 V for a sixteen-input gate with a 0.42/1.0 keeper at ss, close to the
 specification's 500 mV, and only the extracted bench of the dor16 cells can settle it.
 On dor16_2's schematic with wiring loads, the keeper sizing study found a least noise
 margin over its five corners of 545 mV with the starting keeper and 578 mV with the
-chosen keeper of ratio 0.2, which gives 625 mV at ss. The extracted figures wait for the
-layout.
+chosen keeper of ratio 0.2, which gives 625 mV at ss. On the extracted dor16_2 the
+sign-off run of commit 9f0f572 measured 665.6 mV at tt and 623.5 mV at ss.
 
 Second review
 -------------
@@ -333,8 +339,10 @@ for each.
        12 for dmux8_1, and the nfets of the inverter, the buffer and the NAND go to
        whichever band balances the two (section 4).
      - Each cell's width in its LEF, and the area goal rows of the signoff configuration.
-     - Not run, since dor8_1, dor16_2 and dmux8_1 are not built. Listed in
-       signoff/pending.
+     - dor8_1 came out at 15 sites and dor16_2 at 20. Both goal rows are open in
+       signoff/pending with their cause, the input pads and the DYN bus that fill the pfet
+       band above each half of the network (Circuits and layouts, Floorplan of dor8_1 and
+       dor16_2). dmux8_1 is not generated yet.
    * - T3
      - The taps come before the domino cells, every 14 um as a double row sees them. A
        cell wider than about 6 um leaves a piece narrower than a dfxtp_1 (7.36 um) beside

@@ -177,8 +177,8 @@ label on the upper rail does not silence it, because signoff's extraction keeps 
 label for each port, also with VNB declared joined.
 
 DYN and FOOT carry inner labels so that the benches can probe them on extracted
-netlists and under layout faults. They are not pins. The delayed cells, not built yet,
-add CLKB, CLKD, KB and KX in the same way.
+netlists and under layout faults. They are not pins. The delayed cells add FOOTU, CLKB,
+CLKD, KB and KX in the same way.
 
 Pins
 ----
@@ -195,7 +195,9 @@ Inner wiring
 Wiring inside a cell is li1 and poly. met1 is used only where li1 cannot reach, and is
 then declared as OBS in the LEF, so that met1 stays free for the router. In dor4_1 that is
 one strap above the lower rail, which joins the footer's and the pull-down network's
-sources across the drains between them. met2 is kept free inside the cells for the bias
+sources across the drains between them. dor8_1 and dor16_2 have such a strap in each
+nfet band, and one short strap that brings DYN to the NAND past the buffer's outputs.
+met2 is kept free inside the cells for the bias
 pin of the next release.
 
 Orientation
