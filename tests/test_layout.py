@@ -4,7 +4,7 @@ import pytest
 from frond_keeper import template as t
 from frond_keeper.build import build_layout, fallback_text
 from frond_keeper.circuits import NFET, circuit
-from frond_keeper.layout import layers
+from frond_keeper.layout import frame, layers
 from frond_keeper.layout.canvas import Canvas
 from frond_keeper.layout.domino import Floorplan
 from frond_keeper.layout.rows import Gate, Row, Strip
@@ -205,12 +205,11 @@ def test_fallback_log_text():
 
 
 def test_rail_piece_just_under_the_least_length_fails():
-    floorplan = Floorplan(circuit("dor4_1"), RULES, Canvas("rail"), 8)
     gap = RULES.relaxed("li.3")
     edge = round(t.LI_RAIL_MIN_PIECE + gap, 3)
-    floorplan.rail_li_with_breaks(2.72, [(edge, 1.5)])
+    frame.li_rail_pieces(3.68, 2.72, [(edge, 1.5)], gap)
     with pytest.raises(ValueError, match="shorter than 0.33"):
-        floorplan.rail_li_with_breaks(2.72, [(round(edge - 0.005, 3), 1.5)])
+        frame.li_rail_pieces(3.68, 2.72, [(round(edge - 0.005, 3), 1.5)], gap)
 
 
 def test_pin_box_without_a_track_crossing_fails():

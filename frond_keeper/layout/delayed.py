@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 
 from frond_keeper import template as t
-from frond_keeper.layout import layers
+from frond_keeper.layout import frame, layers
 from frond_keeper.layout.domino import Drawn
 from frond_keeper.layout.rows import Gate, Row, Strip
 from frond_keeper.template import snap
@@ -280,8 +280,7 @@ class DelayedFloorplan:
         self.draw_upper_logic()
         self.draw_riser()
         self.draw_npc()
-        self.draw_rails()
-        self.draw_wells_and_implants()
+        self.draw_frame()
         return Drawn(self.width, self.sites, self.fallbacks)
 
     def draw_pulldown(self, half, row, inputs, foot, clock_pad):
@@ -417,23 +416,10 @@ class DelayedFloorplan:
         for name in ("MB2N", "M6", "M7"):
             pads[name], _ = self.vertical_pad(half, name, columns[name].centre, low_pad_y)
 
-        # CLKB: both first-stage drains joined at the left end, then across to the second stage's pad
-        clkb_n, clkb_p = n1.strips[0], p1.strips[0]
-        x0, x1 = clkb_n.licon_span_x()
-        if (x0, x1) != clkb_p.licon_span_x():
-            raise ValueError("the first stage's drains do not line up")
-        self.li1(half, x0, clkb_n.licon_span_y()[0] - r("li.5"), x1, clkb_p.licon_span_y()[1] + r("li.5"))
-        self.li1(half, x0, wire_y0, pads["MB2N"].x + contact / 2, wire_y1)
-        half.text(layers.LI1_LABEL, "CLKB", snap((x0 + x1) / 2), snap((wire_y0 + wire_y1) / 2))
-
-        # CLKD: the second stage's drains joined at the island's right end, then across to the NAND's pad
-        clkd_n, clkd_p = n1.strips[-1], p1.strips[-1]
-        x0, x1 = clkd_n.licon_span_x()
-        if (x0, x1) != clkd_p.licon_span_x():
-            raise ValueError("the second stage's drains do not line up")
-        self.li1(half, x0, clkd_n.licon_span_y()[0] - r("li.5"), x1, clkd_p.licon_span_y()[1] + r("li.5"))
-        self.li1(half, x0, wire_y0, pads["M6"].x + contact / 2, wire_y1)
-        half.text(layers.LI1_LABEL, "CLKD", snap((x0 + x1) / 2), snap((wire_y0 + wire_y1) / 2))
+        # each buffer stage's drains joined on one column, then across to the next gate's pad
+        wire = (wire_y0, wire_y1)
+        self.output_to_pad(half, n1.strips[0], p1.strips[0], pads["MB2N"], wire, "CLKB")
+        self.output_to_pad(half, n1.strips[-1], p1.strips[-1], pads["M6"], wire, "CLKD")
 
         # KB: the keeper's finger pad, high in the gap, joins the NAND's drains over its pads
         x_f = snap(sum(self.finger) / 2)
@@ -483,6 +469,16 @@ class DelayedFloorplan:
         if strap_y0 < max(riser_landing[1], pad_landing[1]) - 1e-9:
             raise ValueError("the DYN landings share no height for their met1 strap")
         half.box(layers.MET1, riser_landing[0], strap_y0, pad_landing[2], strap_y1)
+
+    def output_to_pad(self, half, n_strip, p_strip, pad, wire, net):
+        """An inverter's two drains joined on one li1 column, with a wire at `wire` across to a pad."""
+        x0, x1 = n_strip.licon_span_x()
+        if (x0, x1) != p_strip.licon_span_x():
+            raise ValueError(f"the drains of {net} do not line up")
+        enclose = self.r("li.5")
+        self.li1(half, x0, n_strip.licon_span_y()[0] - enclose, x1, p_strip.licon_span_y()[1] + enclose)
+        self.li1(half, x0, wire[0], pad.x + self.r("licon.1") / 2, wire[1])
+        half.text(layers.LI1_LABEL, net, snap((x0 + x1) / 2), snap(sum(wire) / 2))
 
     def draw_upper_logic(self):
         r, half = self.r, self.upper
@@ -589,63 +585,8 @@ class DelayedFloorplan:
         for box in boxes:
             self.canvas.box(layers.NPC, *box)
 
-    def rail_li_with_breaks(self, y, crossings):
-        half = t.LI_RAIL_HALF_WIDTH
-        gap = self.r("li.3")
-        pieces, start = [], 0.0
-        for x0, x1 in sorted(crossings):
-            pieces.append((start, snap(x0 - gap)))
-            start = snap(x1 + gap)
-        pieces.append((start, self.width))
-        for x0, x1 in pieces:
-            if x1 - x0 < t.LI_RAIL_MIN_PIECE - 1e-9:
-                raise ValueError(f"li1 rail piece at y {y} from {x0} to {x1} is shorter than {t.LI_RAIL_MIN_PIECE}")
-            self.canvas.box(layers.LI1, x0, y - half, x1, y + half)
-        return pieces
-
-    def rail_mcons(self, y, pieces):
-        size = self.r("ct.1")
-        half = size / 2
-        for x0, x1 in pieces:
-            for x in t.track_xs(self.width):
-                if x - half >= x0 - 1e-9 and x + half <= x1 + 1e-9:
-                    self.canvas.box(layers.MCON, x - half, y - half, x + half, y + half)
-
-    def draw_rails(self):
-        width, half = self.width, t.RAIL_HALF_WIDTH
-        for y in (t.VGND_LOWER_Y, t.VPWR_Y, t.VGND_UPPER_Y):
-            self.canvas.box(layers.MET1, 0, y - half, width, y + half)
-            self.canvas.box(layers.MET1_PIN, 0, y - half, width, y + half)
-        self.canvas.text(layers.MET1_LABEL, "VGND", t.TRACK_X0, t.VGND_LOWER_Y)
-        self.canvas.text(layers.MET1_LABEL, "VPWR", t.TRACK_X0, t.VPWR_Y)
-        self.canvas.text(layers.MET1_LABEL, "VGND", t.TRACK_X0, t.VGND_UPPER_Y)
-        for y, crossings in ((t.VGND_LOWER_Y, []), (t.VPWR_Y, [self.riser]), (t.VGND_UPPER_Y, [])):
-            self.rail_mcons(y, self.rail_li_with_breaks(y, crossings))
-
-    def draw_wells_and_implants(self):
-        width, canvas = self.width, self.canvas
-        overhang = t.NWELL_SIDE_OVERHANG
-        canvas.box(layers.NWELL, -overhang, t.NWELL_Y[0], width + overhang, t.NWELL_Y[1])
-        for low, high in t.implant_bands()["nsdm"]:
-            canvas.box(layers.NSDM, 0, low, width, high)
-        for low, high in t.implant_bands()["psdm"]:
-            canvas.box(layers.PSDM, 0, low, width, high)
-
-        # hvtp only over the keeper, well clear of the sides
+    def draw_frame(self):
         keeper = self.pb.gate("MK")
-        grow = self.r("hvtp.3")
         y0, y1 = sorted((t.mirror(keeper.y0), t.mirror(keeper.y1)))
-        box = (keeper.x0 - grow, y0 - grow, keeper.x1 + grow, y1 + grow)
-        if box[0] < t.IMPLANT_SIDE_CLEARANCE or box[2] > width - t.IMPLANT_SIDE_CLEARANCE:
-            raise ValueError(f"the keeper's hvtp comes within {t.IMPLANT_SIDE_CLEARANCE} um of the cell side")
-        canvas.box(layers.HVTP, *box)
-
-        # body labels as sky130_fd_sc_hd draws them
-        x0, x1 = t.TRACK_X0 - 0.085, t.TRACK_X0 + 0.085
-        canvas.box(layers.NWELL_PIN, x0, t.VPWR_Y - 0.085, x1, t.VPWR_Y + 0.085)
-        canvas.text(layers.NWELL_LABEL, "VPB", t.TRACK_X0, t.VPWR_Y)
-        canvas.box(layers.PWELL_PIN, x0, t.VGND_LOWER_Y - 0.085, x1, t.VGND_LOWER_Y + 0.085)
-        canvas.text(layers.PWELL_LABEL, "VNB", t.TRACK_X0, t.VGND_LOWER_Y)
-
-        canvas.box(layers.PR_BOUNDARY, 0, 0, width, t.CELL_HEIGHT)
-        canvas.box(layers.AREAID_STANDARDC, 0, 0, width, t.CELL_HEIGHT)
+        frame.draw_rails(self.canvas, self.width, self.rules, [self.riser])
+        frame.draw_wells_and_implants(self.canvas, self.width, self.rules, (keeper.x0, y0, keeper.x1, y1))

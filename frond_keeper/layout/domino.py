@@ -3,7 +3,7 @@
 from dataclasses import dataclass, field
 
 from frond_keeper import template as t
-from frond_keeper.layout import layers
+from frond_keeper.layout import frame, layers
 from frond_keeper.layout.rows import Gate, Row, Strip
 from frond_keeper.rules import DrawValues
 from frond_keeper.template import snap
@@ -118,30 +118,6 @@ class Floorplan:
         grow = self.r("licon.15")
         return (min(b[0] for b in boxes) - grow, min(b[1] for b in boxes) - grow,
                 max(b[2] for b in boxes) + grow, max(b[3] for b in boxes) + grow)
-
-    def rail_li_with_breaks(self, y, crossings):
-        """li1 rail across the cell, broken li.3 clear of each crossing x-span."""
-        half = t.LI_RAIL_HALF_WIDTH
-        gap = self.r("li.3")
-        pieces, start = [], 0.0
-        for x0, x1 in sorted(crossings):
-            pieces.append((start, snap(x0 - gap)))
-            start = snap(x1 + gap)
-        pieces.append((start, self.width))
-        for x0, x1 in pieces:
-            if x1 - x0 < t.LI_RAIL_MIN_PIECE - 1e-9:
-                raise ValueError(f"li1 rail piece at y {y} from {x0} to {x1} is shorter than {t.LI_RAIL_MIN_PIECE}")
-            self.li1(x0, y - half, x1, y + half)
-        return pieces
-
-    def rail_mcons(self, y, pieces):
-        """mcons on hd's pitch wherever a whole one lies on a rail piece."""
-        size = self.r("ct.1")
-        half = size / 2
-        for x0, x1 in pieces:
-            for x in t.track_xs(self.width):
-                if x - half >= x0 - 1e-9 and x + half <= x1 + 1e-9:
-                    self.canvas.box(layers.MCON, x - half, y - half, x + half, y + half)
 
     def pin(self, name, box, at):
         self.canvas.box(layers.LI1_PIN, *box)
@@ -378,45 +354,9 @@ class Floorplan:
                 raise ValueError(f"poly licon {box} lies within licon.14 of diffusion")
 
     def draw_rails(self):
-        width, half = self.width, t.RAIL_HALF_WIDTH
-        for y in (t.VGND_LOWER_Y, t.VPWR_Y, t.VGND_UPPER_Y):
-            self.canvas.box(layers.MET1, 0, y - half, width, y + half)
-            self.canvas.box(layers.MET1_PIN, 0, y - half, width, y + half)
-        self.canvas.text(layers.MET1_LABEL, "VGND", t.TRACK_X0, t.VGND_LOWER_Y)
-        self.canvas.text(layers.MET1_LABEL, "VPWR", t.TRACK_X0, t.VPWR_Y)
-        self.canvas.text(layers.MET1_LABEL, "VGND", t.TRACK_X0, t.VGND_UPPER_Y)
-
-        bottom = self.rail_li_with_breaks(t.VGND_LOWER_Y, [])
-        middle = self.rail_li_with_breaks(t.VPWR_Y, [self.middle_crossing])
-        top = self.rail_li_with_breaks(t.VGND_UPPER_Y, [])
-        self.rail_mcons(t.VGND_LOWER_Y, bottom)
-        self.rail_mcons(t.VPWR_Y, middle)
-        self.rail_mcons(t.VGND_UPPER_Y, top)
+        frame.draw_rails(self.canvas, self.width, self.rules, [self.middle_crossing])
 
     def draw_wells_and_implants(self):
-        width = self.width
-        canvas = self.canvas
-        overhang = t.NWELL_SIDE_OVERHANG
-        canvas.box(layers.NWELL, -overhang, t.NWELL_Y[0], width + overhang, t.NWELL_Y[1])
-        for low, high in t.implant_bands()["nsdm"]:
-            canvas.box(layers.NSDM, 0, low, width, high)
-        for low, high in t.implant_bands()["psdm"]:
-            canvas.box(layers.PSDM, 0, low, width, high)
-
-        # hvtp only over the keeper, well clear of the sides
         keeper = self.upper_p.gate("MK")
-        grow = self.r("hvtp.3")
-        box = (keeper.x0 - grow, keeper.y0 - grow, keeper.x1 + grow, keeper.y1 + grow)
-        if box[0] < t.IMPLANT_SIDE_CLEARANCE or box[2] > width - t.IMPLANT_SIDE_CLEARANCE:
-            raise ValueError(f"the keeper's hvtp comes within {t.IMPLANT_SIDE_CLEARANCE} um of the cell side")
-        canvas.box(layers.HVTP, *box)
-
-        # body labels as sky130_fd_sc_hd draws them
-        x0, x1 = t.TRACK_X0 - 0.085, t.TRACK_X0 + 0.085
-        canvas.box(layers.NWELL_PIN, x0, t.VPWR_Y - 0.085, x1, t.VPWR_Y + 0.085)
-        canvas.text(layers.NWELL_LABEL, "VPB", t.TRACK_X0, t.VPWR_Y)
-        canvas.box(layers.PWELL_PIN, x0, t.VGND_LOWER_Y - 0.085, x1, t.VGND_LOWER_Y + 0.085)
-        canvas.text(layers.PWELL_LABEL, "VNB", t.TRACK_X0, t.VGND_LOWER_Y)
-
-        canvas.box(layers.PR_BOUNDARY, 0, 0, width, t.CELL_HEIGHT)
-        canvas.box(layers.AREAID_STANDARDC, 0, 0, width, t.CELL_HEIGHT)
+        frame.draw_wells_and_implants(self.canvas, self.width, self.rules,
+                                      (keeper.x0, keeper.y0, keeper.x1, keeper.y1))
