@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 from frond_keeper import template as t
 from frond_keeper.layout import frame, layers
-from frond_keeper.layout.domino import Drawn
+from frond_keeper.layout.domino import Drawn, foot_strap
 from frond_keeper.layout.rows import Gate, Row, Strip
 from frond_keeper.template import snap
 
@@ -300,20 +300,10 @@ class DelayedFloorplan:
         for strip in foot_strips + dyn:
             if strip.licon_span_y()[0] < clear - 1e-9:
                 raise ValueError("a strip's licons sit within li.3 of the li1 rail of the row below")
-        size, gap = r("ct.1"), r("ct.2")
-        strap_y0 = snap(t.RAIL_HALF_WIDTH + r("m1.2"))
-        mcon_y0 = snap(strap_y0 + r("m1.4"))
-        mcon_top = snap(mcon_y0 + 2 * size + gap)
+        mcon_top = foot_strap(half.box, self.rules, foot_strips)
         for strip in foot_strips:
-            centre = snap(sum(strip.licon_span_x()) / 2)
-            for i in range(2):
-                y = snap(mcon_y0 + i * (size + gap))
-                half.box(layers.MCON, centre - size / 2, y, centre + size / 2, y + size)
             self.stub(half, strip, top=max(mcon_top, strip.licon_span_y()[1]), wide=True)
             tops.append(max(mcon_top, strip.licon_span_y()[1]))
-        first = sum(foot_strips[0].licon_span_x()) / 2 - size / 2
-        last = sum(foot_strips[-1].licon_span_x()) / 2 + size / 2
-        half.box(layers.MET1, snap(first - r("m1.5")), strap_y0, snap(last + r("m1.5")), snap(mcon_top + r("m1.4")))
         middle = foot_strips[len(foot_strips) // 2]
         half.text(layers.LI1_LABEL, foot, snap(sum(middle.licon_span_x()) / 2), snap(sum(middle.licon_span_y()) / 2))
 

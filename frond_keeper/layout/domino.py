@@ -13,6 +13,27 @@ from frond_keeper.template import snap
 PITCH_RULES = ("licon.11", "licon.5c", "poly.7", "poly.2", "li.3")
 
 
+def foot_strap(box, rules, strips):
+    """Two mcons low on each FOOT strip and the met1 strap over them; returns the mcons' top.
+
+    box(layer, x0, y0, x1, y1) draws one shape, so that a floorplan may mirror it.
+    """
+    r = rules.relaxed
+    size, gap = r("ct.1"), r("ct.2")
+    strap_y0 = snap(t.RAIL_HALF_WIDTH + r("m1.2"))
+    mcon_y0 = snap(strap_y0 + r("m1.4"))
+    mcon_top = snap(mcon_y0 + 2 * size + gap)
+    for strip in strips:
+        centre = snap(sum(strip.licon_span_x()) / 2)
+        for i in range(2):
+            y = snap(mcon_y0 + i * (size + gap))
+            box(layers.MCON, centre - size / 2, y, centre + size / 2, y + size)
+    first = sum(strips[0].licon_span_x()) / 2 - size / 2
+    last = sum(strips[-1].licon_span_x()) / 2 + size / 2
+    box(layers.MET1, snap(first - r("m1.5")), strap_y0, snap(last + r("m1.5")), snap(mcon_top + r("m1.4")))
+    return mcon_top
+
+
 @dataclass
 class Drawn:
     width: float
@@ -213,21 +234,10 @@ class Floorplan:
                 raise ValueError("a strip's licons sit within li.3 of the li1 rail of the row below")
 
         # foot strips meet on a met1 strap, since the drains lie between them
-        size, gap = r("ct.1"), r("ct.2")
-        strap_y0 = snap(t.RAIL_HALF_WIDTH + r("m1.2"))
-        mcon_y0 = snap(strap_y0 + r("m1.4"))
-        mcon_top = snap(mcon_y0 + 2 * size + gap)
+        mcon_top = foot_strap(self.canvas.box, self.rules, foot)
         for strip in foot:
-            centre = snap(sum(strip.licon_span_x()) / 2)
-            for i in range(2):
-                y = snap(mcon_y0 + i * (size + gap))
-                self.canvas.box(layers.MCON, centre - size / 2, y, centre + size / 2, y + size)
             self.wide_li(strip, top=max(mcon_top, strip.licon_span_y()[1]))
             tops.append(max(mcon_top, strip.licon_span_y()[1]))
-        first = sum(foot[0].licon_span_x()) / 2 - size / 2
-        last = sum(foot[-1].licon_span_x()) / 2 + size / 2
-        self.canvas.box(layers.MET1, snap(first - r("m1.5")), strap_y0, snap(last + r("m1.5")),
-                        snap(mcon_top + r("m1.4")))
         middle = foot[len(foot) // 2]
         self.canvas.text(layers.LI1_LABEL, "FOOT", snap(sum(middle.licon_span_x()) / 2),
                          snap(sum(middle.licon_span_y()) / 2))
