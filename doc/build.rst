@@ -111,20 +111,20 @@ its budget is a defect of that stage and stands in signoff/pending until it is f
      - 2 cores
    * - system packages and install
      - 3 min
-     - 28 s
-     - 25 s
+     - 19 s
+     - 19 s
    * - pytest (unit tests, and benches of the committed schematics at tt)
      - 5 min
-     - 32 s
-     - 35 s
+     - 24 s
+     - 24 s
    * - layout, CDL, LEF (dor4_1, dor8_1, dor16_2)
      - 1 min
      - 1 s
      - 1 s
    * - ``signoff extract`` (the same three)
      - 2 min
-     - 3 s
-     - 5 s
+     - 2 s
+     - 4 s
    * - characterisation, tt and ss side by side (at most 1,500 runs per corner)
      - 10 min
      - not built
@@ -132,21 +132,21 @@ its budget is a defect of that stage and stands in signoff/pending until it is f
    * - views (the same three)
      - 1 min
      - 1 s
-     - 1 s
+     - 0 s
    * - block place and route (one variant)
      - 10 min
      - not built
      - not built
    * - ``signoff run``, whole, with three benches at tt and ss and three faults
      - 25 min
-     - 492 s
-     - 686 s
+     - 484 s
+     - 664 s
    * - total
      - 57 min
-     - 557 s
-     - 753 s
+     - 531 s
+     - 712 s
 
-The figures come from two runs of ``.ci/run`` on fresh clones of commit 9f0f572, each
+The figures come from two runs of ``.ci/run`` on fresh clones of commit 0d16a04, each
 beside a read-only copy of shared/ and with an empty ``HOME``, side by side on an 8-core
 machine. One was pinned to cores 0 and 1 with ``taskset -c 0,1`` and the other to the
 other six, so ``nproc`` and the extraction's ``-j`` saw two and six. Both ran without
@@ -154,8 +154,8 @@ other six, so ``nproc`` and the extraction's ``-j`` saw two and six. Both ran wi
 fetches klayout, numpy and pytest from PyPI. pytest ran 549 tests in each. Both runs ended
 with SIGNOFF OPEN, with routed, liberty, arcs, spec and goals open as signoff/pending
 lists them, and printed the same bench figures. In signoff's report of the 2-core run the
-spec check took 531 s, most of it the bench of dor16_2 at each corner, and the faults
-154 s.
+spec check took 506 s, most of it the bench of dor16_2 at each corner, and the faults
+157 s.
 
 Characterisation and the routed block are not part of the build yet, so CI prints no
 time for them.

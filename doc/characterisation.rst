@@ -207,7 +207,7 @@ dor4_1
 
 The bench of dor4_1 runs in every sign-off on the extracted netlist. The figures below
 are those that the ``signoff run`` of ``.ci/run`` printed on a fresh clone of commit
-e49f079, and the run of commit 9f0f572 printed the same. The specification's row
+e49f079, and the run of commit 0d16a04 printed the same. The specification's row
 dor4_1_ugdn passed at both corners.
 
 .. list-table::
@@ -366,7 +366,7 @@ dor8_1 and dor16_2
 
 The benches of the two delayed cells run in every sign-off on the extracted netlists, as
 dor4_1's does. The figures below are those that the ``signoff run`` of ``.ci/run``
-printed on a fresh clone of commit 9f0f572. The specification's rows ugdn, margin,
+printed on a fresh clone of commit 0d16a04. The specification's rows ugdn, margin,
 contention and noise_pulse of both cells passed at both corners. The slowest single
 input is counted from A0.
 

@@ -305,7 +305,7 @@ The extracted figures follow them.
      - 235.6
 
 The extracted figures come from the sign-off run of ``.ci/run`` on a fresh clone of
-commit 9f0f572, on the netlists that ``signoff extract`` wrote from the layouts drawn
+commit 0d16a04, on the netlists that ``signoff extract`` wrote from the layouts drawn
 below. Every row of the specification for the two cells passes at tt and ss.
 
 .. list-table:: dor8_1 and dor16_2, extracted

@@ -33,7 +33,7 @@ forward with the test or run that must show each fix.
        labels, and the CDL, LEF and Liberty list both ports (sections 1 and 3).
      - signoff lvs on every cell.
      - signoff lvs matched dor4_1, 9 devices and 10 ports, in the sign-off run recorded
-       under Build, and dor8_1 and dor16_2 in the run of commit 9f0f572. Not run on the
+       under Build, and dor8_1 and dor16_2 in the run of commit 0d16a04. Not run on the
        other cells, which are not built.
    * - R2
      - The ugdn_mv sweep of dor16_2 at ss starts with no precharge history. With CLK high
@@ -48,7 +48,7 @@ forward with the test or run that must show each fix.
      - The bench test runs dor8_1's schematic at ff, where both states exist. The
        precharged start gives a margin and the discharged one fails the bench. The ramp
        cross-check runs on dor4_1's schematic at tt. Both are in pytest. The sweeps of the
-       extracted dor8_1 and dor16_2 at tt and ss, in the sign-off run of commit 9f0f572,
+       extracted dor8_1 and dor16_2 at tt and ss, in the sign-off run of commit 0d16a04,
        started precharged and passed. No wrong start was tried on an extracted netlist.
    * - R3
      - Tables taken with every other input low are much faster than the slowest side
@@ -74,7 +74,7 @@ forward with the test or run that must show each fix.
      - Every fault has a build that regenerates its cell. DYN, FOOT, CLKB, CLKD, KB and KX
        carry plain li1 labels, which the LEF leaves out (sections 1 and 10).
      - signoff faults, all four entries caught.
-     - Three entries were caught in the sign-off run of commit 9f0f572 recorded under
+     - Three entries were caught in the sign-off run of commit 0d16a04 recorded under
        Build: the redundant-contact case of L4, the lengthened buffer of dor8_1 by
        spec:dor8_1_margin (-147.6 ps at tt, -237.6 ps at ss) and the keeper gated from Z
        by spec:dor8_1_contention (1.003 at tt, 1.002 at ss). The fourth needs dmux8_1,
@@ -183,7 +183,7 @@ forward with the test or run that must show each fix.
        all five corners. With the chosen buffer of two unstacked stages the buffer's
        delay runs from 34 ps at ff to 66 ps at ss, and the margin stays between 94 ps and
        286 ps (Circuits and layouts, Sizes of dor8_1 and dor16_2). On the extracted
-       netlists, in the sign-off run of commit 9f0f572, the buffer takes 87.5 ps to
+       netlists, in the sign-off run of commit 0d16a04, the buffer takes 87.5 ps to
        127.4 ps and the margin stays between 125.4 ps and 280.3 ps, with both rows met at
        tt and ss.
 
@@ -193,7 +193,7 @@ specification's 500 mV, and only the extracted bench of the dor16 cells can sett
 On dor16_2's schematic with wiring loads, the keeper sizing study found a least noise
 margin over its five corners of 545 mV with the starting keeper and 578 mV with the
 chosen keeper of ratio 0.2, which gives 625 mV at ss. On the extracted dor16_2 the
-sign-off run of commit 9f0f572 measured 665.6 mV at tt and 623.5 mV at ss.
+sign-off run of commit 0d16a04 measured 665.6 mV at tt and 623.5 mV at ss.
 
 Second review
 -------------
