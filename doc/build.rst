@@ -153,9 +153,9 @@ other six, so ``nproc`` and the extraction's ``-j`` saw two and six. Both ran wi
 ``PYTHONDONTWRITEBYTECODE``, and neither left a file outside build/. The install stage
 fetches klayout, numpy and pytest from PyPI. pytest ran 549 tests in each. Both runs ended
 with SIGNOFF OPEN, with routed, liberty, arcs, spec and goals open as signoff/pending
-lists them, and printed the same bench figures. In signoff's report of the 2-core run the
-spec check took 506 s, most of it the bench of dor16_2 at each corner, and the faults
-157 s.
+lists them, and printed the same bench figures as each other. In signoff's report of the
+2-core run the spec check took 506 s, most of it the bench of dor16_2 at each corner, and
+the faults 157 s.
 
 Characterisation and the routed block are not part of the build yet, so CI prints no
 time for them.
