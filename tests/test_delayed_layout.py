@@ -131,7 +131,8 @@ def changed(cell, **values):
     ({"buffer_stages": 4}, "two unstacked stages, not 4 of 1"),
     ({"buffer_stack": 2}, "two unstacked stages, not 2 of 2"),
     ({"drive": 4}, "drive 1 or 2, not 4"),
-    ({"fan_in": 9}, "even fan-in, not 9"),
+    ({"fan_in": 9}, "fan-in divisible by 4, not 9"),
+    ({"fan_in": 6}, "fan-in divisible by 4, not 6"),
 ])
 def test_circuits_the_floorplan_does_not_draw_fail(values, message):
     with pytest.raises(ValueError, match=message):

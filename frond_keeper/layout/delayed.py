@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 from frond_keeper import template as t
 from frond_keeper.layout import frame, layers
-from frond_keeper.layout.domino import Drawn, foot_strap
+from frond_keeper.layout.domino import Drawn, contact_boxes, foot_strap, input_pitch
 from frond_keeper.layout.rows import Gate, Row, Strip
 from frond_keeper.template import snap
 
@@ -50,12 +50,13 @@ class DelayedFloorplan:
         self.circuit = circuit
         self.rules = rules
         self.canvas = canvas
-        self.fallbacks = []
         params = circuit.params
         if params.style != "delayed" or params.kind != "or":
             raise ValueError(f"{circuit.name}: the four-band floorplan draws the delayed OR only")
-        if params.fan_in % 2:
-            raise ValueError(f"{circuit.name}: the four-band floorplan wants an even fan-in, not {params.fan_in}")
+        if params.fan_in % 4:
+            # each half's row alternates FOOT and DYN strips, so it needs an even count of inputs
+            raise ValueError(f"{circuit.name}: the four-band floorplan wants a fan-in divisible by 4, "
+                             f"not {params.fan_in}")
         if params.buffer_stages != 2 or params.buffer_stack != 1:
             raise ValueError(f"{circuit.name}: the four-band floorplan draws a buffer of two unstacked "
                              f"stages, not {params.buffer_stages} of {params.buffer_stack}")
@@ -71,7 +72,6 @@ class DelayedFloorplan:
         self.half = params.fan_in // 2
         self.lower = Half(canvas, upper=False)
         self.upper = Half(canvas, upper=True)
-        self.li = {False: [], True: []}
         self.poly_licons = {False: [], True: []}
 
     def r(self, name):
@@ -81,23 +81,12 @@ class DelayedFloorplan:
 
     def li1(self, half, x0, y0, x1, y1):
         box = (snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
-        self.li[half.upper].append(box)
         half.box(layers.LI1, *box)
         return box
 
-    def licon_column(self, half, x0, y0, count):
-        size, gap = self.r("licon.1"), self.r("licon.2")
-        boxes = [(snap(x0), snap(y0 + i * (size + gap)), snap(x0 + size), snap(y0 + i * (size + gap) + size))
-                 for i in range(count)]
-        for box in boxes:
-            half.box(layers.LICON, *box)
-        self.poly_licons[half.upper].extend(boxes)
-        return boxes
-
-    def licon_row(self, half, x0, y0, count):
-        size, gap = self.r("licon.1"), self.r("licon.2")
-        boxes = [(snap(x0 + i * (size + gap)), snap(y0), snap(x0 + i * (size + gap) + size), snap(y0 + size))
-                 for i in range(count)]
+    def poly_contacts(self, half, x0, y0, count, horizontal):
+        """Licons on poly in a line, kept for the npc drawn over them at the end; returns their boxes."""
+        boxes = contact_boxes(self.rules, x0, y0, count, horizontal)
         for box in boxes:
             half.box(layers.LICON, *box)
         self.poly_licons[half.upper].extend(boxes)
@@ -119,7 +108,7 @@ class DelayedFloorplan:
     def vertical_pad(self, half, net, x_centre, y0):
         """A poly pad with two licons one above the other from y0 (the lower licon's bottom)."""
         contact = self.r("licon.1")
-        boxes = self.licon_column(half, snap(x_centre - contact / 2), y0, 2)
+        boxes = self.poly_contacts(half, snap(x_centre - contact / 2), y0, 2, horizontal=False)
         pad = (snap(x_centre - contact / 2 - self.r("licon.8")), snap(boxes[0][1] - self.r("licon.8a")),
                snap(x_centre + contact / 2 + self.r("licon.8")), snap(boxes[-1][3] + self.r("licon.8a")))
         half.box(layers.POLY, *pad)
@@ -164,10 +153,7 @@ class DelayedFloorplan:
     def pulldown_items(self, inputs, footer, foot):
         circuit = self.circuit
         contact = self.r("licon.1")
-        pad_width = contact + 2 * self.r("licon.8")
-        wide_li = contact + 2 * self.r("li.5")
-        pitch = max(pad_width + self.r("poly.2"), wide_li + self.r("li.3"))
-        strip = snap(pitch - circuit.device("MN0").length)
+        strip = snap(input_pitch(self.rules) - circuit.device("MN0").length)
 
         # the footer strip keeps the last input pad licon.9 clear of the precharge device on the spine
         end = self.r("licon.11") + contact + self.r("licon.5c")
@@ -272,7 +258,6 @@ class DelayedFloorplan:
         for row in (self.pa, self.pb, self.nz):
             row.draw(self.upper)
 
-        self.pins = {}
         self.lower_bus = self.draw_pulldown(self.lower, lower_pd, lower_inputs, "FOOT", clock_pad=True)
         self.upper_bus = self.draw_pulldown(self.upper, upper_pd, upper_inputs, "FOOTU", clock_pad=False)
         self.draw_spine(lower_pd, upper_pd)
@@ -281,7 +266,9 @@ class DelayedFloorplan:
         self.draw_riser()
         self.draw_npc()
         self.draw_frame()
-        return Drawn(self.width, self.sites, self.fallbacks)
+        # every shape at its relaxed value, since no fallback here saves a site (doc: Circuits
+        # and layouts, Rule values)
+        return Drawn(self.width, self.sites, [])
 
     def draw_pulldown(self, half, row, inputs, foot, clock_pad):
         """FOOT strap, DYN bus and input pads of one half; returns the bus as (x0, y0, x1, y1)."""
@@ -326,7 +313,6 @@ class DelayedFloorplan:
             pad, poly = self.vertical_pad(half, net, gate.centre, snap(pad_y0 + r("licon.8a")))
             half.box(layers.POLY, gate.x0, gate.y1, gate.x1, poly[1])
             pads.append((pad, poly))
-        self.pad_top = max(p[1][3] for p in pads)
 
         # each pad's li1 reaches an x track of its own, li.3 clear of its neighbours
         if half.upper:
@@ -365,7 +351,6 @@ class DelayedFloorplan:
             raise ValueError(f"the {net} pin at {box} covers no hd track crossing")
         half.box(layers.LI1_PIN, *box)
         self.canvas.text(layers.LI1_LABEL, net, *crossings[0])
-        self.pins[net] = (box, crossings)
 
     def draw_spine(self, lower_pd, upper_pd):
         """One poly column from the lower footer through the precharge gate to the upper footer."""
@@ -507,7 +492,7 @@ class DelayedFloorplan:
         pair = 2 * contact + r("licon.2")
         z_licon = [s for s in pb.strips if s.strip.net == "Z"][0].licon_span_x()[0]
         pad_x1 = snap(min(first.x1 - r("licon.8"), z_licon - r("li.3") - r("li.5")))
-        boxes = self.licon_row(half, snap(pad_x1 - pair), inverter_y0, 2)
+        boxes = self.poly_contacts(half, snap(pad_x1 - pair), inverter_y0, 2, horizontal=True)
         half.box(layers.POLY, boxes[0][0] - r("licon.8"), inverter_y0 - r("licon.8a"),
                  first.x1, inverter_y1 + r("licon.8a"))
         self.li1(half, dyn_b.licon_span_x()[0], inverter_y0, boxes[-1][2] + r("li.5"), inverter_y1)

@@ -13,6 +13,27 @@ from frond_keeper.template import snap
 PITCH_RULES = ("licon.11", "licon.5c", "poly.7", "poly.2", "li.3")
 
 
+def input_pitch(rules):
+    """Gate pitch of a pull-down row: its pads at poly.2 and its strips' li1 at li.3."""
+    contact = rules.relaxed("licon.1")
+    pad_width = contact + 2 * rules.relaxed("licon.8")
+    wide_li = contact + 2 * rules.relaxed("li.5")
+    return max(pad_width + rules.relaxed("poly.2"), wide_li + rules.relaxed("li.3"))
+
+
+def contact_boxes(rules, x0, y0, count, horizontal):
+    """Boxes of licons in a line from (x0, y0), along x or along y."""
+    size, gap = rules.relaxed("licon.1"), rules.relaxed("licon.2")
+    boxes = []
+    for i in range(count):
+        step = i * (size + gap)
+        if horizontal:
+            boxes.append((snap(x0 + step), snap(y0), snap(x0 + step + size), snap(y0 + size)))
+        else:
+            boxes.append((snap(x0), snap(y0 + step), snap(x0 + size), snap(y0 + step + size)))
+    return boxes
+
+
 def foot_strap(box, rules, strips):
     """Two mcons low on each FOOT strip and the met1 strap over them; returns the mcons' top.
 
@@ -123,14 +144,7 @@ class Floorplan:
 
     def poly_contacts(self, x0, y0, count, horizontal):
         """Licons on poly in a line; returns their boxes."""
-        size, gap = self.r("licon.1"), self.r("licon.2")
-        boxes = []
-        for i in range(count):
-            step = i * (size + gap)
-            if horizontal:
-                boxes.append((snap(x0 + step), snap(y0), snap(x0 + step + size), snap(y0 + size)))
-            else:
-                boxes.append((snap(x0), snap(y0 + step), snap(x0 + size), snap(y0 + step + size)))
+        boxes = contact_boxes(self.rules, x0, y0, count, horizontal)
         for box in boxes:
             self.canvas.box(layers.LICON, *box)
         return boxes
@@ -169,10 +183,7 @@ class Floorplan:
 
         # lower nfet row, at the input pads' pitch
         def lower_items(values):
-            pad_width = values.relaxed("licon.1") + 2 * values.relaxed("licon.8")
-            wide_li = values.relaxed("licon.1") + 2 * values.relaxed("li.5")
-            pitch = max(pad_width + values.relaxed("poly.2"), wide_li + values.relaxed("li.3"))
-            strip = snap(pitch - circuit.device("MN0").length)
+            strip = snap(input_pitch(values) - circuit.device("MN0").length)
             items = [Strip("VGND"), _gate(circuit, "MF", finger="MF.0"), Strip("FOOT", min_width=strip)]
             for i in range(fan_in):
                 items.append(_gate(circuit, f"MN{i}"))
