@@ -21,9 +21,18 @@ LOAD_PER_DRIVE = 9e-15
 FIRST_CLOCK = 1e-9
 SECOND_CLOCK = FIRST_CLOCK + PERIOD
 DATA_LEAD = 500e-12
-STOP = SECOND_CLOCK + EVALUATION + 1e-9
-MAX_STEP = 2e-12
 SWEEP_STEP = 5e-3
+
+# run shapes of plan section 6: a step limit of a fifth of the fastest ramp, and each
+# run stopped one edge past its last measurement window
+MAX_STEP = EDGE / 5
+DATA_WINDOW = 1e-9
+STOP = SECOND_CLOCK + DATA_LEAD + DATA_WINDOW + EDGE
+GATED_STOP = FIRST_CLOCK + EVALUATION + EDGE
+PULSE_STOP = FIRST_CLOCK + EVALUATION - EDGE / 2 + EDGE
+
+# a noise sweep stops at this share of VDD when its margin lies below it
+SWEEP_SHARE = 0.6
 
 # delayed cells
 WINDOW_FRACTION = 0.1
@@ -35,6 +44,7 @@ NOISE_DELAY = 50e-12
 START_LIMIT = 0.1
 
 KEEPER_MODEL = PFET_HVT
+SUPPLY_NODES = ("VPWR", "VGND", "VPB", "VNB")
 KEEPER_CURRENT = "@m.{instance}.{device}.m" + KEEPER_MODEL + "[id]"
 
 
@@ -125,257 +135,287 @@ def data_wave(amplitude="{vdd}"):
     return "pwl(" + " ".join(f"{at} {level}" for at, level in points) + ")"
 
 
-@dataclass
-class Instance:
-    tag: str
-    cell: str
-    inputs: dict
+class Harness:
+    """One instance of a cell with its own supply, clock, inputs, load and parameters.
 
-
-class Deck:
-    """A deck of the bench: its instances, every source and the saved vectors.
-
-    Each run takes a deck of only the instances that it reads, since ngspice's time grows with
-    the devices of an extracted netlist; the instances do not touch one another.
+    Every input is the sum of a data waveform scaled by its drive parameter and the sweep
+    source scaled by its swept parameter. The sweep source is the DC sweep in a DC run and
+    the noise pulse in a transient, and CLK holds high in DC through a source that stands
+    at 0 V in transients. So one instance serves every run of the bench, and `alterparam`
+    chooses what drives it. A suffix keeps the names of several harnesses in one deck apart,
+    and a preset gives the parameters' values in the deck.
     """
 
-    def __init__(self, circuit, netlist, header, netlist_line, only=None):
-        self.circuit = circuit
+    def __init__(self, netlist, load, delayed, cell=None, suffix="", preset=None):
         self.netlist = netlist
-        self.inputs = [port for port in circuit.ports if port.startswith("A")]
-        self.delayed = circuit.params.style == "delayed"
-        self.load = LOAD_PER_DRIVE * circuit.params.drive
-        self.header = header
-        self.netlist_line = netlist_line
-        self.only = only
-        self.instances = []
-        self.lines = []
-        self.saved = []
+        self.cell = cell or netlist.name
+        self.inputs = [port for port in netlist.ports if port.upper().startswith("A")]
+        self.load = load
+        self.delayed = delayed
+        self.suffix = suffix
+        self.preset = preset or {}
+        self.instance = f"xcell{suffix}"
+        known = {"CLK", "Z", *SUPPLY_NODES, *(name.upper() for name in self.inputs)}
+        unknown = [port for port in netlist.ports if port.upper() not in known]
+        if unknown:
+            raise BenchError(f"{netlist.name}: the bench does not know how to drive ports {unknown}")
 
-        # one instance per single input, and one for the all-ones read
+    def node(self, name):
+        return f"{name.lower()}{self.suffix}"
+
+    def parameter(self, name):
+        return f"{name}{self.suffix}"
+
+    def settings(self, driven=(), swept=(), clock_held=0, noise_amplitude=0, pulse_at=0):
+        """Every parameter of the harness, so that no run inherits another's conditions."""
+        for name in (*driven, *swept):
+            if name not in self.inputs:
+                raise BenchError(f"{self.netlist.name} has no data input {name}")
+        values = {"clock_held": clock_held, "noise_amplitude": noise_amplitude, "pulse_at": pulse_at}
         for index, name in enumerate(self.inputs):
-            self._instance(f"s{index}", netlist.name, {name: "swept"})
-        self._instance("all", netlist.name, {name: "swept" for name in self.inputs})
+            values[f"drive{index}"] = 1 if name in driven else 0
+            values[f"swept{index}"] = 1 if name in swept else 0
+        return {self.parameter(name): value for name, value in values.items()}
 
-        # the output-gated copy, and the copy that takes the noise pulse
+    def lines(self):
+        node, parameter = self.node, self.parameter
+        values = self.settings(**self.preset)
+        lines = [".param " + " ".join(f"{name}={value:g}" for name, value in values.items()),
+                 f"vsweep{self.suffix} {node('sweep')} 0 dc 0 pulse(0 {{{parameter('noise_amplitude')}}} "
+                 f"{{{parameter('pulse_at')}}} {_ps(EDGE)} {_ps(EDGE)} {_ps(NOISE_WIDTH - EDGE)} 1)",
+                 f"vhold{self.suffix} {node('hold')} 0 {{{parameter('clock_held')}}}",
+                 f"vpwr{self.suffix} {node('vpwr')} 0 {{vdd}}",
+                 f"vclk{self.suffix} {node('clk')} {node('mclk')} {clock_wave((FIRST_CLOCK, SECOND_CLOCK))}",
+                 f"eclk{self.suffix} {node('mclk')} 0 {node('hold')} 0 1",
+                 f"cz{self.suffix} {node('z')} 0 {self.load:g}"]
+        for index, name in enumerate(self.inputs):
+            data = node(name)
+            lines += [f"v{data} {data} m{data} {data_wave('{vdd*' + parameter(f'drive{index}') + '}')}",
+                      f"e{data} m{data} 0 {node('sweep')} 0 {{{parameter(f'swept{index}')}}}"]
+        connections = {"CLK": node("clk"), "Z": node("z"), "VPWR": node("vpwr"), "VPB": node("vpwr"),
+                       "VGND": "0", "VNB": "0", **{name.upper(): node(name) for name in self.inputs}}
+        lines.append(f"{self.instance} {' '.join(connections[port.upper()] for port in self.netlist.ports)} "
+                     f"{self.cell}")
+        return lines
+
+    def nodeset(self):
+        """The precharged state, DYN at VDD and Z at 0 V (design review R2)."""
+        return [f"v({self.instance}.dyn)={{vdd}}", f"v({self.node('z')})=0"]
+
+    def keeper_current(self):
+        return KEEPER_CURRENT.format(instance=self.instance, device=self.netlist.keeper.lower())
+
+    def saved(self):
+        vectors = [f"v({self.node(name)})" for name in ("sweep", "clk", "z", *self.inputs)]
+        vectors += [f"v({self.instance}.dyn)", f"i(vpwr{self.suffix})", f"i(vclk{self.suffix})",
+                    self.keeper_current()]
         if self.delayed:
-            self._instance("gated", f"{netlist.name}__gated",
-                           {name: f"gate{index}" for index, name in enumerate(self.inputs)})
-            self._instance("noise", netlist.name, {name: "noise" for name in self.inputs})
+            vectors.append(f"v({self.instance}.clkd)")
+        return vectors
 
-    def _instance(self, tag, cell, inputs):
-        if self.only is not None and tag not in self.only:
-            return
-        self.instances.append(Instance(tag, cell, inputs))
-        nodes = {"CLK": f"clk_{tag}", "Z": f"z_{tag}", "VPWR": f"vpwr_{tag}", "VGND": "0",
-                 "VPB": f"vpwr_{tag}", "VNB": "0"}
-        lines = [f"vpwr_{tag} vpwr_{tag} 0 {{vdd}}",
-                 f"vclk_{tag} clk_{tag} mclk_{tag} {clock_wave((FIRST_CLOCK, SECOND_CLOCK))}",
-                 f"eclk_{tag} mclk_{tag} 0 hold 0 1",
-                 f"cz_{tag} z_{tag} 0 {self.load:g}"]
-        for name in self.inputs:
-            drive = inputs.get(name)
-            node = f"{name.lower()}_{tag}"
-            if drive is None:
-                nodes[name] = "0"
-            elif drive == "swept":
-                # the data waveform in transients, the sweep source in DC; a single input
-                # takes the sweep only when its gain parameter is set
-                gain = "1" if len(inputs) > 1 else f"{{swept_{tag}}}"
-                nodes[name] = node
-                lines += [f"va_{tag}_{name.lower()} {node} m{node} {data_wave()}",
-                          f"ea_{tag}_{name.lower()} m{node} 0 sweep 0 {gain}"]
-                self.saved.append(f"v({node})")
-            elif drive.startswith("gate"):
-                nodes[name] = node
-                lines.append(f"va_{tag}_{name.lower()} {node} 0 {data_wave('{' + drive + '}')}")
-                self.saved.append(f"v({node})")
-            else:
-                nodes[name] = "noise"
-        missing = [port for port in self.netlist.ports if port.upper() not in {key.upper() for key in nodes}]
-        if missing:
-            raise BenchError(f"{self.netlist.name}: the bench does not know how to drive ports {missing}")
-        connections = {key.upper(): value for key, value in nodes.items()}
-        lines.append(f"x{tag} {' '.join(connections[port.upper()] for port in self.netlist.ports)} {cell}")
-        self.lines += lines
-        self.saved += [f"v(z_{tag})", f"v(clk_{tag})", f"v(x{tag}.dyn)", f"i(vpwr_{tag})", f"i(vclk_{tag})",
-                       KEEPER_CURRENT.format(instance=f"x{tag}", device=self.netlist.keeper.lower())]
-        if self.delayed:
-            self.saved.append(f"v(x{tag}.clkd)")
 
-    def text(self):
-        lines = [f"* bench of {self.netlist.name}", *self.header, self.netlist_line]
-        if any(instance.tag == "gated" for instance in self.instances):
-            lines += gated_copy(self.netlist)
-        parameters = {"clock_held": 0, "noise_amplitude": 0, "pulse_at": 0}
-        parameters.update({f"swept_s{index}": 0 for index in range(len(self.inputs))})
-        if self.delayed:
-            parameters.update({f"gate{index}": 0 for index in range(len(self.inputs))})
-        lines.append(".param " + " ".join(f"{name}={value}" for name, value in parameters.items()))
-        lines += ["vsweep sweep 0 dc 0", "vhold hold 0 {clock_held}",
-                  f"vnoise noise 0 dc 0 pulse(0 {{noise_amplitude}} {{pulse_at}} {_ps(EDGE)} {_ps(EDGE)} "
-                  f"{_ps(NOISE_WIDTH - EDGE)} 1)"]
-        lines += self.lines
+def deck_text(title, header, netlist_line, harnesses, subcircuits=()):
+    """A deck of the harnesses given, each instance starting precharged."""
+    lines = [title, *header, netlist_line, *subcircuits]
+    for harness in harnesses:
+        lines += harness.lines()
+    lines.append(".nodeset " + " ".join(value for harness in harnesses for value in harness.nodeset()))
+    lines.append(".save " + " ".join(vector for harness in harnesses for vector in harness.saved()))
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
 
-        # every instance starts precharged, in DC as in transients (design review R2)
-        nodeset = []
-        for instance in self.instances:
-            nodeset += [f"v(x{instance.tag}.dyn)={{vdd}}", f"v(z_{instance.tag})=0"]
-        lines.append(".nodeset " + " ".join(nodeset))
-        saved = ["v(sweep)", *(["v(noise)"] if self.delayed else []), *self.saved]
-        lines.append(".save " + " ".join(saved))
-        lines.append(".end")
-        return "\n".join(lines) + "\n"
+
+def cycle_figures(waves, harness, driven, vdd):
+    """Every figure of one instance's two clock cycles, in seconds, amperes and joules."""
+    time, half = waves.time, vdd / 2
+    node = harness.node
+    z, clock = waves.voltage(node("z")), waves.voltage(node("clk"))
+    rise = crossing(time, clock, half, "rise", name=node("clk"))
+    fall = crossing(time, clock, half, "fall", after=rise, name=node("clk"))
+    figures = {
+        "clk_z": crossing(time, z, half, "rise", after=rise, name=node("z")) - rise,
+        "clk_fall_z": crossing(time, z, half, "fall", after=fall, name=node("z")) - fall,
+    }
+
+    # data rising during the second evaluation
+    second = crossing(time, clock, half, "rise", after=fall, name=node("clk"))
+    data = [crossing(time, waves.voltage(node(name)), half, "rise", after=second, name=node(name))
+            for name in driven]
+    if not data:
+        raise BenchError(f"{harness.netlist.name}: a transient needs at least one data input driven")
+    figures["a_z"] = crossing(time, z, half, "rise", after=max(data), name=node("z")) - min(data)
+
+    # keeper current over the first evaluation
+    keeper = waves[harness.keeper_current()]
+    figures["peak_time"], figures["peak"], figures["charge"] = contention(
+        time, keeper, rise, fall, f"keeper of {harness.instance}")
+
+    # energy of one cycle from the start of the data edge, and of CLK's high phase
+    start = FIRST_CLOCK - DATA_LEAD - EDGE / 2
+    source = f"vpwr{harness.suffix}"
+    figures["energy"] = supply_energy(time, waves.current(source), vdd, start, start + PERIOD, source)
+    source = f"vclk{harness.suffix}"
+    figures["energy_clk"] = supply_energy(time, waves.current(source), vdd, rise - EDGE / 2,
+                                          fall - EDGE / 2, source)
+    if harness.delayed:
+        figures["buffer"] = delay(time, clock, waves.voltage(f"{harness.instance}.clkd"), trigger_level=half,
+                                  target_level=half, trigger_edge="rise", target_edge="rise",
+                                  names=(node("clk"), f"{harness.instance}.clkd"))
+    return figures
+
+
+def transient_figures(singles, every):
+    """The printed figures of the single-input runs, in input order, and of the all-ones read."""
+    slowest = slowest_input([figures["clk_z"] for figures in singles])
+    one = singles[slowest]
+    figures = {
+        "slowest_input": slowest,
+        "clk_z_one_ps": one["clk_z"] * 1e12,
+        "clk_z_all_ps": every["clk_z"] * 1e12,
+        "a_z_ps": max(figures["a_z"] for figures in singles) * 1e12,
+        "a_z_all_ps": every["a_z"] * 1e12,
+        "clk_fall_z_one_ps": one["clk_fall_z"] * 1e12,
+        "clk_fall_z_all_ps": every["clk_fall_z"] * 1e12,
+        "contention_peak_ua": one["peak"] * 1e6,
+        "contention_peak_all_ua": every["peak"] * 1e6,
+        "contention_charge_fc": one["charge"] * 1e15,
+        "contention_charge_all_fc": every["charge"] * 1e15,
+        "energy_one_fj": one["energy"] * 1e15,
+        "energy_all_fj": every["energy"] * 1e15,
+        "energy_clk_one_fj": one["energy_clk"] * 1e15,
+        "energy_clk_all_fj": every["energy_clk"] * 1e15,
+    }
+    if "buffer" in one:
+        figures["buffer_ps"] = one["buffer"] * 1e12
+    return figures
+
+
+def noise_figures(one, every):
+    """The noise margins of the slowest input and of every input swept, in volts, and the lower."""
+    return {"ugdn_one_mv": one * 1e3, "ugdn_all_mv": every * 1e3, "ugdn_mv": min(one, every) * 1e3}
+
+
+def window_figures(waves, harness, vdd, buffer, one_peak):
+    """Window, margin and contention ratio from a run of the output-gated copy."""
+    time, half = waves.time, vdd / 2
+    rise = crossing(time, waves.voltage(harness.node("clk")), half, "rise", name=harness.node("clk"))
+    keeper, name = waves[harness.keeper_current()], f"keeper of {harness.instance}"
+    at, highest = peak(time, keeper, start=rise, end=rise + EVALUATION, name=name)
+    if highest <= 0:
+        raise BenchError(f"{harness.netlist.name}: the output-gated keeper carries no current")
+    window = crossing(time, keeper, WINDOW_FRACTION * highest, "fall", after=at, name=name) - rise
+    return {"window_ps": window * 1e12, "margin_ps": (window - buffer) * 1e12,
+            "contention_ratio": one_peak / highest}
+
+
+def pulse_figure(waves, harness, vdd):
+    """DYN at the start of CLK's falling edge after the noise pulse, in percent of VDD."""
+    clock = harness.node("clk")
+    rise = crossing(waves.time, waves.voltage(clock), vdd / 2, "rise", name=clock)
+    end = rise + EVALUATION - EDGE / 2
+    dynamic = value_at(waves.time, waves.voltage(f"{harness.instance}.dyn"), end,
+                       name=f"dyn of {harness.instance}")
+    return dynamic / vdd * 100
 
 
 class Bench:
-    """Runs the deck of one cell at one corner and works out every figure."""
+    """The runs of one cell at one corner, in one engine session.
+
+    The session holds the cell's circuit, one instance in its harness, and for a delayed
+    cell a second circuit with the output-gated copy. Every run on the cell's circuit sets
+    its conditions with `alterparam`.
+    """
 
     def __init__(self, circuit, netlist_text, header, netlist_line, vdd, folder, name, where="netlist"):
-        self.circuit = circuit
         self.vdd = vdd
         self.netlist = read_netlist(netlist_text, circuit.name, where)
+        self.delayed_style = circuit.params.style == "delayed"
+        self.load = LOAD_PER_DRIVE * circuit.params.drive
+        self.harness = Harness(self.netlist, self.load, self.delayed_style)
         self.header, self.netlist_line = header, netlist_line
-        self.folder, self.name = folder, name
-        transient = [f"s{index}" for index in range(circuit.params.fan_in)] + ["all"]
-        self.deck = Deck(circuit, self.netlist, header, netlist_line, only=transient)
-        self.session = Session(self.deck.text(), folder, name)
-        self.sweep_session = None
-        self.delayed_session = None
+        self.name = name
+        self.title = f"* bench of {self.netlist.name}"
+        self.gated_title = f"* bench of {self.netlist.name}, keeper gated from Z"
+        self.session = Session(deck_text(self.title, header, netlist_line, [self.harness]), folder, name)
         self.figures = {}
         self.slowest = None
         self.one = None
 
-    # reading one instance
+    @property
+    def inputs(self):
+        return self.harness.inputs
 
-    def _keeper(self, waves, tag):
-        return waves[KEEPER_CURRENT.format(instance=f"x{tag}", device=self.netlist.keeper.lower())]
-
-    def _cycle(self, waves, tag):
-        """Every figure of one instance's two clock cycles, in seconds, amperes, coulombs and joules."""
-        time, half = waves.time, self.vdd / 2
-        z, clock = waves.voltage(f"z_{tag}"), waves.voltage(f"clk_{tag}")
-        rise = crossing(time, clock, half, "rise", name=f"clk_{tag}")
-        fall = crossing(time, clock, half, "fall", after=rise, name=f"clk_{tag}")
-        figures = {
-            "clk_z": crossing(time, z, half, "rise", after=rise, name=f"z_{tag}") - rise,
-            "clk_fall_z": crossing(time, z, half, "fall", after=fall, name=f"z_{tag}") - fall,
-        }
-
-        # data rising during the second evaluation
-        second = crossing(time, clock, half, "rise", after=fall, name=f"clk_{tag}")
-        instance = next(item for item in self.deck.instances if item.tag == tag)
-        driven = [name for name in self.deck.inputs if name in instance.inputs]
-        data = [crossing(time, waves.voltage(f"{name.lower()}_{tag}"), half, "rise", after=second,
-                         name=f"{name}_{tag}") for name in driven]
-        figures["a_z"] = crossing(time, z, half, "rise", after=max(data), name=f"z_{tag}") - min(data)
-
-        # keeper current over the first evaluation
-        figures["peak_time"], figures["peak"], figures["charge"] = contention(
-            time, self._keeper(waves, tag), rise, fall, f"keeper of x{tag}")
-
-        # energy of one cycle from the start of the data edge, and of CLK's high phase
-        start = FIRST_CLOCK - DATA_LEAD - EDGE / 2
-        figures["energy"] = supply_energy(time, waves.current(f"vpwr_{tag}"), self.vdd, start,
-                                          start + PERIOD, f"vpwr_{tag}")
-        clock_current = waves.current(f"vclk_{tag}")
-        figures["energy_clk"] = supply_energy(time, clock_current, self.vdd, rise - EDGE / 2,
-                                              fall - EDGE / 2, f"vclk_{tag}")
-        if self.deck.delayed:
-            figures["buffer"] = delay(time, clock, waves.voltage(f"x{tag}.clkd"), trigger_level=half,
-                                      target_level=half, trigger_edge="rise", target_edge="rise",
-                                      names=(f"clk_{tag}", f"x{tag}.clkd"))
-        return figures
+    def _run_on(self, title, harness, **settings):
+        self.session.select(title)
+        self.session.alter(**harness.settings(**settings))
 
     # the runs
 
     def transients(self):
+        """One transient for each single input and one for the all-ones read."""
+        singles = []
+        for name in self.inputs:
+            self._run_on(self.title, self.harness, driven=[name])
+            waves = self.session.tran(MAX_STEP, STOP, MAX_STEP)
+            singles.append(cycle_figures(waves, self.harness, [name], self.vdd))
+        self._run_on(self.title, self.harness, driven=self.inputs)
         waves = self.session.tran(MAX_STEP, STOP, MAX_STEP)
-        singles = [self._cycle(waves, f"s{index}") for index in range(len(self.deck.inputs))]
-        every = self._cycle(waves, "all")
-        slowest = slowest_input([figures["clk_z"] for figures in singles])
-        one = singles[slowest]
-        self.slowest = slowest
-        self.one = one
-        add = self.figures.__setitem__
-        add("slowest_input", slowest)
-        add("clk_z_one_ps", one["clk_z"] * 1e12)
-        add("clk_z_all_ps", every["clk_z"] * 1e12)
-        add("a_z_ps", max(figures["a_z"] for figures in singles) * 1e12)
-        add("a_z_all_ps", every["a_z"] * 1e12)
-        add("clk_fall_z_one_ps", one["clk_fall_z"] * 1e12)
-        add("clk_fall_z_all_ps", every["clk_fall_z"] * 1e12)
-        add("contention_peak_ua", one["peak"] * 1e6)
-        add("contention_peak_all_ua", every["peak"] * 1e6)
-        add("contention_charge_fc", one["charge"] * 1e15)
-        add("contention_charge_all_fc", every["charge"] * 1e15)
-        add("energy_one_fj", one["energy"] * 1e15)
-        add("energy_all_fj", every["energy"] * 1e15)
-        add("energy_clk_one_fj", one["energy_clk"] * 1e15)
-        add("energy_clk_all_fj", every["energy_clk"] * 1e15)
-        if self.deck.delayed:
-            add("buffer_ps", one["buffer"] * 1e12)
+        every = cycle_figures(waves, self.harness, self.inputs, self.vdd)
+        self.figures.update(transient_figures(singles, every))
+        self.slowest = self.figures["slowest_input"]
+        self.one = singles[self.slowest]
+
+    def sweep(self, swept):
+        """Noise margin with the inputs given on the DC source and CLK held high."""
+        self._run_on(self.title, self.harness, swept=swept, clock_held=self.vdd)
+        case = f"{self.netlist.name} with {'every input' if len(swept) > 1 else swept[0]} swept"
+
+        # the sweep stops short of VDD when the margin lies below that
+        waves = self.session.dc("vsweep", 0, SWEEP_SHARE * self.vdd, SWEEP_STEP)
+        try:
+            return dc_margin(waves.voltage("sweep"), waves.voltage("z"), self.vdd, case)
+        except MeasureError:
+            waves = self.session.dc("vsweep", 0, self.vdd, SWEEP_STEP)
+            return dc_margin(waves.voltage("sweep"), waves.voltage("z"), self.vdd, case)
 
     def noise_margin(self):
         """The DC margin with the slowest single input swept and with every input swept."""
         if self.slowest is None:
             raise BenchError(f"{self.netlist.name}: the noise sweep needs the slowest input, "
                              f"which the transients find")
-
-        # CLK held high through a source that stands at 0 V in transients
-        if self.sweep_session is None:
-            self.sweep_deck = Deck(self.circuit, self.netlist, self.header, self.netlist_line,
-                                   only=[f"s{self.slowest}", "all"])
-            self.sweep_session = Session(self.sweep_deck.text(), self.folder, f"{self.name}_sweep")
-        session = self.sweep_session
-        single = f"swept_s{self.slowest}"
-        session.alter(clock_held=self.vdd, **{single: 1})
-        sweep = session.dc("vsweep", 0, self.vdd, SWEEP_STEP)
-        session.alter(clock_held=0, **{single: 0})
-
-        swept = sweep.voltage("sweep")
-        one = dc_margin(swept, sweep.voltage(f"z_s{self.slowest}"), self.vdd, f"s{self.slowest}")
-        every = dc_margin(swept, sweep.voltage("z_all"), self.vdd, "all")
-        self.figures["ugdn_one_mv"] = one * 1e3
-        self.figures["ugdn_all_mv"] = every * 1e3
-        self.figures["ugdn_mv"] = min(one, every) * 1e3
+        one = self.sweep([self.inputs[self.slowest]])
+        every = self.sweep(self.inputs)
+        self.figures.update(noise_figures(one, every))
 
     def delayed(self):
         """Window and contention ratio on the output-gated copy, then the noise pulse."""
-        if self.delayed_session is None:
-            deck = Deck(self.circuit, self.netlist, self.header, self.netlist_line, only=["gated", "noise"])
-            self.delayed_session = Session(deck.text(), self.folder, f"{self.name}_delayed")
-        session = self.delayed_session
-        session.alter(**{f"gate{self.slowest}": self.vdd})
-        waves = session.tran(MAX_STEP, FIRST_CLOCK + EVALUATION, MAX_STEP)
-        time, half = waves.time, self.vdd / 2
-        rise = crossing(time, waves.voltage("clk_gated"), half, "rise", name="clk_gated")
-        end = rise + EVALUATION
-        keeper = self._keeper(waves, "gated")
-        at, highest = peak(time, keeper, start=rise, end=end, name="keeper of xgated")
-        if highest <= 0:
-            raise BenchError(f"{self.netlist.name}: the output-gated keeper carries no current")
-        window = crossing(time, keeper, WINDOW_FRACTION * highest, "fall", after=at,
-                          name="keeper of xgated") - rise
-        self.figures["window_ps"] = window * 1e12
-        self.figures["margin_ps"] = (window - self.one["buffer"]) * 1e12
-        self.figures["contention_ratio"] = self.one["peak"] / highest
+        if self.one is None:
+            raise BenchError(f"{self.netlist.name}: the output-gated run needs the slowest input, "
+                             f"which the transients find")
 
-        # noise pulse after the window
-        session.alter(noise_amplitude=NOISE_AMPLITUDE, pulse_at=FIRST_CLOCK + window + NOISE_DELAY)
-        waves = session.tran(MAX_STEP, FIRST_CLOCK + EVALUATION, MAX_STEP)
-        rise = crossing(waves.time, waves.voltage("clk_noise"), half, "rise", name="clk_noise")
-        end = rise + EVALUATION - EDGE / 2
-        dynamic = value_at(waves.time, waves.voltage("xnoise.dyn"), end, name="dyn of xnoise")
-        self.figures["pulse_dyn_end_pct"] = dynamic / self.vdd * 100
+        # The copy enters with the slowest input driven and is never altered: ngspice cannot
+        # alter the cell's circuit again once another circuit has been reset after it.
+        gated = Harness(self.netlist, self.load, self.delayed_style, cell=f"{self.netlist.name}__gated",
+                        preset={"driven": [self.inputs[self.slowest]]})
+        deck = deck_text(self.gated_title, self.header, self.netlist_line, [gated], gated_copy(self.netlist))
+        self.session.load(deck, f"{self.name}_gated")
+        waves = self.session.tran(MAX_STEP, GATED_STOP, MAX_STEP)
+        window = window_figures(waves, gated, self.vdd, self.one["buffer"], self.one["peak"])
+        self.figures.update(window)
+
+        # noise pulse after the window, on every input
+        pulse_at = FIRST_CLOCK + window["window_ps"] * 1e-12 + NOISE_DELAY
+        self._run_on(self.title, self.harness, swept=self.inputs, noise_amplitude=NOISE_AMPLITUDE,
+                     pulse_at=pulse_at)
+        waves = self.session.tran(MAX_STEP, PULSE_STOP, MAX_STEP)
+        self.figures["pulse_dyn_end_pct"] = pulse_figure(waves, self.harness, self.vdd)
 
     def run(self):
         self.transients()
         self.noise_margin()
-        if self.deck.delayed:
+        if self.delayed_style:
             self.delayed()
-        sessions = (self.session, self.sweep_session, self.delayed_session)
-        self.figures["runs"] = sum(session.runs for session in sessions if session is not None)
+        self.figures["runs"] = self.session.runs
         return self.figures
 
 
@@ -398,16 +438,16 @@ def supply_energy(time, current, vdd, start, end, source):
     return -vdd * integral(time, current, start=start, end=end, name=source)
 
 
-def dc_margin(swept, output, vdd, tag):
-    """Unity-gain noise margin of one instance, which must start precharged."""
+def dc_margin(swept, output, vdd, case):
+    """Unity-gain noise margin of one sweep, which must start precharged."""
     if len(swept) < 2 or len(output) != len(swept):
-        raise BenchError(f"instance x{tag}: the noise sweep gave {len(output)} points of Z against "
+        raise BenchError(f"{case}: the noise sweep gave {len(output)} points of Z against "
                          f"{len(swept)} of the input")
     if output[0] > START_LIMIT * vdd:
-        raise BenchError(f"instance x{tag}: Z is at {output[0]:.3f} V at the first point of the noise "
+        raise BenchError(f"{case}: Z is at {output[0]:.3f} V at the first point of the noise "
                          f"sweep, above {START_LIMIT:.0%} of VDD, so the sweep did not start from the "
                          f"precharged state")
-    return unity_gain_point(swept, output, name=f"Z of x{tag}")
+    return unity_gain_point(swept, output, name=f"Z of {case}")
 
 
 def print_figures(figures, stream=None):

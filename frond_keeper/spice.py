@@ -39,6 +39,8 @@ KNOWN_NOTES = [re.compile(pattern) for pattern in (
     r"Note: Dynamic gmin stepping completed$",
 )]
 MEASURED = re.compile(r"(\w+)\s*=\s*(\S+)")
+# a row of setcirc's listing: the current circuit's row starts with the word Current
+CIRCUIT_LINE = re.compile(r"(Current\s+)?(\d+)\s+(\*.*)$")
 
 _sessions = itertools.count(1)
 
@@ -96,8 +98,8 @@ def model_header(process, temperature, vdd):
     """Model, temperature and supply lines of a standalone deck at one corner.
 
     The lines are those of the process's section of the kit's combined library, with
-    include paths made absolute. ngspice takes about 6 s over a .lib of that file and
-    0.3 s over the same lines, because it reads the whole library for each section.
+    include paths made absolute. ngspice reads the whole library for each .lib of it, so
+    the section written out loads many times faster.
     """
     root = os.environ.get("PDK_ROOT")
     if not root:
@@ -158,7 +160,7 @@ class Waveforms:
 
 
 class Session:
-    """One ngspice instance holding one deck, run again with other parameters.
+    """One ngspice instance holding one or more circuits, each run again with other parameters.
 
     The library keeps its state in globals, so each session loads a copy of it of its
     own; a second session on the same file would share the first one's circuit.
@@ -171,12 +173,16 @@ class Session:
             raise SimulationError(f"session {name}: ngspice cannot source a deck from a path with a "
                                   f"space ({self.folder / name})")
         self.folder.mkdir(parents=True, exist_ok=True)
-        self.deck = self.folder / f"{name}.sp"
-        self.deck.write_text(deck if deck.endswith("\n") else deck + "\n")
         self.log = self.folder / f"{name}.log"
         self.log.write_text("")
         self.runs = 0
+        self.points = 0
+        self.simulated = 0.0
         self.stopped = None
+        self.deck = None
+        self._decks = {}
+        self._title = None
+        self._reset = []
         self._lines = []
         self._measurable = False
 
@@ -196,10 +202,80 @@ class Session:
         self._callbacks = (_SEND_CHAR(self._receive), _SEND_STAT(self._status), _EXIT(self._exit))
         self._library.ngSpice_Init(*self._callbacks, None, None, None, None)
 
-        # settings, then the deck once
+        # settings, then the first circuit
         for setting in SETTINGS:
             self._command(setting)
-        self._command(f"source {self.deck}")
+        self.load(deck, name)
+
+    def load(self, deck, name):
+        """Source one more deck as a circuit of the session, which becomes the current one.
+
+        A circuit is known by its deck's title line, since ngspice numbers its circuits
+        afresh at every reset. ngspice lists titles in lower case, so they compare so.
+        """
+        title = deck.splitlines()[0].strip().lower() if deck.strip() else ""
+        if not title.startswith("*"):
+            self._fail(f"deck {name} must start with a title line that begins with '*', got {title!r}")
+        if title in self._decks:
+            self._fail(f"deck {name} has the title {title!r} of a circuit that the session holds already")
+        if name in (path.stem for path in self._decks.values()):
+            self._fail(f"deck name {name!r} is taken in the session already")
+        if any(character.isspace() for character in name):
+            self._fail(f"deck name {name!r} holds a space")
+        path = self.folder / f"{name}.sp"
+        path.write_text(deck if deck.endswith("\n") else deck + "\n")
+        self.deck = path
+        self._command(f"source {path}")
+        self._decks[title] = path
+        self._title = title
+        self._measurable = False
+        return title
+
+    @property
+    def circuits(self):
+        """Titles of the session's circuits, in the order they were loaded."""
+        return list(self._decks)
+
+    def _listing(self):
+        """ngspice's circuits, in its numbering, and the index of the current one."""
+        printed = self._command("setcirc", allowed=lambda text: text == "List of circuits loaded:"
+                                or CIRCUIT_LINE.match(text))
+        titles, current = [], None
+        for line in printed:
+            match = CIRCUIT_LINE.match(line)
+            if match is None:
+                continue
+            number = int(match.group(2))
+            if number != len(titles) + 1:
+                self._fail("setcirc listed its circuits out of order", line)
+            if match.group(1):
+                current = number
+            titles.append(match.group(3).strip())
+        if sorted(titles) != sorted(self.circuits) or current is None:
+            self._fail(f"setcirc listed {titles} with current {current}, where the session holds "
+                       f"{self.circuits}")
+        return titles, current
+
+    def select(self, title):
+        """Make the circuit of this title the current one."""
+        title = title.lower()
+        if title not in self.circuits:
+            self._fail(f"the session holds no circuit {title!r}")
+        titles, current = self._listing()
+        if titles[current - 1] != title:
+            self._command(f"setcirc {titles.index(title) + 1}", allowed=lambda text: text == title)
+            titles, current = self._listing()
+            if titles[current - 1] != title:
+                self._fail(f"setcirc did not make {title!r} the current circuit")
+        self.deck = self._decks[title]
+        self._title = title
+        self._measurable = False
+
+    @property
+    def current(self):
+        """Title of the current circuit."""
+        titles, current = self._listing()
+        return titles[current - 1]
 
     def _receive(self, text, ident, user):
         line = text.decode(errors="replace")
@@ -216,12 +292,13 @@ class Session:
         return 0
 
     def _fail(self, reason, line=None):
-        where = f"{self.deck.name}"
+        where = self.deck.name if self.deck is not None else f"session {self.name}"
         detail = f": {line}" if line else ""
         raise SimulationError(f"{where}: {reason}{detail} (log {self.log})")
 
-    def _command(self, command, measured=False):
-        """Send one command; any line that is not known from a good run fails it."""
+    def _command(self, command, measured=False, allowed=None):
+        """Send one command; any line that is not known from a good run, nor passed by
+        `allowed`, fails it."""
         if self.stopped is not None:
             self._fail(f"ngspice stopped with status {self.stopped} and takes no more commands")
         start = len(self._lines)
@@ -232,6 +309,8 @@ class Session:
             if stream == "stdout" and any(pattern.match(text) for pattern in KNOWN_LINES):
                 continue
             if stream == "stdout" and measured and MEASURED.match(text):
+                continue
+            if stream == "stdout" and allowed is not None and allowed(text):
                 continue
             if any(pattern.match(text) for pattern in KNOWN_NOTES):
                 continue
@@ -254,9 +333,18 @@ class Session:
                 self._fail(f"parameter {name} must be a finite number, got {value!r}")
             numbers[name] = number
 
+        # ngspice 45 keeps the deck of a reset circuit only until another circuit is reset
+        if self._title in self._reset and self._reset[-1] != self._title:
+            self._fail(f"circuit {self._title!r} was reset before circuit {self._reset[-1]!r}, so ngspice "
+                       f"has dropped its deck and cannot alter it again; finish the runs of one circuit "
+                       f"before altering another")
+
         for name, number in numbers.items():
             self._command(f"alterparam {name}={_number(number)}")
         self._command("reset")
+        if self._title in self._reset:
+            self._reset.remove(self._title)
+        self._reset.append(self._title)
         self._measurable = False
 
     def _run(self, analysis, command):
@@ -281,12 +369,17 @@ class Session:
             if not np.all(np.isfinite(values)):
                 self._fail(f"'{command}' gave vector {name} with values that are not finite")
             vectors[name.lower()] = values
+
+        # every vector of a run has the same length, the run's count of points
+        self.points += len(values)
         self._measurable = analysis == "tran"
         return Waveforms(self.deck.name, analysis, vectors)
 
     def tran(self, step, stop, max_step=None):
         limit = f" 0 {_number(max_step)}" if max_step is not None else ""
-        return self._run("tran", f"tran {_number(step)} {_number(stop)}{limit}")
+        waves = self._run("tran", f"tran {_number(step)} {_number(stop)}{limit}")
+        self.simulated += float(stop)
+        return waves
 
     def dc(self, source, start, stop, step):
         return self._run("dc", f"dc {source} {_number(start)} {_number(stop)} {_number(step)}")

@@ -8,8 +8,9 @@ import numpy as np
 import pytest
 
 from frond_keeper import bench
-from frond_keeper.bench import (Bench, BenchError, Deck, dc_margin, gated_copy, print_figures, read_netlist,
-                                slowest_input, supply_energy)
+from frond_keeper.bench import (SWEEP_SHARE, Bench, BenchError, Harness, dc_margin, deck_text,
+                                gated_copy, noise_figures, print_figures, read_netlist, slowest_input,
+                                supply_energy, transient_figures)
 from frond_keeper.circuits import circuit
 from frond_keeper.measure import MeasureError, unity_gain_point
 from frond_keeper.spice import Session, model_header
@@ -26,9 +27,10 @@ def netlist(path, cell="frond_keeper__dor4_1"):
     return read_netlist(path.read_text(), cell, str(path))
 
 
-def deck(cell, path):
-    sized = circuit(cell)
-    return Deck(sized, netlist(path, sized.name), ["* models"], f".include {path}")
+def harness(name, path, **options):
+    sized = circuit(name)
+    return Harness(netlist(path, sized.name), 9e-15 * sized.params.drive, sized.params.style == "delayed",
+                   **options)
 
 
 def signoff_environment(monkeypatch, tmp_path, netlist_path, header="* models\n"):
@@ -95,147 +97,256 @@ def test_slowest_input_of_no_delays_fails():
         slowest_input([])
 
 
+def single(clk_z, energy, a_z=100e-12):
+    """Figures of one single-input run, each one telling the run apart."""
+    return {"clk_z": clk_z, "clk_fall_z": clk_z + 50e-12, "a_z": a_z, "peak_time": 1.1e-9, "peak": clk_z * 1e5,
+            "charge": clk_z * 1e-5, "energy": energy, "energy_clk": energy / 10, "buffer": clk_z / 2}
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0), (1, 2, 0)])
+def test_one_input_figures_are_the_slowest_inputs(order):
+    # three inputs with unequal delays, the slowest at each place in turn
+    delays = [150e-12, 210e-12, 180e-12]
+    singles = [single(delays[index], (70 + index) * 1e-15, a_z=(90 + 10 * index) * 1e-12) for index in order]
+    figures = transient_figures(singles, single(130e-12, 80e-15))
+    slowest = order.index(1)
+    assert figures["slowest_input"] == slowest
+    assert figures["clk_z_one_ps"] == pytest.approx(210)
+    assert figures["clk_fall_z_one_ps"] == pytest.approx(260)
+    assert figures["energy_one_fj"] == pytest.approx(71)
+    assert figures["energy_clk_one_fj"] == pytest.approx(7.1)
+    assert figures["contention_peak_ua"] == pytest.approx(210e-12 * 1e5 * 1e6)
+    assert figures["buffer_ps"] == pytest.approx(105)
+
+    # data to Z is the greatest over the inputs, whichever is slowest from CLK
+    assert figures["a_z_ps"] == pytest.approx(110)
+    assert figures["clk_z_all_ps"] == pytest.approx(130)
+
+
+def test_conventional_cell_has_no_buffer_figure():
+    singles = [{key: value for key, value in single(150e-12, 70e-15).items() if key != "buffer"}]
+    every = {key: value for key, value in single(130e-12, 80e-15).items() if key != "buffer"}
+    assert "buffer_ps" not in transient_figures(singles, every)
+
+
+@pytest.mark.parametrize("one, every, lower", [(0.8, 0.7, 700), (0.7, 0.8, 700), (0.75, 0.75, 750)])
+def test_noise_margin_is_the_lower_of_the_two(one, every, lower):
+    figures = noise_figures(one, every)
+    assert figures["ugdn_mv"] == pytest.approx(lower)
+    assert (figures["ugdn_one_mv"], figures["ugdn_all_mv"]) == (pytest.approx(one * 1e3), pytest.approx(every * 1e3))
+
+
 @pytest.mark.parametrize("current, femtojoules", [(-1e-3, 1800), (1e-3, -1800)])
 def test_supply_energy_counts_a_delivering_source_positive(current, femtojoules):
     time = np.linspace(0, 2e-9, 201)
-    energy = supply_energy(time, np.full_like(time, current), VDD, 0.5e-9, 1.5e-9, "vpwr_s0")
+    energy = supply_energy(time, np.full_like(time, current), VDD, 0.5e-9, 1.5e-9, "vpwr")
     assert energy * 1e15 == pytest.approx(femtojoules)
 
 
 def test_supply_energy_outside_the_waveform_fails():
     time = np.linspace(0, 2e-9, 201)
-    with pytest.raises(MeasureError, match="vpwr_s0: 0 to 3e-09 s is not within the waveform"):
-        supply_energy(time, np.zeros_like(time), VDD, 0, 3e-9, "vpwr_s0")
+    with pytest.raises(MeasureError, match="vpwr: 0 to 3e-09 s is not within the waveform"):
+        supply_energy(time, np.zeros_like(time), VDD, 0, 3e-9, "vpwr")
 
 
-def transfer_curve(start):
-    """Z of a gate held at `start` up to 0.6 V of input, then rising to VDD at 0.8 V, in 5 mV steps."""
+def transfer_curve(start, rise=0.6):
+    """Z of a gate held at `start` up to `rise` volts of input, then rising to VDD 0.2 V later, in 5 mV steps."""
     swept = np.arange(361) * 5e-3
-    return swept, np.interp(swept, [0, 0.6, 0.8, VDD], [start, start, VDD, VDD])
+    return swept, np.interp(swept, [0, rise, rise + 0.2, VDD], [start, start, VDD, VDD])
 
 
 def test_dc_margin_with_z_just_under_a_tenth_of_vdd():
     swept, output = transfer_curve(0.1 * VDD - 1e-6)
-    margin = dc_margin(swept, output, VDD, "s0")
+    margin = dc_margin(swept, output, VDD, "dor4_1 with A0 swept")
     assert margin == unity_gain_point(swept, output)
     assert margin == pytest.approx(0.6, abs=5e-3)
 
 
 def test_dc_margin_with_z_just_over_a_tenth_of_vdd_fails():
     swept, output = transfer_curve(0.1 * VDD + 1e-6)
-    with pytest.raises(BenchError, match=r"instance xs0: Z is at 0.180 V at the first point of the noise sweep, "
-                                         r"above 10% of VDD, so the sweep did not start from the precharged state"):
-        dc_margin(swept, output, VDD, "s0")
+    with pytest.raises(BenchError, match=r"dor4_1 with A0 swept: Z is at 0.180 V at the first point of the noise "
+                                         r"sweep, above 10% of VDD, so the sweep did not start from the "
+                                         r"precharged state"):
+        dc_margin(swept, output, VDD, "dor4_1 with A0 swept")
 
 
 def test_dc_margin_of_a_garbled_curve_fails():
     swept, output = transfer_curve(0)
     output[0] = math.nan
-    with pytest.raises(MeasureError, match="Z of xs0: values at index 0 is nan"):
-        dc_margin(swept, output, VDD, "s0")
+    with pytest.raises(MeasureError, match="Z of dor4_1 with A0 swept: values at index 0 is nan"):
+        dc_margin(swept, output, VDD, "dor4_1 with A0 swept")
 
 
 def test_dc_margin_of_an_empty_curve_fails():
-    with pytest.raises((BenchError, MeasureError), match="xs0"):
-        dc_margin(np.array([]), np.array([]), VDD, "s0")
+    with pytest.raises(BenchError, match="dor4_1 with A0 swept: the noise sweep gave 0 points"):
+        dc_margin(np.array([]), np.array([]), VDD, "dor4_1 with A0 swept")
 
 
-# the deck
+# the harness and its decks
 
-def test_deck_of_dor4_1():
-    built = deck("dor4_1", DOR4_1)
-    lines = built.text().splitlines()
-    assert lines[:3] == ["* bench of frond_keeper__dor4_1", "* models", f".include {DOR4_1}"]
+def test_harness_of_dor4_1():
+    tested = harness("dor4_1", DOR4_1)
+    assert tested.inputs == ["A0", "A1", "A2", "A3"]
+    lines = deck_text("* bench of dor4_1", ["* models"], f".include {DOR4_1}", [tested]).splitlines()
+    assert lines[:3] == ["* bench of dor4_1", "* models", f".include {DOR4_1}"]
     assert lines[-1] == ".end"
-    assert not any("__gated" in line for line in lines)
 
-    # one instance per input, and the all-ones read
+    # one instance of the cell, its inputs each a data waveform on top of the sweep source
     assert [line for line in lines if line.startswith("x")] == [
-        "xs0 clk_s0 a0_s0 0 0 0 z_s0 vpwr_s0 0 vpwr_s0 0 frond_keeper__dor4_1",
-        "xs1 clk_s1 0 a1_s1 0 0 z_s1 vpwr_s1 0 vpwr_s1 0 frond_keeper__dor4_1",
-        "xs2 clk_s2 0 0 a2_s2 0 z_s2 vpwr_s2 0 vpwr_s2 0 frond_keeper__dor4_1",
-        "xs3 clk_s3 0 0 0 a3_s3 z_s3 vpwr_s3 0 vpwr_s3 0 frond_keeper__dor4_1",
-        "xall clk_all a0_all a1_all a2_all a3_all z_all vpwr_all 0 vpwr_all 0 frond_keeper__dor4_1",
-    ]
-
-    # every input of the all-ones read takes the sweep, a single input only when its gain is set
-    assert [line for line in lines if line.startswith("ea_")] == [
-        "ea_s0_a0 ma0_s0 0 sweep 0 {swept_s0}", "ea_s1_a1 ma1_s1 0 sweep 0 {swept_s1}",
-        "ea_s2_a2 ma2_s2 0 sweep 0 {swept_s2}", "ea_s3_a3 ma3_s3 0 sweep 0 {swept_s3}",
-        "ea_all_a0 ma0_all 0 sweep 0 1", "ea_all_a1 ma1_all 0 sweep 0 1",
-        "ea_all_a2 ma2_all 0 sweep 0 1", "ea_all_a3 ma3_all 0 sweep 0 1"]
-
-    # every instance precharged
-    assert ".nodeset v(xs0.dyn)={vdd} v(z_s0)=0 v(xs1.dyn)={vdd} v(z_s1)=0 v(xs2.dyn)={vdd} v(z_s2)=0 " \
-           "v(xs3.dyn)={vdd} v(z_s3)=0 v(xall.dyn)={vdd} v(z_all)=0" in lines
+        "xcell clk a0 a1 a2 a3 z vpwr 0 vpwr 0 frond_keeper__dor4_1"]
+    assert "ea2 ma2 0 sweep 0 {swept2}" in lines
+    assert next(line for line in lines if line.startswith("va2 a2 ma2 pwl(")).count("{vdd*drive2}") == 4
+    assert ".param clock_held=0 noise_amplitude=0 pulse_at=0 drive0=0 swept0=0 drive1=0 swept1=0 " \
+           "drive2=0 swept2=0 drive3=0 swept3=0" in lines
 
     # CLK is the clock waveform on top of the hold source, which stands at 0 V in transients
-    assert ".param clock_held=0 noise_amplitude=0 pulse_at=0 swept_s0=0 swept_s1=0 swept_s2=0 swept_s3=0" in lines
     assert "vhold hold 0 {clock_held}" in lines
-    assert "vclk_s0 clk_s0 mclk_s0 pwl(0 0 975p 0 1025p {vdd} 2975p {vdd} 3025p 0 " \
+    assert "eclk mclk 0 hold 0 1" in lines
+    assert "vclk clk mclk pwl(0 0 975p 0 1025p {vdd} 2975p {vdd} 3025p 0 " \
            "4975p 0 5025p {vdd} 6975p {vdd} 7025p 0)" in lines
-    for tag in ["s0", "s1", "s2", "s3", "all"]:
-        assert f"eclk_{tag} mclk_{tag} 0 hold 0 1" in lines
-        assert any(line.startswith(f"vclk_{tag} clk_{tag} mclk_{tag} pwl(") for line in lines)
+
+    # the sweep source is the DC sweep in a DC run and the noise pulse in a transient
+    assert "vsweep sweep 0 dc 0 pulse(0 {noise_amplitude} {pulse_at} 50p 50p 950p 1)" in lines
+
+    # the instance starts precharged (design review R2)
+    assert ".nodeset v(xcell.dyn)={vdd} v(z)=0" in lines
+    assert "cz z 0 9e-15" in lines
 
 
-def test_deck_of_dor8_1_adds_the_gated_copy_and_the_noise_instance():
-    built = deck("dor8_1", DOR8_1)
-    lines = built.text().splitlines()
-    copy = gated_copy(built.netlist)
+def test_harness_settings_set_every_parameter():
+    tested = harness("dor4_1", DOR4_1)
+    assert tested.settings(driven=["A1"], swept=["A0", "A3"], clock_held=1.8) == {
+        "clock_held": 1.8, "noise_amplitude": 0, "pulse_at": 0, "drive0": 0, "swept0": 1, "drive1": 1,
+        "swept1": 0, "drive2": 0, "swept2": 0, "drive3": 0, "swept3": 1}
+    assert set(tested.settings()) == set(tested.settings(driven=tested.inputs))
+
+
+def test_harness_setting_of_an_unknown_input_fails():
+    with pytest.raises(BenchError, match="frond_keeper__dor4_1 has no data input A4"):
+        harness("dor4_1", DOR4_1).settings(driven=["A4"])
+
+
+def test_harness_with_a_suffix_and_a_preset():
+    tested = harness("dor8_1", DOR8_1, suffix="_s3", preset={"driven": ["A3"]})
+    lines = tested.lines()
+    assert lines[0].startswith(".param clock_held_s3=0 noise_amplitude_s3=0 pulse_at_s3=0 drive0_s3=0 ")
+    assert " drive3_s3=1 " in lines[0]
+    assert lines[-1] == "xcell_s3 clk_s3 a0_s3 a1_s3 a2_s3 a3_s3 a4_s3 a5_s3 a6_s3 a7_s3 z_s3 vpwr_s3 0 vpwr_s3 0 " \
+                        "frond_keeper__dor8_1"
+    assert {"v(xcell_s3.clkd)", "@m.xcell_s3.xmk.msky130_fd_pr__pfet_01v8_hvt[id]", "i(vpwr_s3)"} <= \
+        set(tested.saved())
+
+
+def test_deck_of_the_gated_copy():
+    read = netlist(DOR8_1, "frond_keeper__dor8_1")
+    tested = harness("dor8_1", DOR8_1, cell="frond_keeper__dor8_1__gated", preset={"driven": ["A2"]})
+    lines = deck_text("* gated", ["* models"], f".include {DOR8_1}", [tested], gated_copy(read)).splitlines()
+    copy = gated_copy(read)
     assert lines[3:3 + len(copy)] == copy
-    assert [instance.tag for instance in built.instances] == [
-        "s0", "s1", "s2", "s3", "s4", "s5", "s6", "s7", "all", "gated", "noise"]
-    assert ".param clock_held=0 noise_amplitude=0 pulse_at=0 " + " ".join(f"swept_s{index}=0" for index in range(8)) \
-           + " gate0=0 gate1=0 gate2=0 gate3=0 gate4=0 gate5=0 gate6=0 gate7=0" in lines
-
-    # the gated copy takes each input from its own gate parameter, the noise copy every input from the pulse
-    inputs = " ".join(f"a{index}_gated" for index in range(8))
-    assert f"xgated clk_gated {inputs} z_gated vpwr_gated 0 vpwr_gated 0 frond_keeper__dor8_1__gated" in lines
-    assert next(line for line in lines if line.startswith("va_gated_a3 a3_gated 0 pwl(")).count("{gate3}") == 4
-    assert "xnoise clk_noise" + " noise" * 8 + " z_noise vpwr_noise 0 vpwr_noise 0 frond_keeper__dor8_1" in lines
-
-    nodeset = next(line for line in lines if line.startswith(".nodeset ")).split()[1:]
-    assert nodeset == [value for instance in built.instances
-                       for value in (f"v(x{instance.tag}.dyn)={{vdd}}", f"v(z_{instance.tag})=0")]
-    assert {"v(xs0.clkd)", "@m.xgated.xmk.msky130_fd_pr__pfet_01v8_hvt[id]"} <= set(built.saved)
-
-
-def test_deck_of_some_instances_holds_only_those():
-    sized = circuit("dor8_1")
-    swept = Deck(sized, netlist(DOR8_1, sized.name), ["* models"], f".include {DOR8_1}", only=["s5", "all"])
-    assert [instance.tag for instance in swept.instances] == ["s5", "all"]
-    lines = swept.text().splitlines()
-    assert not any(line.startswith(("xs0 ", "xgated ", "xnoise ", ".subckt")) for line in lines)
-    assert next(line for line in lines if line.startswith(".nodeset ")) == \
-        ".nodeset v(xs5.dyn)={vdd} v(z_s5)=0 v(xall.dyn)={vdd} v(z_all)=0"
-
-    # the gated copy's subcircuit comes with its instance
-    delayed = Deck(sized, netlist(DOR8_1, sized.name), ["* models"], f".include {DOR8_1}", only=["gated", "noise"])
-    assert [instance.tag for instance in delayed.instances] == ["gated", "noise"]
-    assert delayed.text().splitlines()[3] == gated_copy(delayed.netlist)[0]
-
-
-def test_bench_runs_each_part_on_its_own_deck(tmp_path):
-    tested = Bench(circuit("dor8_1"), DOR8_1.read_text(), model_header("tt", 25, VDD), f".include {DOR8_1}",
-                   VDD, tmp_path, "dor8_1")
-    assert [instance.tag for instance in tested.deck.instances] == [*(f"s{index}" for index in range(8)), "all"]
-    assert tested.sweep_session is None and tested.delayed_session is None
+    assert [line for line in lines if line.startswith("x")] == [
+        "xcell clk a0 a1 a2 a3 a4 a5 a6 a7 z vpwr 0 vpwr 0 frond_keeper__dor8_1__gated"]
 
 
 def test_port_the_bench_cannot_drive_fails():
     with pytest.raises(BenchError, match=r"frond_keeper__dor4_1: the bench does not know how to drive "
                                          r"ports \['SLEEP'\]"):
-        deck("dor4_1", CASES / "extra_port.cdl")
+        harness("dor4_1", CASES / "extra_port.cdl")
+
+
+# the bench's session
+
+def schematic_bench(cell, path, folder, process="tt", temperature=25, vdd=VDD):
+    return Bench(circuit(cell), path.read_text(), model_header(process, temperature, vdd), f".include {path}",
+                 vdd, folder, cell)
+
+
+def instances(deck):
+    """Instance lines of a deck outside its subcircuits."""
+    found, inside = [], False
+    for line in deck.read_text().splitlines():
+        word = line.split()[0].lower() if line.split() else ""
+        inside = (inside or word == ".subckt") and word != ".ends"
+        if not inside and word.startswith("x"):
+            found.append(line)
+    return found
+
+
+def test_bench_session_holds_one_instance_a_circuit(tmp_path):
+    tested = schematic_bench("dor8_1", DOR8_1, tmp_path)
+    assert tested.session.circuits == ["* bench of frond_keeper__dor8_1"]
+    assert instances(tmp_path / "dor8_1.sp") == ["xcell clk a0 a1 a2 a3 a4 a5 a6 a7 z vpwr 0 vpwr 0 "
+                                                 "frond_keeper__dor8_1"]
+
+    # the output-gated copy joins the same session as a second circuit of one instance
+    tested.run()
+    assert tested.session.circuits == ["* bench of frond_keeper__dor8_1",
+                                       "* bench of frond_keeper__dor8_1, keeper gated from z"]
+    assert instances(tmp_path / "dor8_1_gated.sp") == ["xcell clk a0 a1 a2 a3 a4 a5 a6 a7 z vpwr 0 vpwr 0 "
+                                                       "frond_keeper__dor8_1__gated"]
+    assert sorted(path.name for path in tmp_path.glob("*.sp")) == ["dor8_1.sp", "dor8_1_gated.sp"]
+
+    # eight single inputs and the all-ones read, two sweeps, the gated copy and the noise pulse
+    assert tested.figures["runs"] == tested.session.runs == 13
+
+
+class Sweeps:
+    """A session that answers each DC run with the next of the curves given."""
+
+    def __init__(self, curves):
+        self.curves = list(curves)
+        self.runs = []
+
+    def select(self, title):
+        pass
+
+    def alter(self, **values):
+        pass
+
+    def dc(self, source, start, stop, step):
+        self.runs.append(stop)
+        swept, output = self.curves.pop(0)
+        inside = swept <= stop + 1e-9
+        return Waves(swept[inside], output[inside])
+
+
+class Waves:
+    def __init__(self, swept, output):
+        self.vectors = {"sweep": swept, "z": output}
+
+    def voltage(self, node):
+        return self.vectors[node]
+
+
+@pytest.mark.parametrize("rise, stops", [(0.6, [SWEEP_SHARE * VDD]), (1.2, [SWEEP_SHARE * VDD, VDD])])
+def test_noise_sweep_stops_short_of_vdd_when_the_margin_lies_below(tmp_path, rise, stops):
+    # a curve that rises at 0.6 V is found within 60% of VDD (1.08 V); one at 1.2 V needs the whole sweep
+    tested = schematic_bench("dor4_1", DOR4_1, tmp_path)
+    tested.session = Sweeps([transfer_curve(0, rise), transfer_curve(0, rise)])
+    margin = tested.sweep(["A0"])
+    assert margin == pytest.approx(unity_gain_point(*transfer_curve(0, rise)))
+    assert tested.session.runs == pytest.approx(stops)
+
+
+def test_noise_sweep_that_finds_no_margin_fails(tmp_path):
+    tested = schematic_bench("dor4_1", DOR4_1, tmp_path)
+    flat = (np.arange(361) * 5e-3, np.zeros(361))
+    tested.session = Sweeps([flat, flat])
+    with pytest.raises(MeasureError, match="Z of frond_keeper__dor4_1 with A0 swept: the slope never reaches"):
+        tested.sweep(["A0"])
 
 
 # the command
 
 def test_noise_sweep_before_the_transients_fails(tmp_path):
-    tested = Bench(circuit("dor4_1"), DOR4_1.read_text(), model_header("tt", 25, VDD), f".include {DOR4_1}",
-                   VDD, tmp_path, "dor4_1")
+    tested = schematic_bench("dor4_1", DOR4_1, tmp_path)
     with pytest.raises(BenchError, match="the noise sweep needs the slowest input, which the transients find"):
         tested.noise_margin()
+
+
+def test_gated_run_before_the_transients_fails(tmp_path):
+    tested = schematic_bench("dor8_1", DOR8_1, tmp_path)
+    with pytest.raises(BenchError, match="the output-gated run needs the slowest input, which the transients find"):
+        tested.delayed()
 
 
 def test_main_without_the_signoff_variables_fails(monkeypatch, capsys):
@@ -276,7 +387,9 @@ def test_bench_command_of_dor4_1_at_tt(monkeypatch, tmp_path):
         "contention_charge_all_fc", "energy_one_fj", "energy_all_fj", "energy_clk_one_fj", "energy_clk_all_fj",
         "ugdn_one_mv", "ugdn_all_mv", "ugdn_mv", "runs"]
     assert figures["slowest_input"] in ["0", "1", "2", "3"]
-    assert figures["runs"] == "2"
+
+    # four single inputs and the all-ones read, then two sweeps that each stop at 60% of VDD
+    assert figures["runs"] == "7"
     assert float(figures["ugdn_mv"]) == min(float(figures["ugdn_one_mv"]), float(figures["ugdn_all_mv"]))
     assert all(float(value) > 0 for name, value in figures.items() if name != "slowest_input")
     assert (tmp_path / "dor4_1_tt.sp").is_file() and (tmp_path / "dor4_1_tt.log").is_file()
@@ -291,19 +404,18 @@ def test_noise_sweep_starts_from_the_state_that_the_nodeset_gives(tmp_path):
     # At tt and ss the gates rest only precharged with CLK high and the inputs low, so no
     # start can go wrong there. dor8_1 at ff, cold and with little leakage, also rests
     # with DYN low and Z high (design review R2), and the .nodeset picks the state.
-    tested = Bench(circuit("dor8_1"), DOR8_1.read_text(), model_header("ff", -40, 1.95),
-                   f".include {DOR8_1}", 1.95, tmp_path, "dor8_1_ff")
+    tested = schematic_bench("dor8_1", DOR8_1, tmp_path, "ff", -40, 1.95)
 
-    # the sweep takes one single input besides the all-ones read, and any one shows the start
+    # any single input shows the start
     tested.slowest = 0
     tested.noise_margin()
     assert tested.figures["ugdn_mv"] > 500
 
-    # both swept instances discharged, DYN at 0 V and Z at VDD
-    text = tested.sweep_deck.text()
-    precharged = next(line for line in text.splitlines() if line.startswith(".nodeset "))
-    discharged = ".nodeset " + " ".join(f"v(x{instance.tag}.dyn)=0 v(z_{instance.tag})={{vdd}}"
-                                        for instance in tested.sweep_deck.instances)
-    tested.sweep_session = Session(text.replace(precharged, discharged), tmp_path, "dor8_1_ff_discharged")
+    # the same circuit started discharged, DYN at 0 V and Z at VDD
+    text = (tmp_path / "dor8_1.sp").read_text()
+    precharged = ".nodeset v(xcell.dyn)={vdd} v(z)=0"
+    assert precharged in text.splitlines()
+    tested.session = Session(text.replace(precharged, ".nodeset v(xcell.dyn)=0 v(z)={vdd}"), tmp_path,
+                             "dor8_1_ff_discharged")
     with pytest.raises(BenchError, match="did not start from the precharged state"):
         tested.noise_margin()

@@ -6,8 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from frond_keeper.bench import (EDGE, EVALUATION, KEEPER_CURRENT, MAX_STEP, Bench, contention,
-                                supply_energy)
+from frond_keeper.bench import (DATA_LEAD, EDGE, EVALUATION, FIRST_CLOCK, KEEPER_CURRENT, MAX_STEP, PERIOD,
+                                STOP, Bench, contention, supply_energy)
 from frond_keeper.circuits import circuit
 from frond_keeper.measure import unity_gain_point
 from frond_keeper.spice import Session, model_header
@@ -37,78 +37,111 @@ def dor8_1(tmp_path_factory):
     return bench
 
 
+def rerun(bench, driven):
+    """The bench's transient again with the inputs given high, for .meas to read."""
+    bench._run_on(bench.title, bench.harness, driven=driven)
+    bench.session.tran(MAX_STEP, STOP, MAX_STEP)
+
+
 def test_clk_to_z_against_meas(dor4_1):
-    # .meas reads the transient that transients() ran last
-    tag = f"s{dor4_1.slowest}"
-    measured = dor4_1.session.measure(
-        "clkz", f"trig v(clk_{tag}) val={VDD / 2} rise=1 targ v(z_{tag}) val={VDD / 2} rise=1")
+    rerun(dor4_1, [dor4_1.inputs[dor4_1.slowest]])
+    measured = dor4_1.session.measure("clkz", f"trig v(clk) val={VDD / 2} rise=1 targ v(z) val={VDD / 2} rise=1")
     assert dor4_1.figures["clk_z_one_ps"] == pytest.approx(measured * 1e12, abs=0.5)
 
-    # data to Z in the second evaluation, the greatest over the inputs
-    data = [dor4_1.session.measure(
-        f"az{index}", f"trig v(a{index}_s{index}) val={VDD / 2} rise=2 targ v(z_s{index}) val={VDD / 2} rise=2")
-        for index in range(4)]
-    assert dor4_1.figures["a_z_ps"] == pytest.approx(max(data) * 1e12, abs=0.5)
-
     # the falling edge, in the all-ones read
-    measured = dor4_1.session.measure(
-        "clkzfall", f"trig v(clk_all) val={VDD / 2} fall=1 targ v(z_all) val={VDD / 2} fall=1")
+    rerun(dor4_1, dor4_1.inputs)
+    measured = dor4_1.session.measure("clkzfall", f"trig v(clk) val={VDD / 2} fall=1 targ v(z) val={VDD / 2} fall=1")
     assert dor4_1.figures["clk_fall_z_all_ps"] == pytest.approx(measured * 1e12, abs=0.5)
 
 
+def test_data_to_z_against_meas(dor4_1):
+    # data to Z in the second evaluation, the greatest over the inputs
+    measured = []
+    for name in dor4_1.inputs:
+        rerun(dor4_1, [name])
+        measured.append(dor4_1.session.measure(
+            "az", f"trig v({name.lower()}) val={VDD / 2} rise=2 targ v(z) val={VDD / 2} rise=2"))
+    assert dor4_1.figures["a_z_ps"] == pytest.approx(max(measured) * 1e12, abs=0.5)
+
+
+def test_energy_against_meas_of_the_supply_charge(dor4_1):
+    # ngspice integrates the supply currents of the same transient; VDD times the charge is the
+    # energy. On this run the two differ by about 0.2%, and twice VDD would double one of them.
+    rerun(dor4_1, [dor4_1.inputs[dor4_1.slowest]])
+    start = FIRST_CLOCK - DATA_LEAD - EDGE / 2
+    charge = dor4_1.session.measure("charge", f"integ i(vpwr) from={start} to={start + PERIOD}")
+    assert dor4_1.figures["energy_one_fj"] == pytest.approx(-VDD * charge * 1e15, rel=0.01)
+    rise, fall = FIRST_CLOCK - EDGE / 2, FIRST_CLOCK + EVALUATION - EDGE / 2
+    charge = dor4_1.session.measure("clock", f"integ i(vclk) from={rise} to={fall}")
+    assert dor4_1.figures["energy_clk_one_fj"] == pytest.approx(-VDD * charge * 1e15, rel=0.01)
+
+
 def test_buffer_delay_against_meas(dor8_1):
-    tag = f"s{dor8_1.slowest}"
+    rerun(dor8_1, [dor8_1.inputs[dor8_1.slowest]])
     measured = dor8_1.session.measure(
-        "buffer", f"trig v(clk_{tag}) val={VDD / 2} rise=1 targ v(x{tag}.clkd) val={VDD / 2} rise=1")
+        "buffer", f"trig v(clk) val={VDD / 2} rise=1 targ v(xcell.clkd) val={VDD / 2} rise=1")
     assert dor8_1.figures["buffer_ps"] == pytest.approx(measured * 1e12, abs=0.5)
 
 
 def test_delayed_figures_against_meas(dor8_1):
     dor8_1.delayed()
     figures = dor8_1.figures
+    session = dor8_1.session
 
-    # the noise run is the last in the session of the gated and noise copies: its pulse starts
-    # 50 ps after the window, and DYN is read at the start of CLK's falling edge
-    # (v(noise) reaches 10 mV a fiftieth of the way up its 50 ps edge, 1 ps after the start)
-    start = dor8_1.delayed_session.measure("start", "when v(noise)=0.01 rise=1")
-    assert (start - 1e-9) * 1e12 == pytest.approx(figures["window_ps"] + 50 + 1, abs=0.5)
-    ending = dor8_1.delayed_session.measure("ending", f"find v(xnoise.dyn) at={1e-9 + EVALUATION - EDGE / 2}")
+    # the noise run is the session's last: its pulse starts 50 ps after the window, and DYN is
+    # read at the start of CLK's falling edge (v(sweep) reaches 10 mV a fiftieth of the way up
+    # its 50 ps edge, 1 ps after the start)
+    start = session.measure("start", "when v(sweep)=0.01 rise=1")
+    assert (start - FIRST_CLOCK) * 1e12 == pytest.approx(figures["window_ps"] + 50 + 1, abs=0.5)
+    ending = session.measure("ending", f"find v(xcell.dyn) at={FIRST_CLOCK + EVALUATION - EDGE / 2}")
     assert figures["pulse_dyn_end_pct"] == pytest.approx(ending / VDD * 100, abs=0.01)
 
-    # the window read again by .meas on the gated run: the keeper's peak, then its fall to a tenth
-    current = KEEPER_CURRENT.format(instance="xgated", device="xmk")
-    dor8_1.delayed_session.alter(noise_amplitude=0, pulse_at=0)
-    dor8_1.delayed_session.tran(MAX_STEP, 3e-9, MAX_STEP)
-    highest = dor8_1.delayed_session.measure("highest", f"max {current} from=1n to=3n")
-    at = dor8_1.delayed_session.measure("at", f"when {current}={highest * 0.999} rise=1 from=1n")
-    end = dor8_1.delayed_session.measure("end", f"when {current}={highest * 0.1} fall=1 td={at}")
-    rise = dor8_1.delayed_session.measure("rise", f"when v(clk_gated)={VDD / 2} rise=1")
+    # the window read again by .meas on a second run of the gated copy: the keeper's peak, then
+    # its fall to a tenth
+    current = KEEPER_CURRENT.format(instance="xcell", device="xmk")
+    session.select(dor8_1.gated_title)
+    session.tran(MAX_STEP, 3.05e-9, MAX_STEP)
+    highest = session.measure("highest", f"max {current} from=1n to=3n")
+    at = session.measure("at", f"when {current}={highest * 0.999} rise=1 from=1n")
+    end = session.measure("end", f"when {current}={highest * 0.1} fall=1 td={at}")
+    rise = session.measure("rise", f"when v(clk)={VDD / 2} rise=1")
     assert figures["window_ps"] == pytest.approx((end - rise) * 1e12, abs=1.0)
     assert figures["margin_ps"] == pytest.approx(figures["window_ps"] - figures["buffer_ps"], abs=1e-6)
     assert figures["contention_ratio"] == pytest.approx(
         figures["contention_peak_ua"] / (highest * 1e6), rel=0.01)
 
 
-def test_noise_margin_against_a_slow_ramp(dor4_1, tmp_path):
-    dor4_1.noise_margin()
-
-    # every input ramps slowly after a real precharge and with CLK then held high
+def ramp_margin(folder, driven):
+    """Noise margin of dor4_1 from a slow ramp of the inputs given, after a real precharge and
+    with CLK then held high; the other inputs stay at 0 V."""
     netlist = ROOT / "cells" / "frond_keeper__dor4_1.cdl"
     ramp_start, ramp_end = 4e-9, 4e-9 + 4e-6
+    inputs = " ".join("in" if index in driven else "0" for index in range(4))
     deck = "\n".join([
         "* slow ramp of dor4_1", *HEADER, f".include {netlist}",
         "vpwr vpwr 0 {vdd}",
         "vclk clk 0 pwl(0 0 1n 0 1.05n {vdd})",
         f"vin in 0 pwl(0 0 {ramp_start:g} 0 {ramp_end:g} {{vdd}})",
         "cz z 0 9f",
-        "xdut clk in in in in z vpwr 0 vpwr 0 frond_keeper__dor4_1",
+        f"xdut clk {inputs} z vpwr 0 vpwr 0 frond_keeper__dor4_1",
         ".save v(in) v(z)", ".end"])
-    session = Session(deck, tmp_path, "ramp")
+    session = Session(deck, folder, "ramp")
     waves = session.tran(1e-10, ramp_end, 2e-9)
     inside = (waves.time > ramp_start) & (waves.time < ramp_end)
     assert waves.voltage("z")[inside][0] < 0.1 * VDD
-    ramped = unity_gain_point(waves.voltage("in")[inside], waves.voltage("z")[inside]) * 1e3
-    assert dor4_1.figures["ugdn_all_mv"] == pytest.approx(ramped, abs=10)
+    return unity_gain_point(waves.voltage("in")[inside], waves.voltage("z")[inside]) * 1e3
+
+
+def test_noise_margin_against_a_slow_ramp(dor4_1, tmp_path):
+    dor4_1.noise_margin()
+    assert dor4_1.figures["ugdn_all_mv"] == pytest.approx(ramp_margin(tmp_path / "all", range(4)), abs=10)
+
+    # The single input's sweep has an instance of its own. Swept beside the all-ones
+    # instance, as at commit e1dfa46, this case gave 702.5 mV against 799.1 mV alone,
+    # since ngspice's convergence aids drag both instances through the other's switching.
+    single = ramp_margin(tmp_path / "one", [dor4_1.slowest])
+    assert dor4_1.figures["ugdn_one_mv"] == pytest.approx(single, abs=10)
+    assert single - dor4_1.figures["ugdn_all_mv"] > 50
 
 
 def test_energy_against_c_v_squared(tmp_path):

@@ -208,3 +208,87 @@ def test_log_holds_what_ngspice_printed(tmp_path):
     with pytest.raises(SimulationError, match=re.escape(f"(log {rc.log})") + "$"):
         rc.alter(nosuch=1)
     assert "stderr Error: parameter 'nosuch' not found," in rc.log.read_text().splitlines()
+
+
+# several circuits in one session
+
+def two_circuits(tmp_path):
+    rc = session(tmp_path, "rc.sp")
+    rc.load((CASES / "divider.sp").read_text(), "divider")
+    return rc
+
+
+def test_second_circuit_becomes_the_current_one(tmp_path):
+    rc = two_circuits(tmp_path)
+    assert rc.circuits == ["* rc", "* divider"]
+    assert rc.current == "* divider"
+    assert "middle" in rc.dc("vtop", 0, 2, 0.5)
+    assert (tmp_path / "rc" / "divider.sp").is_file()
+
+
+def test_select_runs_each_circuit_with_its_own_parameters(tmp_path):
+    rc = two_circuits(tmp_path)
+    rc.select("* rc")
+    rc.alter(r=2000)
+    rc.tran(1e-11, 10e-9)
+    assert nanoseconds(rc.measure("delay", DELAY)) / 2 == ONE_RC
+
+    # the divider is untouched, and the rc circuit keeps its altered value after it
+    rc.select("* divider")
+    assert rc.dc("vtop", 0, 2, 0.5).voltage("middle")[-1] == pytest.approx(0.5)
+    rc.select("* RC")
+    rc.tran(1e-11, 10e-9)
+    assert nanoseconds(rc.measure("delay", DELAY)) / 2 == ONE_RC
+
+
+def test_select_of_a_circuit_the_session_does_not_hold_fails(tmp_path):
+    rc = two_circuits(tmp_path)
+    with pytest.raises(SimulationError, match="divider.sp: the session holds no circuit '\\* nosuch'"):
+        rc.select("* nosuch")
+
+
+@pytest.mark.parametrize("deck, name, message", [
+    ("rc\nr1 in out 1k\n.end\n", "untitled", "deck untitled must start with a title line that begins with '\\*'"),
+    ("", "empty", "deck empty must start with a title line"),
+    ("* RC\nr1 in out 1k\n.end\n", "again", "deck again has the title '\\* rc' of a circuit that the session holds"),
+    ("* other\nr1 in out 1k\n.end\n", "divider", "deck name 'divider' is taken in the session already"),
+    ("* other\nr1 in out 1k\n.end\n", "other deck", "deck name 'other deck' holds a space"),
+])
+def test_load_of_a_deck_the_session_cannot_tell_apart_fails(tmp_path, deck, name, message):
+    rc = two_circuits(tmp_path)
+    with pytest.raises(SimulationError, match=message):
+        rc.load(deck, name)
+    assert rc.circuits == ["* rc", "* divider"]
+
+
+@pytest.mark.parametrize("first, second", [("* rc", "* divider"), ("* divider", "* rc")])
+def test_alter_of_a_circuit_reset_before_another_fails(tmp_path, first, second):
+    # ngspice 45 drops the deck of a reset circuit once another circuit is reset
+    rc = session(tmp_path, "rc.sp")
+    rc.load((CASES / "rc.sp").read_text().replace("* rc", "* divider"), "divider")
+    rc.select(first)
+    rc.alter(r=1500)
+    rc.select(second)
+    rc.alter(r=1500)
+    rc.alter(r=2000)
+    rc.select(first)
+    with pytest.raises(SimulationError, match=f"circuit '\\{first}' was reset before circuit '\\{second}'"):
+        rc.alter(r=2000)
+
+    # a run of it still works, and the circuit reset last can still be altered
+    rc.tran(1e-11, 10e-9)
+    assert nanoseconds(rc.measure("delay", DELAY)) * 1000 / 1500 == ONE_RC
+    rc.select(second)
+    rc.alter(r=1000)
+
+
+def test_session_counts_points_and_simulated_time(tmp_path):
+    rc = two_circuits(tmp_path)
+    sweep = rc.dc("vtop", 0, 2, 0.5)
+    assert (rc.points, rc.simulated) == (len(sweep["v-sweep"]), 0)
+    rc.select("* rc")
+    first = rc.tran(1e-11, 10e-9)
+    second = rc.tran(1e-11, 5e-9)
+    assert rc.points == len(sweep["v-sweep"]) + len(first.time) + len(second.time)
+    assert rc.simulated == pytest.approx(15e-9)
+    assert rc.runs == 3
