@@ -45,9 +45,9 @@ Cells and order
 
 The Makefile lists the cells once, in ``CENTRAL_CELLS`` and ``OTHER_CELLS``.
 ``CENTRAL_CELLS`` holds dor4_1, dor8_1 and dor16_2, the central cells drawn so far, and
-``OTHER_CELLS`` is empty. The library builds the central cells first and stops at the first failure, so the other
-cells are built only after the central ones have passed every stage. ``make build-cells CELLS="dor4_1"`` rebuilds the
-named cells alone.
+``OTHER_CELLS`` is empty. The library builds the central cells first and stops at the
+first failure, so the other cells are built only after the central ones have passed
+every stage. ``make build-cells CELLS="dor4_1"`` rebuilds the named cells alone.
 
 The extracted netlists go to build/extracted, and the extraction's logs to
 build/extracted/logs, so that a build does not empty the last sign-off run's folder
@@ -86,13 +86,13 @@ Continuous integration
 
 CI runs ``.ci/run`` in a fresh clone, without standard input. The script installs the
 Debian packages it uses that are missing (make, patch, rsync and python3-venv) and
-checks that ngspice, Magic, Netgen, KLayout, Yosys, Icarus Verilog (iverilog and vvp) and
-signoff are on PATH, that the dynamic loader finds libngspice, and that ``$PDK_ROOT``
-holds sky130A. The tests simulate the Verilog
-models in Icarus Verilog and read them in Yosys. It stops with a message naming what is missing, since it
-does not install these. When ``HOME`` is unset or not writable it sets ``HOME`` to an
-empty temporary folder. It then runs ``make check`` and fails when that fails, which
-includes a failing ``signoff run``.
+checks that ngspice, Magic, Netgen, KLayout, Yosys, Icarus Verilog (iverilog and vvp)
+and signoff are on PATH, that the dynamic loader finds libngspice, and that
+``$PDK_ROOT`` holds sky130A. The tests simulate the Verilog models in Icarus Verilog and
+read them in Yosys. It stops with a message naming what is missing, since it does not
+install these. When ``HOME`` is unset or not writable it sets ``HOME`` to an empty
+temporary folder. It then runs ``make check`` and fails when that fails, which includes
+a failing ``signoff run``.
 
 Each stage prints a line ``time: STAGE N s`` when it ends, whether it passed or not,
 and ``.ci/run`` repeats these lines and the total at the end of the log.

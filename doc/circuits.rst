@@ -203,8 +203,8 @@ where the buffer's margin is less. The noise margin does not depend on the buffe
 with the keeper, and is lowest at sf for the picked sizes. The pick is therefore the
 largest keeper of the sweep, twice the plan's starting ratio, with the shortest buffer,
 which is also the fastest. A larger keeper would add noise margin at the cost of width in
-the pfet band, and the sweep stops at this one. From a keeper ratio of 0.098 to 0.2 the worst CLK-to-Z delay grows by 1.8 ps
-in dor8_1 and 1.8 ps in dor16_2.
+the pfet band, and the sweep stops at this one. From a keeper ratio of 0.098 to 0.2 the
+worst CLK-to-Z delay grows by 1.8 ps in dor8_1 and 1.8 ps in dor16_2.
 
 The figures below are schematic figures from the run of the study that wrote
 reports/keeper_sizing.txt in commit e49f079, which took about an hour on 7 of 8 cores.
@@ -355,26 +355,25 @@ below. Every row of the specification for the two cells passes at tt and ss.
 
 Against the study's schematic figures, extraction slows the buffer and widens the window
 by about the same time, 38 to 42 ps at tt and 55 to 61 ps at ss, so the margin moves by
-0.4 to 5.9 ps. The noise margin, the figure that decided the pick, agrees within 1.5 mV, and the
-pulse figure is 0.2 to 0.9 points lower. The study's schematic has no junction
+0.4 to 5.9 ps. The noise margin, the figure that decided the pick, agrees within 1.5 mV,
+and the pulse figure is 0.2 to 0.9 points lower. The study's schematic has no junction
 capacitance and no wiring on CLK, CLKB and CLKD, and its wiring loads on DYN and Z go to
 ground, so the extracted cells add capacitance on every node of the buffer and the
 discharge. CLK-to-Z grows by 40 ps at tt in dor8_1 and 38 ps in dor16_2 for the same
-reason. No extracted figure misses a limit that the study met,
-and the figure that chose the keeper did not move, so the sizes stand and the study was
-not run again.
+reason. No extracted figure misses a limit that the study met, and the figure that chose
+the keeper did not move, so the sizes stand and the study was not run again.
 
 Floorplan of dor4_1
 -------------------
 
-dor4_1 is 8 sites wide, 3.68 by 5.44 um. The lower hd row holds the footer and the
-pull-down network in one nfet row, ordered VGND, MF, FOOT, MN0, DYN, MN1, FOOT, MN2, DYN,
-MN3, FOOT, MF, VGND, so that the footer's fingers share the pull-down network's outer
-source strips. The inputs' poly pads, two licons each, sit in a row above the nfet row at
-the gate pitch, and a poly bridge above them joins the two footer fingers. The upper hd
-row holds the output stage: the pfets MZP, MK and MP in one row against the VPWR rail,
-and MZN under MZP's gate against the upper VGND rail. MP's gate is the right footer
-finger's poly, carried straight up under the VPWR rail.
+dor4_1 is 8 sites wide, 3.68 by 5.44 um, and covers 20.0 um2. The lower hd row holds the
+footer and the pull-down network in one nfet row, ordered VGND, MF, FOOT, MN0, DYN, MN1,
+FOOT, MN2, DYN, MN3, FOOT, MF, VGND, so that the footer's fingers share the pull-down
+network's outer source strips. The inputs' poly pads, two licons each, sit in a row
+above the nfet row at the gate pitch, and a poly bridge above them joins the two footer
+fingers. The upper hd row holds the output stage: the pfets MZP, MK and MP in one row
+against the VPWR rail, and MZN under MZP's gate against the upper VGND rail. MP's gate
+is the right footer finger's poly, carried straight up under the VPWR rail.
 
 The FOOT strips lie between the DYN strips, so li1 cannot join both nets. FOOT therefore
 runs on a met1 strap just above the lower rail, which the LEF declares as OBS. DYN rises
@@ -382,12 +381,12 @@ from a li1 bus above the nfet row through a break in the VPWR li1 rail to MP's d
 to the contact on the inverter's gate. The output wire crosses the upper row above the
 keeper, where it contacts the keeper's gate, and carries the Z pin.
 
-dor4_1 misses the library's own target of 6 sites at most, and three things hold it at
-8. The lower row carries six gates at a pitch of 0.51 um, which the input pads (0.27 um
-of poly and poly.2 at its relaxed value) and the li1 over each strip set. The upper pfet
-row is 2.68 um long, mostly for the keeper's 1.0 um gate and the hvtp spacing on each
-side of it. And the outer li1 rails cannot carry a signal, because the cell in the row
-above or below draws its own li1 rail across the shared edge.
+Three things hold dor4_1 at 8 sites. The lower row carries six gates at a pitch of
+0.51 um, which the input pads (0.27 um of poly and poly.2 at its relaxed value) and the
+li1 over each strip set. The upper pfet row is 2.68 um long, mostly for the keeper's
+1.0 um gate and the hvtp spacing on each side of it. And the outer li1 rails cannot
+carry a signal, because the cell in the row above or below draws its own li1 rail across
+the shared edge.
 
 dor4_1 stays on this floorplan. On the four-band floorplan half of its network, two
 inputs with their footer, is a row of 2.035 um, and the output stage of MP, MK and MZP

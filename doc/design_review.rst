@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan, frond-keeper architecture, has been reviewed three times. Section numbers on
+The plan, frond-keeper architecture, has been reviewed four times. Section numbers on
 this page are the plan's. A finding is open until the run that covers it has been made
 on the part that it concerns, and each status says what has been run so far.
 
@@ -366,3 +366,91 @@ for each.
      - The characteriser's run counts printed in CI's log.
      - Not run, since the characteriser of section 6 is not built. Listed in
        signoff/pending.
+
+Fourth review
+-------------
+
+A fourth review read the plan after measurements of the drawn cells had changed sections
+4, 6, 7, 8, 9 and 11. They were the widths of dor8_1 and dor16_2 with a width study, a
+profile of the benches with trial run shapes, a comparison with extracted kit cells and a
+second routing probe. The review worked by reading and reported five faults. All five
+were accepted and the plan was changed for each. The measurements also overturned the
+site budget of T2 and the packed constraint tables of T4, as sections 4 and 6 now say.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 26 17 17
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - U1
+     - dor16_2's setup table at tt. A search that starts each point from its neighbour's
+       result in a 1 ps bracket, with neighbouring points 200 to 420 ps apart, takes
+       about 9 runs to double out and 8 to bisect back, against a cap of 14 runs. The
+       plan did not say what a search that reaches its cap writes.
+     - high
+     - Each point other than a table's four corners starts from a prediction
+       interpolated from the points already found and is confirmed by two runs. A
+       prediction that fails its confirmation is searched from a bracket that doubles
+       outward from it. A search that reaches its cap fails with the cell, pin, corner
+       and point, and never writes a guessed or clamped value (section 6).
+     - The characteriser's search tests, in which a case just past the cap must fail,
+       and its printed run counts.
+     - Not run, since the characteriser of section 6 is not built. Listed in
+       signoff/pending.
+   * - U2
+     - Without packing, two 3 by 3 constraint tables at about nine runs a point take
+       1,458 runs for the nine cells before any delay table is counted, and about 810
+       for the four central cells against their limit of 750, half of a corner's 1,500.
+     - high
+     - The characteriser's run count is costed per table kind and cell before it is
+       written, and its design is cut until the count fits. Inner table points start
+       from a prediction, the resolution is 2 ps, and data arcs are taken on the worst
+       pin and confirmed on the others (section 6).
+     - The cost report, reports/characterisation_cost.txt, and the run counts in CI's
+       log.
+     - Not run, since the characteriser of section 6 is not built. Listed in
+       signoff/pending.
+   * - U3
+     - Sections 6 and 7 then put one instance in each deck, while the engine loads the
+       models once per session and never sources a deck again. dor16_2's bench would
+       then take 21 sessions, each loading the models.
+     - high
+     - One engine session per corner, and per cell and corner for a bench, whose
+       circuits each hold one instance, with every condition set by ``alterparam``. The
+       corner's model section is resolved once and written inline, and ngspice parses it
+       once per circuit. The bench's output-gated copy is a second circuit in the same
+       session (sections 6 and 7).
+     - The session and run counts of the bench-shapes study, and the characteriser's
+       printed counts.
+     - Open. The bench-shapes repair (issue 13) is under way.
+   * - U4
+     - dor4_1's CLK to Z at hd's 0.01 ns slew and 0.5 fF at tt. The 10 ps step limit was
+       checked only on 50 ps ramps, and a 20 ps limit there moved delays by up to 28 ps,
+       against the arcs check's tolerance of 5% or 2 ps.
+     - high
+     - A run's step limit is at most a fifth of its fastest input ramp. Each kind of
+       table is checked once against a 1 ps run at its corner points, the fastest and
+       slowest slew and the least and greatest load, within a tenth of the arcs
+       tolerance (section 6).
+     - That check in the characteriser's tests, and signoff arcs.
+     - Not run, since the characteriser of section 6 is not built. Listed in
+       signoff/pending.
+   * - U5
+     - dmux8_1 would be drawn with sixteen pads at a pitch of 0.51 um and no pin holding
+       an mcon landing on a track crossing, and the plan left the pin grid of section 1
+       to an area goal that the width study rules out.
+     - medium
+     - The project's own pin-grid check, an mcon landing centred on an li1 x track and a
+       met1 y track in every signal pin, is part of what a central cell passes, and the
+       three drawn cells are redrawn to it before dmux8_1 is drawn (section 4). Pads
+       cannot stand at the review's pitch of 0.46 um, since two-licon pads are 0.27 um
+       wide and poly.2 asks 0.21 um between them, so each pin's li1 runs from its pad to
+       a landing.
+     - The pin-grid check and its tests, and the pass counts of the routing probes.
+     - Not run, since the pin-grid check is not written and the three drawn cells are
+       not redrawn to it. Listed in signoff/pending.

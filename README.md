@@ -1,9 +1,11 @@
 # frond-keeper
 
-frond-keeper generates wide fan-in domino OR cells and dynamic read-multiplexer cells
-for SKY130, with every view that a digital flow needs. The cells are double height and
-sit in the rows of sky130_fd_sc_hd. Each cell is described once as a sized circuit, and
-both its schematic and its layout are generated from that description.
+frond-keeper generates wide fan-in domino OR cells for SKY130, and dynamic
+read-multiplexer cells are planned to join them. Each cell is to carry every view that a
+digital flow needs, and the Views section below says which exist so far. The cells are
+double height and sit in the rows of sky130_fd_sc_hd. Each cell is described once as a
+sized circuit, and both its schematic and its layout are generated from that
+description.
 
 ## Building and checking
 
@@ -21,11 +23,11 @@ Build.
 
 The project needs Python 3.11 or later, the SKY130 kit under `$PDK_ROOT`, and ngspice,
 Magic, Netgen and KLayout on PATH. The benches drive ngspice through its shared library,
-libngspice, which the dynamic loader must find. The tests simulate the Verilog models with Icarus
-Verilog (`iverilog` and `vvp`) and read them with Yosys, so those must be on PATH too.
-The project also needs the command `signoff` on PATH, which is the sign-off for DRC,
-LVS, LEF, Liberty, arcs and the specification table. A run is signed off only when the
-last line that `signoff run signoff/frond_keeper.toml` prints is SIGNOFF PASS.
+libngspice, which the dynamic loader must find. The tests simulate the Verilog models
+with Icarus Verilog (`iverilog` and `vvp`) and read them with Yosys, so those must be on
+PATH too. The project also needs the command `signoff` on PATH, which is the sign-off
+for DRC, LVS, LEF, Liberty, arcs and the specification table. A run is signed off only
+when the last line that `signoff run signoff/frond_keeper.toml` prints is SIGNOFF PASS.
 
 ## Views
 
