@@ -81,6 +81,18 @@ It runs each bench in a process of its own on all but one of the machine's cores
 build/studies/keeper_sizing and writes reports/keeper_sizing.txt. It exits with 1 when no
 candidate of a cell meets every limit at every corner.
 
+The bench-shapes study reads the extracted netlists of the three cells, so ``make
+library`` comes first there too.
+
+.. code-block:: sh
+
+   build/venv/bin/python studies/bench_shapes.py
+
+It runs the benches of the old and the new run shape side by side, each in a process of
+its own on all but one of the cores that it may use, works in build/studies/bench_shapes
+and writes reports/bench_shapes.txt. It exits with 1 when a figure or the speed misses
+its bar.
+
 Continuous integration
 ----------------------
 
@@ -98,64 +110,54 @@ Each stage prints a line ``time: STAGE N s`` when it ends, whether it passed or 
 and ``.ci/run`` repeats these lines and the total at the end of the log.
 
 The budget below is for a two-core machine, which is what CI may get. It assumes nine
-cells, one routed block variant and packed characterisation runs. A stage that outgrows
+cells, one routed block variant and characterisation runs shaped as the plan's section 6
+gives them. A stage that outgrows
 its budget is a defect of that stage and stands in signoff/pending until it is fixed.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 12 16 16
+   :widths: 50 15 15
 
    * - stage
      - budget
-     - 6 cores
      - 2 cores
    * - system packages and install
      - 3 min
-     - 19 s
-     - 19 s
+     - 29 s
    * - pytest (unit tests, and benches of the committed schematics at tt)
      - 5 min
-     - 24 s
-     - 24 s
+     - 23 s
    * - layout, CDL, LEF (dor4_1, dor8_1, dor16_2)
      - 1 min
      - 1 s
-     - 1 s
    * - ``signoff extract`` (the same three)
      - 2 min
-     - 2 s
-     - 4 s
+     - 5 s
    * - characterisation, tt and ss side by side (at most 1,500 runs per corner)
      - 10 min
      - not built
-     - not built
    * - views (the same three)
      - 1 min
-     - 1 s
      - 0 s
    * - block place and route (one variant)
      - 10 min
      - not built
-     - not built
    * - ``signoff run``, whole, with three benches at tt and ss and three faults
      - 25 min
-     - 484 s
-     - 664 s
+     - 156 s
    * - total
      - 57 min
-     - 531 s
-     - 712 s
+     - 216 s
 
-The figures come from two runs of ``.ci/run`` on fresh clones of commit 0d16a04, each
-beside a read-only copy of shared/ and with an empty ``HOME``, side by side on an 8-core
-machine. One was pinned to cores 0 and 1 with ``taskset -c 0,1`` and the other to the
-other six, so ``nproc`` and the extraction's ``-j`` saw two and six. Both ran without
-``PYTHONDONTWRITEBYTECODE``, and neither left a file outside build/. The install stage
-fetches klayout, numpy and pytest from PyPI. pytest ran 549 tests in each. Both runs ended
-with SIGNOFF OPEN, with routed, liberty, arcs, spec and goals open as signoff/pending
-lists them, and printed the same bench figures as each other. In signoff's report of the
-2-core run the spec check took 506 s, most of it the bench of dor16_2 at each corner, and
-the faults 157 s.
+The figures come from a run of ``.ci/run`` on a fresh clone of commit b1e4305, beside a
+copy of shared/ and with an empty ``HOME``, pinned to cores 0 and 1 of an 8-core machine
+with ``taskset -c 0,1``, so ``nproc`` and the extraction's ``-j`` saw two. The
+bench-shapes study ran on the other six cores at the same time. The install stage fetches
+klayout, numpy and pytest from PyPI. pytest ran 595 tests. The run ended with SIGNOFF
+OPEN, with routed, liberty, arcs, spec and goals open as signoff/pending lists them. In
+signoff's report the spec check took 106 s and the faults 48 s. The same run of commit
+0d16a04, before the benches took their present run shape, took 712 s, and its spec check
+506 s.
 
 Characterisation and the routed block are not part of the build yet, so CI prints no
 time for them.

@@ -10,13 +10,20 @@ Simulation engine
 -----------------
 
 ``frond_keeper/spice.py`` drives ngspice 45 through its shared library, loaded with
-ctypes. A session holds one deck at one corner. It loads the deck, models included, once,
-and every later measurement sets parameters with ``alterparam`` and ``reset`` and runs a
-transient or a DC sweep, whose vectors come back as numpy arrays. Each session runs ngspice
-with one thread, writes its deck and log into its own folder and counts its runs.
+ctypes. A session serves one corner. It sources each of its decks once, as a circuit,
+and every later run on a circuit sets parameters with ``alterparam`` and ``reset`` and
+runs a transient or a DC sweep, whose vectors come back as numpy arrays. Each session
+runs ngspice with one thread, writes its decks and log into its own folder, and counts
+its runs, their time points and their simulated time.
 
 The library keeps its state in globals, so each session loads a private copy of it. A
 second session on the same file would share the first one's circuit.
+
+A session may hold several circuits. The engine knows each by its deck's title line and
+selects it with ``setcirc``, because ngspice numbers its circuits afresh at every
+``reset``. ngspice 45 keeps the deck of a circuit that has been reset only until another
+circuit is reset, so a circuit reset before another cannot be altered again. The engine
+refuses such an ``alterparam`` with an error that says so, before ngspice is asked.
 
 A run fails when ngspice prints any line that a good run does not print. The engine
 knows the lines of loading, of the operating-point table, of progress and of a finished
@@ -29,17 +36,18 @@ A deck outside signoff takes its models from the process's section of
 ``$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice``. The engine writes that
 section's parameters and includes into the deck instead of a ``.lib`` line. In a probe of
 dor4_1's deck on an 8-core machine, made while the engine was written, ngspice took 5.9 s
-to load the ``.lib`` and 0.3 s to load the same lines.
+to load the ``.lib`` and 0.3 s to load the same lines. signoff's ``$SIGNOFF_HEADER``
+already holds the lines written out.
 
 Benches
 -------
 
 Each cell's bench is the command ``build/venv/bin/python -m frond_keeper.bench CELL``,
 which signoff runs once per corner as a ``command`` bench on the netlist that ``signoff
-extract`` wrote. The bench reads the cell's subcircuit from ``$SIGNOFF_NETLIST``, writes
-its decks, each of which includes ``$SIGNOFF_HEADER`` and the netlist, runs each in an
-engine session of its own in ``$SIGNOFF_DIR`` and prints one ``name = value`` line for
-each figure. It exits with 1 when any run or measurement fails.
+extract`` wrote. The bench reads the cell's subcircuit from ``$SIGNOFF_NETLIST``, runs
+one engine session in ``$SIGNOFF_DIR`` whose decks include ``$SIGNOFF_HEADER`` and the
+netlist, and prints one ``name = value`` line for each figure. It exits with 1 when any
+run or measurement fails.
 
 .. list-table:: Bench conditions
    :header-rows: 1
@@ -53,28 +61,70 @@ each figure. It exits with 1 when any run or measurement fails.
      - period 4 ns, evaluation 2 ns, first rising edge at 1 ns
    * - load on Z
      - 9 fF per unit of drive
-   * - time step
-     - 2 ps
+   * - step limit
+     - 10 ps, a fifth of the fastest edge
    * - noise sweep
-     - 0 V to VDD in 5 mV steps
+     - 0 V to 60% of VDD in 5 mV steps, and on to VDD when the margin lies above that
 
-The transient's deck holds one instance of the cell for each data input, driven alone,
-and one for the all-ones read. Each instance has its own VPWR and CLK sources and its own load, so
-that its supply and clock currents are its own. A data input rises 500 ps before the
-first CLK edge and falls 500 ps after CLK falls, and rises again 500 ps into the second
-evaluation, which gives the data-to-Z delay. The slowest single input is the one with the
-greatest CLK-to-Z delay, and the single-input figures are that input's. The noise sweep
-runs on a deck of that input's instance and the all-ones one. A delayed cell's bench adds
-a deck of the output-gated copy, in which the keeper's gate is rewired to Z, and an
-instance that takes the noise pulse. The cell's own netlist is never edited. The
-instances meet only at ideal sources and ground, so a deck of fewer instances gives the
-same figures, while ngspice's time on an extracted netlist grows with its devices. On
-dor8_1's extraction at tt, in a probe made when the decks were split, the split bench
-gave the noise margin to within 0.001 mV and the window to within 0.01 ps of the earlier
-bench, which ran one deck with ngspice's step at 1 ps, and took 96 s instead of 229 s.
+The session's first circuit holds one instance of the cell with its own VPWR and CLK
+sources and its load. Each data input is the sum of a data waveform, scaled by a drive
+parameter of 0 or 1, and a sweep source, scaled by a swept parameter. The sweep source is
+the DC sweep in a DC run and the noise pulse in a transient. CLK is its waveform on top of
+a source that stands at 0 V in transients and at VDD for the sweep. Every run sets all
+these parameters with ``alterparam``, so no run inherits another's conditions.
 
-A dor4_1 bench makes two runs, a transient and the noise sweep. A delayed cell's bench
-makes two more, the output-gated copy with the slowest input high and the noise pulse.
+A data input rises 500 ps before the first CLK edge and falls 500 ps after CLK falls, and
+rises again 500 ps into the second evaluation, which gives the data-to-Z delay. The bench
+runs one transient for each data input driven alone and one for the all-ones read. The
+slowest single input is the one with the greatest CLK-to-Z delay, and the single-input
+figures are that input's. Each transient stops 50 ps after the last window that it is
+read in, which ends 1 ns after the second data edge. A Z that has not risen by then fails
+the bench.
+
+The noise sweeps run on the same instance, once with the slowest input on the sweep
+source and once with every input on it. A delayed cell's bench then loads the
+output-gated copy, in which the keeper's gate is rewired to Z, as a second circuit of the
+session. It enters with the slowest input driven and is run once, never altered, so that
+the cell's circuit can still be altered for the noise pulse that follows. The cell's own
+netlist is never edited. The gated run stops 50 ps after the end of evaluation and the
+noise run 50 ps after DYN is read.
+
+A dor4_1 bench makes seven runs, four single inputs, the all-ones read and two sweeps. A
+delayed cell's bench makes two more, the output-gated copy and the noise pulse, so 13 runs
+for dor8_1 and 21 for dor16_2. A sweep whose margin lies above 60% of VDD takes one run
+more.
+
+Run shapes
+~~~~~~~~~~
+
+Until commit e1dfa46 the bench ran every instance of its transients in one deck at a 2 ps
+step to 8 ns, and swept the slowest input's instance beside the all-ones instance on one
+source. ngspice's time per Newton iteration grows faster than the elements of its
+netlist, and the shared sweep was wrong. When the all-ones instance switched, ngspice's
+convergence aids dragged the other instance with it, and ugdn_one_mv came out as low as
+the all-ones margin. On dor4_1's schematic at tt a shared sweep gave 702.5 mV for the
+single input, against 799.1 mV for the same input swept alone.
+
+``studies/bench_shapes.py`` runs both shapes side by side on the extracted netlists of the
+three cells at tt and ss, the old shape with each noise sweep on an instance of its own,
+and writes ``reports/bench_shapes.txt``. Its bar holds delays within 0.5 ps or 0.5%, noise
+margins within 1 mV and energies within 1%, and asks the new shape to be at least 8 times
+faster over the six benches.
+
+Its run at commit 547a6bf, on six cores of an 8-core machine with five benches at a time,
+met the bar. Every delay of the six benches moved by at most 0.38 ps and every energy by
+at most 0.03%, the noise margins agreed to six figures, and the six benches took 66.0 s
+in the new shape against 992.0 s in the old, 15.0 times less. Most of that is dor16_2,
+19.5 and 17.3 times faster at tt and ss. dor4_1 gains 2.3 times at tt and 3.9 times at
+ss, and dor8_1 7.9 and 9.1 times, so the bar holds over the six benches and not for each
+of the smaller cells. Their old decks of five and nine instances cost little to begin
+with.
+
+The study also repeated the shared sweep, with the all-ones instance's sweep node tied
+to the single input's through an ideal amplifier. It gave the single input's margin as
+the defect did, 757.5 mV for dor16_2 at tt and 627.5 mV at ss against 881.3 and 842.6 mV
+alone, and for dor4_1 at tt 707.5 mV, where the bench of commit e1dfa46 printed 777.5 mV
+and the instance alone gives 802.5 mV.
 
 Figures
 -------
@@ -138,12 +188,11 @@ and in an extracted netlist.
 Noise margin
 ~~~~~~~~~~~~
 
-CLK is held high through a source that stands at 0 V during transients and is set to VDD
-for the sweep. The sweep source reaches the inputs of the all-ones instance and the
-slowest input's instance, and the other instances stay at rest. Every instance starts the
-sweep from the precharged state, which ``.nodeset`` sets with DYN at VDD and Z at 0 V.
-The bench fails when Z stands above 10% of VDD at the first point of the sweep. The
-margin is the lowest input level at which the slope of Z against the input reaches 1.
+CLK is held high for the sweep. The instance starts each sweep from the precharged
+state, which ``.nodeset`` sets with DYN at VDD and Z at 0 V, and the bench fails when Z
+stands above 10% of VDD at the first point of the sweep. The margin is the lowest input
+level at which the slope of Z against the input reaches 1. A sweep that finds no such
+level below 60% of VDD is run again to VDD, and fails the bench if it finds none there.
 
 With CLK high and the inputs low a gate may also rest with DYN low and Z high (design
 review R2), and a DC sweep has no history to choose between the two states. A probe of
@@ -170,11 +219,15 @@ simulation or with a figure worked out from the circuit, in ``tests/test_cross_c
      - Second method
      - Agreement
    * - clk_z_one_ps, a_z_ps, clk_fall_z_all_ps
-     - ``.meas`` on the same transient
+     - ``.meas`` on a second run of the same transient
      - 0.5 ps
    * - buffer_ps
-     - ``.meas`` on the same transient of dor8_1
+     - ``.meas`` on a second run of the same transient of dor8_1
      - 0.5 ps
+   * - energy_one_fj, energy_clk_one_fj
+     - VDD times ngspice's ``.meas ... integ`` of the VPWR and CLK source currents over
+       the same windows of the same transient
+     - 1%
    * - window_ps, contention_ratio
      - ``.meas`` of the keeper's peak and its fall to a tenth on a second run of the
        output-gated copy
@@ -183,8 +236,9 @@ simulation or with a figure worked out from the circuit, in ``tests/test_cross_c
      - ``.meas`` of the pulse's start and of DYN at the start of CLK's falling edge, on
        the same run
      - 1 ps, 0.01%
-   * - ugdn_all_mv
-     - every input ramped over 4 us after a real precharge, with CLK held high
+   * - ugdn_all_mv, ugdn_one_mv
+     - every input, or the slowest input alone, ramped over 4 us after a real precharge,
+       with CLK held high
      - 10 mV
    * - energy_one_fj, energy_clk_one_fj
      - C V\ :sup:`2` of a bare 10 fF capacitor charged from the supply through a switch
@@ -200,15 +254,19 @@ simulation or with a figure worked out from the circuit, in ``tests/test_cross_c
 
 The cross-checks run on the committed schematics at tt. The noise-margin check, run once
 more at commit e49f079 with its two values printed, gave 702.5 mV from the sweep of
-dor4_1's schematic and 703.4 mV from the ramp.
+dor4_1's schematic and 703.4 mV from the ramp. The single-input check also asks the
+single input's margin to stand more than 50 mV above the all-ones margin, which a sweep
+shared with the all-ones instance does not give. The energy check against ``.meas`` fails
+when the bench's energy is taken with twice VDD, the slowest-input choice is tested with
+unequal delays in both orders, and the lower of the two noise margins in both orders.
 
 dor4_1
 ------
 
 The bench of dor4_1 runs in every sign-off on the extracted netlist. The figures below
 are those that the ``signoff run`` of ``.ci/run`` printed on a fresh clone of commit
-e49f079, and the run of commit 0d16a04 printed the same. The specification's row
-dor4_1_ugdn passed at both corners.
+b1e4305, pinned to two cores, in the run shape described under Benches. The
+specification's row dor4_1_ugdn passed at both corners.
 
 .. list-table::
    :header-rows: 1
@@ -218,35 +276,35 @@ dor4_1_ugdn passed at both corners.
      - tt_025C_1v80
      - ss_100C_1v60
    * - clk_z_one_ps
-     - 166.1
+     - 166.4
      - 230.1
    * - clk_z_all_ps
      - 143.6
-     - 192.4
+     - 192.3
    * - a_z_ps
-     - 156.9
-     - 215.2
+     - 156.7
+     - 214.9
    * - a_z_all_ps
-     - 134.1
-     - 179.3
+     - 133.9
+     - 179.1
    * - clk_fall_z_one_ps
-     - 191.1
-     - 281.1
+     - 190.9
+     - 280.8
    * - clk_fall_z_all_ps
-     - 209.8
-     - 304.3
+     - 209.6
+     - 304.1
    * - contention_peak_ua
-     - 10.52
-     - 5.77
+     - 10.49
+     - 5.74
    * - contention_peak_all_ua
-     - 10.95
-     - 5.98
+     - 10.79
+     - 5.96
    * - contention_charge_fc
-     - 0.741
-     - 0.592
+     - 0.743
+     - 0.589
    * - contention_charge_all_fc
-     - 0.596
-     - 0.459
+     - 0.602
+     - 0.452
    * - energy_one_fj
      - 79.7
      - 63.3
@@ -260,7 +318,7 @@ dor4_1_ugdn passed at both corners.
      - 13.2
      - 10.2
    * - ugdn_one_mv
-     - 777.5
+     - 802.5
      - 762.5
    * - ugdn_all_mv
      - 703.1
@@ -277,7 +335,7 @@ slower precharge, since the precharge pfet must also charge the inner nodes of e
 branch. A single input high makes Z fall 18.7 ps sooner at tt than all inputs high, the
 gap that the minimum-delay Liberty of the second review is for. The keeper's channel
 current peaks near 10.5 uA at tt and carries less than 1 fC, and the DC margin with every
-input on one source is 74 mV lower at tt than with one input swept.
+input on one source is 99 mV lower at tt than with one input swept.
 
 Setup and hold
 --------------
@@ -315,8 +373,9 @@ file with ``read_liberty -min``, so that OpenSTA's hold checks use the earliest 
 Mux noise figures
 -----------------
 
-For the mux cells the benches report ugdn_mv and pulse_dyn_end_pct as the worse of two
-cases, that is the lower figure. The specification's limits stay as they are.
+The mux cells are not built yet. Their benches are to report ugdn_mv and
+pulse_dyn_end_pct as the worse of two cases, that is the lower figure. The
+specification's limits stay as they are.
 
 .. list-table::
    :header-rows: 1
@@ -348,25 +407,25 @@ cutting the work. The device-time of a run is the number of elements in its netl
 characteriser prints, for each cell and corner, its runs, its device-time and its time
 per run. The fastest-state tables of the minimum-delay file count in the same budget.
 
-The first measurement made when the characteriser is built is the time of one packed run
-on a dmux16_1 netlist, the largest run of the release. The conversion from device-time
-to minutes comes from it, and the packing is settled from it before anything else
-depends on it.
+The first measurement made when the characteriser is built is the time of one run on a
+dmux16_1 netlist, the largest run of the release. The conversion from device-time to
+minutes comes from it, and the run count is costed from it before anything else depends
+on it.
 
 Constraints are searched on the worst pin only. For hold that is the slowest single
 input. For setup it is the falling combination of the setup rule above, so an OR cell
 has one search for all its pins. Each table point's search starts from the result of the
-neighbouring point already found, rather than from the whole range. One run with an
-instance per pin then confirms every other pin at the value found, and each pin's table
-takes that value. A pin that fails the confirming run is searched on its own, and its
-runs count in the budget.
+neighbouring point already found, rather than from the whole range. One run for each
+other pin then confirms it at the value found, and each pin's table takes that value. A
+pin that fails the confirming run is searched on its own, and its runs count in the
+budget.
 
 dor8_1 and dor16_2
 ------------------
 
 The benches of the two delayed cells run in every sign-off on the extracted netlists, as
 dor4_1's does. The figures below are those that the ``signoff run`` of ``.ci/run``
-printed on a fresh clone of commit 0d16a04. The specification's rows ugdn, margin,
+printed on a fresh clone of commit b1e4305. The specification's rows ugdn, margin,
 contention and noise_pulse of both cells passed at both corners. The slowest single
 input is counted from A0.
 
@@ -386,59 +445,59 @@ input is counted from A0.
      - 5
    * - clk_z_one_ps
      - 198.2
-     - 294.0
-     - 261.9
-     - 397.5
+     - 293.9
+     - 261.8
+     - 397.4
    * - clk_z_all_ps
-     - 135.2
+     - 135.1
      - 188.4
-     - 163.5
+     - 163.4
      - 230.6
    * - a_z_ps
-     - 197.6
-     - 279.1
-     - 254.0
-     - 374.7
+     - 197.4
+     - 278.8
+     - 253.7
+     - 374.4
    * - a_z_all_ps
      - 125.3
-     - 171.2
+     - 171.1
      - 149.6
-     - 209.9
+     - 209.7
    * - clk_fall_z_one_ps
-     - 232.4
-     - 339.7
-     - 201.2
-     - 294.4
+     - 232.1
+     - 339.4
+     - 200.9
+     - 294.1
    * - clk_fall_z_all_ps
-     - 294.9
-     - 419.6
-     - 262.5
-     - 372.0
+     - 294.7
+     - 419.3
+     - 262.3
+     - 371.8
    * - contention_peak_ua
      - 2.9e-12
      - 1.2e-09
      - 1.8e-12
      - 1.2e-09
    * - contention_peak_all_ua
-     - 4.4e-11
-     - 6.6e-09
+     - 4.2e-11
+     - 6.5e-09
      - 1.3e-11
      - 3.8e-09
    * - contention_charge_fc
-     - 3.4e-13
-     - 4.4e-10
+     - 3.3e-13
+     - 4.3e-10
      - 3.5e-13
      - 4.5e-10
    * - contention_charge_all_fc
-     - 8.9e-13
+     - 8.4e-13
      - 5.7e-10
-     - 5.7e-13
+     - 5.6e-13
      - 5.3e-10
    * - energy_one_fj
      - 101.3
      - 81.7
      - 162.8
-     - 130.7
+     - 130.8
    * - energy_all_fj
      - 118.6
      - 95.2
@@ -455,15 +514,15 @@ input is counted from A0.
      - 21.9
      - 17.0
    * - buffer_ps
-     - 87.9
-     - 127.4
-     - 87.5
-     - 126.8
+     - 88.2
+     - 127.3
+     - 87.8
+     - 126.7
    * - ugdn_one_mv
-     - 802.5
+     - 881.7
      - 842.7
-     - 757.5
-     - 627.5
+     - 881.3
+     - 842.6
    * - ugdn_all_mv
      - 703.7
      - 666.0
@@ -475,20 +534,20 @@ input is counted from A0.
      - 665.6
      - 623.5
    * - window_ps
-     - 213.3
-     - 318.6
+     - 213.4
+     - 318.8
      - 265.6
-     - 407.1
+     - 407.2
    * - margin_ps
-     - 125.4
-     - 191.2
-     - 178.2
-     - 280.3
+     - 125.3
+     - 191.5
+     - 177.8
+     - 280.5
    * - contention_ratio
-     - 1.7e-13
+     - 1.6e-13
      - 1.2e-10
      - 1.1e-13
-     - 1.3e-10
+     - 1.2e-10
    * - pulse_dyn_end_pct
      - 99.54
      - 98.06

@@ -305,7 +305,7 @@ The extracted figures follow them.
      - 235.6
 
 The extracted figures come from the sign-off run of ``.ci/run`` on a fresh clone of
-commit 0d16a04, on the netlists that ``signoff extract`` wrote from the layouts drawn
+commit b1e4305, on the netlists that ``signoff extract`` wrote from the layouts drawn
 below. Every row of the specification for the two cells passes at tt and ss.
 
 .. list-table:: dor8_1 and dor16_2, extracted
@@ -318,25 +318,25 @@ below. Every row of the specification for the two cells passes at tt and ss.
      - dor16_2 tt
      - dor16_2 ss
    * - buffer_ps
-     - 87.9
-     - 127.4
-     - 87.5
-     - 126.8
+     - 88.2
+     - 127.3
+     - 87.8
+     - 126.7
    * - window_ps
-     - 213.3
-     - 318.6
+     - 213.4
+     - 318.8
      - 265.6
-     - 407.1
+     - 407.2
    * - margin_ps
-     - 125.4
-     - 191.2
-     - 178.2
-     - 280.3
+     - 125.3
+     - 191.5
+     - 177.8
+     - 280.5
    * - contention_ratio
-     - 1.7e-13
+     - 1.6e-13
      - 1.2e-10
      - 1.1e-13
-     - 1.3e-10
+     - 1.2e-10
    * - ugdn_mv
      - 703.7
      - 666.0
@@ -349,13 +349,13 @@ below. Every row of the specification for the two cells passes at tt and ss.
      - 96.01
    * - clk_z_one_ps
      - 198.2
-     - 294.0
-     - 261.9
-     - 397.5
+     - 293.9
+     - 261.8
+     - 397.4
 
 Against the study's schematic figures, extraction slows the buffer and widens the window
 by about the same time, 38 to 42 ps at tt and 55 to 61 ps at ss, so the margin moves by
-0.4 to 5.9 ps. The noise margin, the figure that decided the pick, agrees within 1.5 mV,
+0.5 to 5.7 ps. The noise margin, the figure that decided the pick, agrees within 1.5 mV,
 and the pulse figure is 0.2 to 0.9 points lower. The study's schematic has no junction
 capacitance and no wiring on CLK, CLKB and CLKD, and its wiring loads on DYN and Z go to
 ground, so the extracted cells add capacitance on every node of the buffer and the

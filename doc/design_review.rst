@@ -48,7 +48,7 @@ forward with the test or run that must show each fix.
      - The bench test runs dor8_1's schematic at ff, where both states exist. The
        precharged start gives a margin and the discharged one fails the bench. The ramp
        cross-check runs on dor4_1's schematic at tt. Both are in pytest. The sweeps of the
-       extracted dor8_1 and dor16_2 at tt and ss, in the sign-off run of commit 0d16a04,
+       extracted dor8_1 and dor16_2 at tt and ss, in the sign-off run of commit b1e4305,
        started precharged and passed. No wrong start was tried on an extracted netlist.
    * - R3
      - Tables taken with every other input low are much faster than the slowest side
@@ -74,9 +74,9 @@ forward with the test or run that must show each fix.
      - Every fault has a build that regenerates its cell. DYN, FOOT, CLKB, CLKD, KB and KX
        carry plain li1 labels, which the LEF leaves out (sections 1 and 10).
      - signoff faults, all four entries caught.
-     - Three entries were caught in the sign-off run of commit 0d16a04 recorded under
+     - Three entries were caught in the sign-off run of commit b1e4305 recorded under
        Build: the redundant-contact case of L4, the lengthened buffer of dor8_1 by
-       spec:dor8_1_margin (-147.6 ps at tt, -237.6 ps at ss) and the keeper gated from Z
+       spec:dor8_1_margin (-147.2 ps at tt, -237.3 ps at ss) and the keeper gated from Z
        by spec:dor8_1_contention (1.003 at tt, 1.002 at ss). The fourth needs dmux8_1,
        which is not generated yet.
    * - R5
@@ -183,8 +183,8 @@ forward with the test or run that must show each fix.
        all five corners. With the chosen buffer of two unstacked stages the buffer's
        delay runs from 34 ps at ff to 66 ps at ss, and the margin stays between 94 ps and
        286 ps (Circuits and layouts, Sizes of dor8_1 and dor16_2). On the extracted
-       netlists, in the sign-off run of commit 0d16a04, the buffer takes 87.5 ps to
-       127.4 ps and the margin stays between 125.4 ps and 280.3 ps, with both rows met at
+       netlists, in the sign-off run of commit b1e4305, the buffer takes 87.8 ps to
+       127.3 ps and the margin stays between 125.3 ps and 280.5 ps, with both rows met at
        tt and ss.
 
 The first review left one question to simulation. A schematic probe while planning gave a
@@ -193,7 +193,7 @@ specification's 500 mV, and only the extracted bench of the dor16 cells can sett
 On dor16_2's schematic with wiring loads, the keeper sizing study found a least noise
 margin over its five corners of 545 mV with the starting keeper and 578 mV with the
 chosen keeper of ratio 0.2, which gives 625 mV at ss. On the extracted dor16_2 the
-sign-off run of commit 0d16a04 measured 665.6 mV at tt and 623.5 mV at ss.
+sign-off run of commit b1e4305 measured 665.6 mV at tt and 623.5 mV at ss.
 
 Second review
 -------------
@@ -427,7 +427,11 @@ site budget of T2 and the packed constraint tables of T4, as sections 4 and 6 no
        session (sections 6 and 7).
      - The session and run counts of the bench-shapes study, and the characteriser's
        printed counts.
-     - Open. The bench-shapes repair (issue 13) is under way.
+     - The bench's part is run. In the bench-shapes study at commit 547a6bf each bench
+       ran one session per cell and corner, with one circuit of one instance for dor4_1
+       and a second for the gated copy of dor8_1 and dor16_2, in 7, 13 and 21 runs, and
+       met the study's bar against the old shape (Characterisation, Run shapes). The
+       characteriser's sessions are not built. Listed in signoff/pending.
    * - U4
      - dor4_1's CLK to Z at hd's 0.01 ns slew and 0.5 fF at tt. The 10 ps step limit was
        checked only on 50 ps ramps, and a 20 ps limit there moved delays by up to 28 ps,
