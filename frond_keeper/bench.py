@@ -226,7 +226,7 @@ def deck_text(title, header, netlist_line, harnesses, subcircuits=()):
 
 
 def cycle_figures(waves, harness, driven, vdd):
-    """Every figure of one instance's two clock cycles, in seconds, amperes and joules."""
+    """Every figure of one instance's two clock cycles, in seconds, amperes, coulombs and joules."""
     time, half = waves.time, vdd / 2
     node = harness.node
     z, clock = waves.voltage(node("z")), waves.voltage(node("clk"))
