@@ -40,6 +40,7 @@ library: install
 
 build-cells: install
 	$(call timed,layout ($(strip $(CELLS))),$(FROND_KEEPER) layout $(CELLS))
+	$(call timed,pins ($(strip $(CELLS))),$(FROND_KEEPER) pins --check $(CELLS))
 	$(call timed,extract ($(strip $(CELLS))),signoff extract -j $(JOBS) --out build/extracted/logs $(CONFIG) $(addprefix frond_keeper__,$(CELLS)))
 	$(call timed,views ($(strip $(CELLS))),$(FROND_KEEPER) views $(CELLS))
 

@@ -20,8 +20,9 @@ Targets
    * - ``make library``
      - Installs the package into build/venv, then builds the central cells and after
        them the other cells. For each group it writes the layout, CDL, LEF and reports
-       (``frond-keeper layout``), extracts the layout (``signoff extract``) and writes
-       the Verilog models (``frond-keeper views``).
+       (``frond-keeper layout``), checks that every signal pin of the LEF holds an mcon
+       landing on the hd track grid (``frond-keeper pins --check``), extracts the layout
+       (``signoff extract``) and writes the Verilog models (``frond-keeper views``).
    * - ``make views``
      - Copies build/views/cells, build/views/lef and build/views/reports over cells/,
        lef/ and reports/, after a change that moves a view. signoff's rebuilt check

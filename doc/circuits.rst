@@ -379,7 +379,10 @@ The FOOT strips lie between the DYN strips, so li1 cannot join both nets. FOOT t
 runs on a met1 strap just above the lower rail, which the LEF declares as OBS. DYN rises
 from a li1 bus above the nfet row through a break in the VPWR li1 rail to MP's drain and
 to the contact on the inverter's gate. The output wire crosses the upper row above the
-keeper, where it contacts the keeper's gate, and carries the Z pin.
+keeper, where it contacts the keeper's gate, and carries the Z pin, whose landing at
+(1.15, 3.91) stands 0.04 um above the wire's top. The input pins land at y = 1.87 on the
+x tracks 0.69 (CLK), 1.15, 1.61, 2.07 and 2.53 (A0 to A3), each pin's li1 reaching across
+from its pad as Template, Pin landings describes.
 
 Three things hold dor4_1 at 8 sites. The lower row carries six gates at a pitch of
 0.51 um, which the input pads (0.27 um of poly and poly.2 at its relaxed value) and the
@@ -428,11 +431,15 @@ inverter's gate pad. In dor16_2 the second precharge finger stands in the upper 
 and takes CLK on a poly bridge from the spine, and the inverter's two columns share one Z
 strip.
 
-Each input pin covers two met1 tracks in y on an x track that no other pin of its hd row
-uses. The upper pins stand above the lower ones, so each of those x tracks carries one
-pin in each row. The inner li1 labels are DYN, FOOT, FOOTU, CLKB, CLKD, KB and KX, and
-the LEF leaves them out. Inner met1 is the two FOOT straps and the DYN strap, each an
-OBS in the LEF.
+Each input pin covers two met1 tracks in y and holds an mcon landing on an x track that no
+other pin of its hd row uses, at y = 1.87 in the lower row and 3.57 in the upper one. In
+dor8_1 the pins of both rows land on the tracks 0.69 to 2.07 over their pads, and CLK on
+2.99. In dor16_2 the lower row lands on 0.69 to 3.45 for A0 to A6, 4.37 for A7 and 4.83
+for CLK, and the upper row on 0.23 for A8 and 1.15 to 3.91 for A9 to A15. The output
+lands at (6.67, 4.25) in dor8_1 and at (8.51, 4.25) in dor16_2, on a tab beside the
+output column. The inner li1 labels are DYN, FOOT, FOOTU, CLKB, CLKD, KB and KX, and the
+LEF leaves them out. Inner met1 is the two FOOT straps and the DYN strap, each an OBS in
+the LEF.
 
 .. list-table::
    :header-rows: 1
@@ -466,6 +473,35 @@ height above the bus and end inside the VPWR rail's li1. The keeper logic theref
 takes columns of its own beside the network, 3.81 um right of the spine in dor8_1 and
 4.04 um in dor16_2, where the second precharge finger and the inverter's second column
 make the upper row the longer.
+
+Pins on the track grid
+----------------------
+
+Every signal pin of the three cells holds an mcon landing on a crossing of the hd tracks,
+and ``make library`` checks it (Template, Pin check). Before the landings were drawn no
+input pin of the three cells held one, and neither did the output of dor4_1. The
+landings added li1 only, and the dor16_2 pads' move, so no cell grew.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Cell
+     - Width before
+     - Width after
+     - Pads moved
+   * - dor4_1
+     - 8 sites, 3.68 um
+     - 8 sites, 3.68 um
+     - none
+   * - dor8_1
+     - 15 sites, 6.90 um
+     - 15 sites, 6.90 um
+     - none
+   * - dor16_2
+     - 20 sites, 9.20 um
+     - 20 sites, 9.20 um
+     - 0.03 um left in the lower row, 0.08 um left in the upper row
 
 Rule values
 -----------

@@ -456,5 +456,8 @@ site budget of T2 and the packed constraint tables of T4, as sections 4 and 6 no
        wide and poly.2 asks 0.21 um between them, so each pin's li1 runs from its pad to
        a landing.
      - The pin-grid check and its tests, and the pass counts of the routing probes.
-     - Not run, since the pin-grid check is not written and the three drawn cells are
-       not redrawn to it. Listed in signoff/pending.
+     - The pin-grid check runs in every ``make library`` and passes on every signal pin
+       of dor4_1, dor8_1 and dor16_2, redrawn with a landing on each pin at their
+       earlier widths, and on the kit's nor4_1, nand4_1 and or4_1 in the tests (Template,
+       Pin check). No routing probe has been run on the redrawn cells. dmux8_1 is not
+       drawn yet.

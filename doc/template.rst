@@ -183,11 +183,87 @@ CLKD, KB and KX in the same way.
 Pins
 ----
 
-Pins are drawn on li1 only. Each covers at least one crossing of the hd li1 tracks,
-x = 0.23 + 0.46 i and y = 0.17 + 0.34 j, that lies clear of the rails. A crossing is clear
-when its y is at least 0.325 from the centre of every rail, the met1 rail's half-width
-plus half the li1 width. That leaves six track rows in each hd row, y = 0.51 to 2.21 and
-y = 3.23 to 4.93. The router reaches the pins through mcon.
+Pins are drawn on li1 only. Each holds an mcon landing, a 0.17 square wholly inside the
+pin's li1 and centred on a crossing of an li1 track, x = 0.23 + 0.46 i, and a met1 track,
+y = 0.17 + 0.34 j. The crossing lies clear of the rails. A crossing is clear when its y is
+at least 0.325 from the centre of every rail, the met1 rail's half-width plus half the li1
+width. That leaves six track rows in each hd row, y = 0.51 to 2.21 and y = 3.23 to 4.93.
+The router reaches the pins through mcon on the track grid, as it reaches the pins of
+sky130_fd_sc_hd.
+
+Pin landings
+~~~~~~~~~~~~
+
+An input pad stands over its gate, and the gates of a pull-down row keep a pitch of
+0.51 um, which is not the tracks' 0.46 um. So each pad's li1, the licons' width from the
+pad's foot to its top, carries a second li1 box at the height of a met1 track, which
+reaches across from the pad to a landing on an x track. ``frond_keeper/layout/landing.py``
+picks the tracks of a row of pads together. It takes the met1 track inside the pads' li1
+nearest their middle, and for each pad from left to right the x track nearest the pad
+whose box keeps li.3 from the li1 of the pads on either side and of the landing before
+it. A pad at either end of the row may reach out past its free side to a track further
+off. When no choice fits, the
+pads of the row move together sideways off their gates, by the least offset that fits, up
+to the point where a pad would come within poly.2 of the next gate's poly. A pad moved
+past its gate's edge is widened to take that edge in, so that the poly has no step. The
+CLK pad of a delayed cell stays on the clock spine. A row that no offset fits stops the
+layout with an error that names the pads.
+
+The output pin of each cell carries a landing of its own on its wire or tab. The
+generator also refuses a pin that takes an x track which another pin of its hd row takes.
+
+Pin check
+~~~~~~~~~
+
+``frond-keeper pins --check`` reads the built LEF of each cell that it is given and checks
+that every signal pin holds an mcon landing. A signal pin is any pin whose USE is neither
+POWER nor GROUND, so VPB and VNB are left out with the rails. The tracks and the square
+are read from the kit's technology LEF of sky130_fd_sc_hd, the x tracks from the PITCH
+and OFFSET of li1, the y tracks from those of met1, and the square from the mcon RECT of
+the via L1M1_PR. The square may span several RECTs of one pin. A crossing under the met1
+of another net, a rail or an obstruction, is no landing, because an mcon there would join
+the pin to that net. This is how the check keeps landings clear of the rails.
+
+For each pin without a landing the check prints the pin and its nearest crossing, which is
+the one where the square sticks out of the pin's li1 least, and by how much it sticks out.
+A cell LEF or technology LEF that cannot be read in full, and a cell with no signal pin,
+fail the check. ``make library`` runs it on each group of cells after their layout, so a
+cell with a pin that misses stops the build. ``frond-keeper pins --check --lef FILE``
+checks the macros of any LEF file in the same way.
+
+Pins of the kit's cells
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Every signal pin of the kit's nor4_1, nand4_1 and or4_1 holds a landing, and the tests
+check this on every run. The kit's mux4_1 has three pins that hold none. This was found
+by the command below, run on the LEF of the installed kit, which exited with status 1::
+
+    frond-keeper pins --check --lef $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef sky130_fd_sc_hd__mux4_1
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 25 30 30
+
+   * - Pin
+     - li1, x
+     - Nearest crossing
+     - Square sticks out by
+   * - A1
+     - 0.150 to 0.495
+     - (0.230, 1.190)
+     - 0.005
+   * - A2
+     - 5.250 to 5.580
+     - (5.290, 1.190)
+     - 0.045
+   * - A3
+     - 4.800 to 5.045
+     - (4.830, 1.190)
+     - 0.055
+
+Each of the three pins covers an x track, but one of its edges lies closer to the track
+than half the square, 0.085, so the square sticks out in x. The other four signal pins of
+mux4_1, A0, S0, S1 and X, hold a landing.
 
 Inner wiring
 ------------

@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from frond_keeper import short_name
+from frond_keeper import full_name, short_name
 from frond_keeper.circuits import CatalogueError, load_catalogue
 from frond_keeper.paths import Paths
 from frond_keeper.rules import RuleError
@@ -56,6 +56,28 @@ def command_redundancy(args):
     return 1 if failed else 0
 
 
+def command_pins(args):
+    from frond_keeper.pins import PinError, check_lef, kit_tech_lef, read_grid
+    grid = read_grid(kit_tech_lef())
+    if args.lef:
+        runs = [(args.lef, args.cells or None)]
+    else:
+        paths = Paths(args.root)
+        runs = [(paths.built("lef", cell), [full_name(cell)]) for cell in _cells(args.cells)]
+    failed = missed = False
+    for lef, names in runs:
+        try:
+            results = check_lef(lef, grid, names)
+        except PinError as error:
+            print(f"pin check failed: {error}", file=sys.stderr)
+            failed = True
+            continue
+        for result in results:
+            print(result.text(), end="")
+            missed = missed or bool(result.misses)
+    return 1 if failed or (args.check and missed) else 0
+
+
 def command_views(args):
     from frond_keeper.build import build_models
     paths = Paths(args.root)
@@ -81,6 +103,15 @@ def parser():
                             help="fail on a single contact where the geometry has room for a second, "
                                  "and on a node that carries no label")
     redundancy.set_defaults(run=command_redundancy)
+
+    pins = commands.add_parser("pins", help="mcon landings of signal pins on the hd track grid, read from the LEF")
+    pins.add_argument("cells", nargs="*",
+                      help="cells by short or full name (default: every cell); with --lef, the file's macros "
+                           "(default: every macro)")
+    pins.add_argument("--lef", help="read this LEF instead of the built ones")
+    pins.add_argument("--check", action="store_true",
+                      help="fail on a signal pin that holds no mcon landing on an hd track crossing")
+    pins.set_defaults(run=command_pins)
 
     views = commands.add_parser("views", help="Verilog models of catalogue cells")
     views.add_argument("cells", nargs="*")

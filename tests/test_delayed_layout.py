@@ -142,3 +142,14 @@ def test_circuits_the_floorplan_does_not_draw_fail(values, message):
 def test_conventional_circuit_fails():
     with pytest.raises(ValueError, match="draws the delayed OR only"):
         DelayedFloorplan(circuit("dor4_1"), RULES, Canvas("x"))
+
+
+def test_pin_on_an_x_track_that_another_pin_of_its_row_takes_fails():
+    floorplan = DelayedFloorplan(circuit("dor8_1"), load_rules(), Canvas("frond_keeper__dor8_1"))
+    box = (0.605, 1.785, 0.775, 1.955)
+    floorplan.pin(floorplan.lower, "A0", [box], (0.69, 1.87))
+
+    # the same track in the other hd row is free, and in the same row is not
+    floorplan.pin(floorplan.upper, "A4", [box], (0.69, 1.87))
+    with pytest.raises(ValueError, match="the A1 pin takes x track 0.69, which pin A0 of its hd row takes"):
+        floorplan.pin(floorplan.lower, "A1", [box], (0.69, 1.87))

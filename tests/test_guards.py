@@ -131,12 +131,13 @@ def test_licons_within_li3_of_the_rail_below_fail():
         draw(rules=rules_with("li.3", 0.22), sites=9)
 
 
-def test_input_pads_closer_than_li3_fail():
-    # li.5 of 0.07 um brings the input pitch down to 0.49 um, which leaves no room for a pad's
-    # reach to its track. At nine sites the pad of A1 reaches left, 0.17 um from the pad of A0.
-    with pytest.raises(ValueError, match=r"input pads at \(1.13, .*\) and \(1.59, .*\) are closer than li.3"):
-        draw(rules=rules_with("li.5", 0.07), sites=9)
-    draw(rules=rules_with("li.5", 0.075), sites=9)
+def test_input_pads_without_a_landing_each_fail():
+    # At nine sites the centred row stands half a track off the grid, and no move that poly.2
+    # allows gives all five pads a landing li.3 clear of their neighbours.
+    with pytest.raises(ValueError, match=r"no move within 0.08 um gives the pads at \[0.795, 1.305, 1.815, "
+                                         r"2.325, 2.835\] a landing each"):
+        draw(sites=9)
+    draw(sites=8)
 
 
 def test_output_licons_too_close_to_the_vpwr_rail_fail():

@@ -212,13 +212,6 @@ def test_rail_piece_just_under_the_least_length_fails():
         frame.li_rail_pieces(3.68, 2.72, [(round(edge - 0.005, 3), 1.5)], gap)
 
 
-def test_pin_box_without_a_track_crossing_fails():
-    floorplan = Floorplan(circuit("dor4_1"), RULES, Canvas("pin"), 8)
-    assert floorplan.track_point((0.6, 1.4, 0.75, 1.6)) == (0.69, 1.53)
-    with pytest.raises(ValueError, match="covers no hd track crossing"):
-        floorplan.track_point((0.7, 1.4, 0.85, 1.6))
-
-
 def pfet_gates(layout, cell):
     """Gates on p diffusion: poly over diffusion inside the nwell."""
     gates = region(layout, cell, layers.POLY) & region(layout, cell, layers.DIFF)

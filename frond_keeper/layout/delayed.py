@@ -5,6 +5,7 @@ from dataclasses import dataclass
 from frond_keeper import template as t
 from frond_keeper.layout import frame, layers
 from frond_keeper.layout.domino import Drawn, contact_boxes, foot_strap, input_pitch
+from frond_keeper.layout.landing import pad_landings, reach
 from frond_keeper.layout.rows import Gate, Row, Strip
 from frond_keeper.template import snap
 
@@ -73,6 +74,7 @@ class DelayedFloorplan:
         self.lower = Half(canvas, upper=False)
         self.upper = Half(canvas, upper=True)
         self.poly_licons = {False: [], True: []}
+        self.pin_tracks = {False: {}, True: {}}
 
     def r(self, name):
         return self.rules.relaxed(name)
@@ -303,54 +305,42 @@ class DelayedFloorplan:
 
         # input pads, two licons each, in one row above the bus
         pad_y0 = snap(bus_y1 + r("li.3"))
+        pad_y1 = snap(pad_y0 + 2 * r("licon.8a") + 2 * r("licon.1") + r("licon.2"))
         gates = [row.gate(name) for name in inputs]
         nets = [g.gate.net for g in gates]
         if clock_pad:
             gates.append(row.gate(row.gates[-1].gate.device))
             nets.append("CLK")
-        pads = []
-        for gate, net in zip(gates, nets):
-            pad, poly = self.vertical_pad(half, net, gate.centre, snap(pad_y0 + r("licon.8a")))
-            half.box(layers.POLY, gate.x0, gate.y1, gate.x1, poly[1])
-            pads.append((pad, poly))
 
-        # each pad's li1 reaches an x track of its own, li.3 clear of its neighbours
+        # each pad's li1 reaches a landing on an x track of its own, li.3 clear of its neighbours
         if half.upper:
             limit = snap(self.pa.strips[0].licon_span_x()[0] - r("li.3"))
         else:
             limit = snap(self.riser[0] - r("li.3"))
-        pins = []
-        for index, (pad, poly) in enumerate(pads):
-            left, right = snap(pad.x - r("licon.1") / 2), snap(pad.x + r("licon.1") / 2)
-            low = pins[-1][2] + r("li.3") if pins else 0.0
-            high = pads[index + 1][0].x - r("licon.1") / 2 - r("li.3") if index + 1 < len(pads) else limit
-            box = None
-            for track in sorted(t.track_xs(self.width), key=lambda x: abs(x - pad.x)):
-                for reach in (0.02, 0.0):
-                    x0 = min(left, snap(track - reach))
-                    x1 = max(right, snap(track + reach))
-                    if x0 >= low - 1e-9 and x1 <= high + 1e-9:
-                        box = (x0, x1)
-                        break
-                if box:
-                    break
-            if box is None:
-                raise ValueError(f"the {pad.net} pad at x {pad.x} reaches no x track li.3 clear of its neighbours")
-            pin = self.li1(half, box[0], poly[1], box[1], poly[3])
-            self.pin(half, pad.net, pin)
-            pins.append(pin)
+        fixed = [len(gates) - 1] if clock_pad else []
+        moves, landings = pad_landings(self.rules, self.width, [g.centre for g in gates], gates[0].x1 - gates[0].x0,
+                                       pad_y0, pad_y1, snap(r("li.3") / 2), limit, fixed=fixed)
+        for gate, net, move, (x, y) in zip(gates, nets, moves, landings):
+            pad, poly = self.vertical_pad(half, net, snap(gate.centre + move), snap(pad_y0 + r("licon.8a")))
+            half.box(layers.POLY, gate.x0, gate.y1, gate.x1, poly[1])
+
+            # a pad moved past the gate's edge takes that edge in, leaving no step in the poly
+            half.box(layers.POLY, min(poly[0], gate.x0), poly[1], max(poly[2], gate.x1), poly[3])
+            strip = (snap(pad.x - r("licon.1") / 2), pad.y0, snap(pad.x + r("licon.1") / 2), pad.y1)
+            self.pin(half, net, [strip, self.li1(half, *reach(self.rules, pad.x, x, y))], (x, y))
         return bus
 
-    def pin(self, half, net, box):
-        """A li1 pin over the box, labelled at an hd track crossing that it covers."""
-        x0, y0, x1, y1 = box
-        low, high = sorted((half.y(y0), half.y(y1)))
-        crossings = [(x, y) for x in t.track_xs(self.width) for y in t.track_ys()
-                     if x0 <= x <= x1 and low <= y <= high]
-        if not crossings:
-            raise ValueError(f"the {net} pin at {box} covers no hd track crossing")
-        half.box(layers.LI1_PIN, *box)
-        self.canvas.text(layers.LI1_LABEL, net, *crossings[0])
+    def pin(self, half, net, boxes, landing):
+        """A li1 pin over the boxes, labelled at its landing, on an x track that no other pin of
+        its hd row takes."""
+        x, y = landing
+        row = self.pin_tracks[half.upper]
+        if x in row:
+            raise ValueError(f"the {net} pin takes x track {x}, which pin {row[x]} of its hd row takes")
+        row[x] = net
+        for box in boxes:
+            half.box(layers.LI1_PIN, *box)
+        self.canvas.text(layers.LI1_LABEL, net, x, half.y(y))
 
     def draw_spine(self, lower_pd, upper_pd):
         """One poly column from the lower footer through the precharge gate to the upper footer."""
@@ -508,12 +498,17 @@ class DelayedFloorplan:
         if (x0, x1) != z_n.licon_span_x():
             raise ValueError("the inverter's output drains do not line up")
         self.stub(half, z_p, bottom=z_n.licon_span_y()[0] - r("li.5"), flush_top=True)
-        covered = [x for x in t.track_xs(self.width) if x0 <= x <= x1]
+        size = r("ct.1")
+        covered = [x for x in t.track_xs(self.width) if x0 <= x - size / 2 + 1e-9 and x + size / 2 <= x1 + 1e-9]
         track = covered[0] if covered else min(x for x in t.track_xs(self.width) if x > x1)
         tab_y0 = snap(inverter_y0 - r("li.5"))
         tab_y1 = snap(min(s.licon_span_y()[0] for s in pb.strips) - r("li.5") - r("li.3"))
-        box = self.li1(half, x0, tab_y0, max(x1, snap(track + r("li.1") / 2)), tab_y1)
-        self.pin(half, "Z", box)
+        ys = [y for y in t.track_ys() if tab_y0 <= y - size / 2 + 1e-9 and y + size / 2 <= tab_y1 + 1e-9]
+        if not ys:
+            raise ValueError(f"the output tab from y {tab_y0} to {tab_y1} holds no met1 y track with room "
+                             f"for an mcon landing")
+        tab = self.li1(half, x0, tab_y0, max(x1, snap(track + size / 2)), tab_y1)
+        self.pin(half, "Z", [tab], (track, ys[0]))
 
         # supplies to the rails
         for row in (pa, pb):

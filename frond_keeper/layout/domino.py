@@ -4,6 +4,7 @@ from dataclasses import dataclass, field
 
 from frond_keeper import template as t
 from frond_keeper.layout import frame, layers
+from frond_keeper.layout.landing import pad_landings, reach, square
 from frond_keeper.layout.rows import Gate, Row, Strip
 from frond_keeper.rules import DrawValues
 from frond_keeper.template import snap
@@ -154,18 +155,11 @@ class Floorplan:
         return (min(b[0] for b in boxes) - grow, min(b[1] for b in boxes) - grow,
                 max(b[2] for b in boxes) + grow, max(b[3] for b in boxes) + grow)
 
-    def pin(self, name, box, at):
-        self.canvas.box(layers.LI1_PIN, *box)
-        self.canvas.text(layers.LI1_LABEL, name, *at)
-
-    def track_point(self, box):
-        """An hd track crossing inside the box, or an error."""
-        x0, y0, x1, y1 = box
-        for x in t.track_xs(self.width):
-            for y in t.track_ys():
-                if x0 <= x <= x1 and y0 <= y <= y1:
-                    return (x, y)
-        raise ValueError(f"pin box {box} covers no hd track crossing")
+    def pin(self, name, boxes, landing):
+        """A li1 pin over the boxes, labelled at its landing."""
+        for box in boxes:
+            self.canvas.box(layers.LI1_PIN, *box)
+        self.canvas.text(layers.LI1_LABEL, name, *landing)
 
     def build(self):
         circuit, r = self.circuit, self.r
@@ -259,38 +253,31 @@ class Floorplan:
         for strip in dyn:
             self.wide_li(strip, top=bus_y1)
 
-        # input pads, two licons each, in a row above the bus
+        # input pads, two licons each, in a row above the bus, each moved to reach a landing
         pad_y0 = snap(bus_y1 + r("li.3"))
+        pad_y1 = snap(pad_y0 + 2 * r("licon.8a") + 2 * r("licon.1") + r("licon.2"))
         contact, enclose = r("licon.1"), r("licon.8")
-        pads = {}
-        for gate in lower.gates:
-            if gate.gate.device.startswith("MF") and gate.gate.device != "MF.0":
-                continue
-            x0 = snap(gate.centre - contact / 2)
+        gates = [gate for gate in lower.gates
+                 if not gate.gate.device.startswith("MF") or gate.gate.device == "MF.0"]
+        moves, landings = pad_landings(self.rules, self.width, [gate.centre for gate in gates],
+                                       gates[0].x1 - gates[0].x0, pad_y0, pad_y1, snap(r("li.3") / 2),
+                                       snap(self.width - r("li.3") / 2))
+        pad_boxes, licons = [], []
+        for gate, move, (x, y) in zip(gates, moves, landings):
+            x0 = snap(gate.centre + move - contact / 2)
             boxes = self.poly_contacts(x0, snap(pad_y0 + r("licon.8a")), 2, horizontal=False)
-            pad_y1 = snap(boxes[-1][3] + r("licon.8a"))
-            self.canvas.box(layers.POLY, x0 - enclose, pad_y0, x0 + contact + enclose, pad_y1)
+            licons += boxes
+            self.canvas.box(layers.POLY, min(x0 - enclose, gate.x0), pad_y0, max(x0 + contact + enclose, gate.x1),
+                            pad_y1)
             self.canvas.box(layers.POLY, gate.x0, gate.y1, gate.x1, pad_y0)
-            pads[gate.gate.net if gate.gate.net != "CLK" else "CLK"] = (x0, boxes)
+            strip = (x0, pad_y0, snap(x0 + contact), pad_y1)
+            landing = reach(self.rules, x0 + contact / 2, x, y)
+            self.li1(*strip)
+            self.li1(*landing)
+            self.pin(gate.gate.net, [strip, landing], (x, y))
+            pad_boxes += [strip, landing]
         self.pad_top = pad_y1
-        all_boxes = [b for _, boxes in pads.values() for b in boxes]
-        self.canvas.box(layers.NPC, *self.npc_around(all_boxes))
-
-        # pad li1 reaches the nearest track on the side away from its neighbours
-        ordered = sorted(pads.items(), key=lambda item: item[1][0])
-        for index, (net, (x0, boxes)) in enumerate(ordered):
-            left, right = x0, snap(x0 + contact)
-            tracks = [x for x in t.track_xs(self.width)]
-            if not any(left <= x <= right for x in tracks):
-                nearest = min(tracks, key=lambda x: abs(x - (left + right) / 2))
-                left, right = min(left, nearest - 0.02), max(right, nearest + 0.02)
-            box = (snap(left), pad_y0, snap(right), pad_y1)
-            self.li1(*box)
-            self.pin(net, box, self.track_point(box))
-        pad_boxes = [b for b in self.li if b[1] == pad_y0]
-        for a, b in zip(sorted(pad_boxes), sorted(pad_boxes)[1:]):
-            if b[0] - a[2] < r("li.3") - 1e-9:
-                raise ValueError(f"input pads at {a} and {b} are closer than li.3")
+        self.canvas.box(layers.NPC, *self.npc_around(licons))
 
         # bus and its rise to the upper half, right of the last pad
         rise_x0 = snap(max(b[2] for b in pad_boxes) + r("li.3"))
@@ -341,7 +328,18 @@ class Floorplan:
             self._clear_of_diffusion(box, upper_p)
         wire = (z_x0, wire_y0, snap(boxes[-1][2] + r("li.5")), wire_y1)
         self.li1(*wire)
-        self.pin("Z", wire, self.track_point(wire))
+
+        # the output's landing stands on the wire, as far up as its met1 y track needs
+        size = r("ct.1")
+        xs = [x for x in t.track_xs(self.width) if wire[0] <= x - size / 2 + 1e-9 and x + size / 2 <= wire[2] + 1e-9]
+        y = min(t.track_ys(), key=lambda value: abs(value - (wire_y0 + wire_y1) / 2))
+        landing = square(self.rules, xs[0], y) if xs else None
+        if landing is None or landing[1] < wire_y0 - 1e-9:
+            raise ValueError(f"the output wire {wire} holds no landing on an x track that reaches no lower "
+                             f"than the wire")
+        x = xs[0]
+        self.li1(*landing)
+        self.pin("Z", [wire, landing], (x, y))
         npc_boxes = list(boxes)
 
         # inverter gate contact, fed from the precharge drain
