@@ -124,41 +124,41 @@ its budget is a defect of that stage and stands in signoff/pending until it is f
      - 2 cores
    * - system packages and install
      - 3 min
-     - 29 s
+     - 39 s
    * - pytest (unit tests, and benches of the committed schematics at tt)
      - 5 min
-     - 23 s
-   * - layout, CDL, LEF (dor4_1, dor8_1, dor16_2)
+     - 33 s
+   * - layout, CDL, LEF, pin check (dor4_1, dor8_1, dor16_2)
      - 1 min
-     - 1 s
+     - 3 s
    * - ``signoff extract`` (the same three)
      - 2 min
-     - 5 s
+     - 6 s
    * - characterisation, tt and ss side by side (at most 1,500 runs per corner)
      - 10 min
      - not built
    * - views (the same three)
      - 1 min
-     - 0 s
+     - 1 s
    * - block place and route (one variant)
      - 10 min
      - not built
    * - ``signoff run``, whole, with three benches at tt and ss and three faults
      - 25 min
-     - 156 s
+     - 178 s
    * - total
      - 57 min
-     - 216 s
+     - 261 s
 
-The figures come from a run of ``.ci/run`` on a fresh clone of commit b1e4305, beside a
+The figures come from a run of ``.ci/run`` on a fresh clone of commit ff75053, beside a
 copy of shared/ and with an empty ``HOME``, pinned to cores 0 and 1 of an 8-core machine
-with ``taskset -c 0,1``, so ``nproc`` and the extraction's ``-j`` saw two. The
-bench-shapes study ran on the other six cores at the same time. The install stage fetches
-klayout, numpy and pytest from PyPI. pytest ran 595 tests. The run ended with SIGNOFF
-OPEN, with routed, liberty, arcs, spec and goals open as signoff/pending lists them. In
-signoff's report the spec check took 106 s and the faults 48 s. The same run of commit
-0d16a04, before the benches took their present run shape, took 712 s, and its spec check
-506 s.
+with ``taskset -c 0,1``, so ``nproc`` and the extraction's ``-j`` saw two. Nothing else ran
+on the machine. The install stage fetches klayout, numpy and pytest from PyPI. pytest ran
+631 tests. The run ended with SIGNOFF OPEN, with routed, liberty, arcs, spec and goals
+open as signoff/pending lists them. In signoff's report the spec check took 124 s and the
+faults 52 s. The same run of commit b1e4305, before the pins were redrawn, took 216 s,
+and that of commit 0d16a04, before the benches took their present run shape, 712 s with
+a spec check of 506 s.
 
 Characterisation and the routed block are not part of the build yet, so CI prints no
 time for them.
