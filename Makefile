@@ -1,4 +1,4 @@
-CENTRAL_CELLS = dor4_1 dor8_1 dor16_2
+CENTRAL_CELLS = dor4_1 dor8_1 dor16_2 dmux8_1
 OTHER_CELLS =
 
 CONFIG = signoff/frond_keeper.toml

@@ -262,7 +262,7 @@ def keeper_width(params, cell="this cell"):
 def keeper_ratio(circuit):
     """(W/L) of the keeper over (W/L) of one pull-down branch, read from the devices."""
     keeper = circuit.device("MK")
-    branch = circuit.device("MN0")
+    branch = circuit.device("MS0" if circuit.params.kind == "mux" else "MN0")
     ratio = (keeper.width / keeper.length) / (branch.width / branch.length)
     if circuit.params.kind == "mux":
         ratio *= 2
@@ -306,12 +306,31 @@ def _buffer(params):
     return devices
 
 
+def data_inputs(params):
+    """The data ports of a cell: A0 ... An-1 of an OR, S0 ... Sn-1 and D0 ... Dn-1 of a mux."""
+    if params.kind == "mux":
+        return [f"S{i}" for i in range(params.fan_in)] + [f"D{i}" for i in range(params.fan_in)]
+    return [f"A{i}" for i in range(params.fan_in)]
+
+
+def _pulldown(params, foot):
+    """The pull-down branches, each an input device or, in a mux, a word-line device over a data
+    device; foot(i) names the source net of branch i."""
+    if params.kind == "mux":
+        devices = []
+        for i in range(params.fan_in):
+            devices += [_device(f"MS{i}", NFET, "DYN", f"S{i}", f"SD{i}", params.pulldown),
+                        _device(f"MD{i}", NFET, f"SD{i}", f"D{i}", foot(i), params.pulldown)]
+        return devices
+    return [_device(f"MN{i}", NFET, "DYN", f"A{i}", foot(i), params.pulldown) for i in range(params.fan_in)]
+
+
 def build(cell, params):
     """The sized circuit of one cell."""
-    if params.kind != "or":
-        raise CatalogueError(f"{cell}: the {params.style} {params.kind} circuit is not built yet")
     delayed = params.style == "delayed"
-    inputs = [f"A{i}" for i in range(params.fan_in)]
+    if params.kind == "mux" and not delayed:
+        raise CatalogueError(f"{cell}: the mux cells use the delayed keeper, not the {params.style} one")
+    inputs = data_inputs(params)
     ports = ["CLK", *inputs, *OUTPUTS, *SUPPLIES]
     keeper = (keeper_width(params, cell), params.keeper_length)
     devices = [
@@ -323,13 +342,11 @@ def build(cell, params):
     if delayed:
         half = math.ceil(params.fan_in / 2)
         footer = (footer_half(params, cell), params.footer[1])
-        devices += [_device(f"MN{i}", NFET, "DYN", name, "FOOT" if i < half else "FOOTU", params.pulldown)
-                    for i, name in enumerate(inputs)]
+        devices += _pulldown(params, lambda i: "FOOT" if i < half else "FOOTU")
         devices += [_device("MF", NFET, "FOOT", "CLK", "VGND", footer),
                     _device("MFU", NFET, "FOOTU", "CLK", "VGND", footer)]
     else:
-        devices += [_device(f"MN{i}", NFET, "DYN", name, "FOOT", params.pulldown)
-                    for i, name in enumerate(inputs)]
+        devices += _pulldown(params, lambda i: "FOOT")
         devices.append(_device("MF", NFET, "FOOT", "CLK", "VGND", params.footer))
 
     devices += [

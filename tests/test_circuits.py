@@ -232,7 +232,7 @@ def test_keeper_width_of_a_mux_branch():
     assert keeper_width(params) == 0.435
     dor4_1 = circuit("dor4_1")
     devices = [dataclasses.replace(dor4_1.device("MK"), width=0.435),
-               dataclasses.replace(dor4_1.device("MN0"), width=0.65)]
+               dataclasses.replace(dor4_1.device("MN0"), name="MS0", width=0.65)]
     mux = Circuit("frond_keeper__dmuxtest_1", params, dor4_1.ports, devices)
     assert keeper_ratio(mux) == pytest.approx((0.435 / 1.0) / (0.65 / 0.30))
 
@@ -296,7 +296,7 @@ def test_entry_that_is_not_a_table_fails(tmp_path):
 
 
 def test_unknown_cell_fails():
-    with pytest.raises(CatalogueError, match=r"dor5_1 is not in the catalogue \(cells: dor16_2, dor4_1, dor8_1\)"):
+    with pytest.raises(CatalogueError, match=r"dor5_1 is not in the catalogue \(cells: dmux8_1, dor16_2, dor4_1, dor8_1\)"):
         circuit("dor5_1")
     with pytest.raises(KeyError, match="frond_keeper__dor4_1 has no device MX"):
         circuit("dor4_1").device("MX")
@@ -308,14 +308,21 @@ def test_missing_catalogue_file_fails(tmp_path):
         load_catalogue(path)
 
 
-@pytest.mark.parametrize("cell, expected", [
-    ("dmux8_1", "dmux8_1: the conventional mux circuit is not built yet"),
-    ("dmux16_1", "dmux16_1: the delayed mux circuit is not built yet"),
-])
-def test_styles_and_kinds_not_built_yet_fail(cell, expected):
+def test_conventional_mux_fails():
     catalogue = load_catalogue(CASES / "later.toml")
-    with pytest.raises(CatalogueError, match=expected):
-        circuit(cell, catalogue)
+    with pytest.raises(CatalogueError, match="dmux8_1: the mux cells use the delayed keeper, not the conventional one"):
+        circuit("dmux8_1", catalogue)
+
+
+def test_mux_of_sixteen_words_stacks_each_word():
+    result = circuit("dmux16_1", load_catalogue(CASES / "later.toml"))
+    assert result.ports == ["CLK", *(f"S{i}" for i in range(16)), *(f"D{i}" for i in range(16)), "Z",
+                            "VPWR", "VGND", "VPB", "VNB"]
+    for i in range(16):
+        foot = "FOOT" if i < 8 else "FOOTU"
+        word, data = result.device(f"MS{i}"), result.device(f"MD{i}")
+        assert (word.drain, word.gate, word.source) == ("DYN", f"S{i}", f"SD{i}")
+        assert (data.drain, data.gate, data.source) == (f"SD{i}", f"D{i}", foot)
 
 
 # delayed keeper
@@ -335,11 +342,11 @@ def test_dor8_1_ports_and_inner_nets():
 
 def test_delayed_parameters_as_the_plan_states():
     catalogue = load_catalogue()
-    assert list(catalogue) == ["dor4_1", "dor8_1", "dor16_2"]
-    for cell, fan_in, drive in (("dor8_1", 8, 1), ("dor16_2", 16, 2)):
+    assert list(catalogue) == ["dor4_1", "dor8_1", "dor16_2", "dmux8_1"]
+    for cell, kind, fan_in, drive in (("dor8_1", "or", 8, 1), ("dor16_2", "or", 16, 2), ("dmux8_1", "mux", 8, 1)):
         params = catalogue[cell]
         assert (params.style, params.kind, params.fan_in, params.drive, params.central) == (
-            "delayed", "or", fan_in, drive, True), cell
+            "delayed", kind, fan_in, drive, True), cell
         assert (params.buffer_stages, params.buffer_stack, params.buffer_p, params.buffer_n,
                 params.control_p, params.control_n) == (
             2, 1, (0.42, 0.15), (0.42, 0.15), (0.42, 0.15), (0.42, 0.15)), cell
@@ -593,3 +600,16 @@ def test_keeper_width_of_a_delayed_cell():
     assert circuit("dor8_1").device("MK").width == 0.855
     assert keeper_ratio(circuit("dor16_2")) == pytest.approx((0.855 / 1.0) / (0.64 / 0.15))
     assert keeper_ratio(circuit("dor16_2")) == pytest.approx(0.2, abs=0.001)
+
+def test_dmux8_1_stacks_and_keeper():
+    result = circuit("dmux8_1")
+    assert result.ports == ["CLK", *(f"S{i}" for i in range(8)), *(f"D{i}" for i in range(8)), "Z",
+                            "VPWR", "VGND", "VPB", "VNB"]
+    assert set(result.nets()) == set(result.ports) | {"DYN", "FOOT", "FOOTU", "CLKB", "CLKD", "KB", "KX",
+                                                     *(f"SD{i}" for i in range(8))}
+    for i in range(8):
+        assert (result.device(f"MS{i}").width, result.device(f"MD{i}").width) == (0.65, 0.65)
+
+    # a branch of two stacked 0.65/0.15 devices counts as 0.65/0.30
+    assert result.device("MK").width == 0.435
+    assert keeper_ratio(result) == pytest.approx(0.2, abs=0.001)

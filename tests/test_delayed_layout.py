@@ -5,7 +5,7 @@ import pytest
 
 from frond_keeper import template as t
 from frond_keeper.build import build_layout
-from frond_keeper.circuits import build, circuit, load_catalogue
+from frond_keeper.circuits import build, circuit, data_inputs, load_catalogue
 from frond_keeper.layout import layers
 from frond_keeper.layout.canvas import Canvas
 from frond_keeper.layout.delayed import DelayedFloorplan
@@ -17,7 +17,7 @@ RULES = load_rules()
 INNER = {"DYN", "FOOT", "FOOTU", "CLKB", "CLKD", "KB", "KX"}
 
 
-@pytest.fixture(scope="module", params=["dor8_1", "dor16_2"])
+@pytest.fixture(scope="module", params=["dor8_1", "dor16_2", "dmux8_1"])
 def built(request, tmp_path_factory):
     cell = request.param
     root = tmp_path_factory.mktemp(cell)
@@ -41,7 +41,7 @@ def um(box):
 
 
 def inputs(cell):
-    return [f"A{i}" for i in range(circuit(cell).params.fan_in)]
+    return data_inputs(circuit(cell).params)
 
 
 def test_cell_is_a_whole_number_of_sites(built):
@@ -140,7 +140,7 @@ def test_circuits_the_floorplan_does_not_draw_fail(values, message):
 
 
 def test_conventional_circuit_fails():
-    with pytest.raises(ValueError, match="draws the delayed OR only"):
+    with pytest.raises(ValueError, match="draws the delayed cells only"):
         DelayedFloorplan(circuit("dor4_1"), RULES, Canvas("x"))
 
 
@@ -153,3 +153,29 @@ def test_pin_on_an_x_track_that_another_pin_of_its_row_takes_fails():
     floorplan.pin(floorplan.upper, "A4", [box], (0.69, 1.87))
     with pytest.raises(ValueError, match="the A1 pin takes x track 0.69, which pin A0 of its hd row takes"):
         floorplan.pin(floorplan.lower, "A1", [box], (0.69, 1.87))
+
+
+def test_mux_stacks_hold_no_contact_inside(tmp_path):
+    floorplan = DelayedFloorplan(circuit("dmux8_1"), RULES, Canvas("frond_keeper__dmux8_1"))
+    floorplan.build()
+    floorplan.canvas.write(tmp_path / "dmux8_1.gds")
+    layout = db.Layout()
+    layout.read(str(tmp_path / "dmux8_1.gds"))
+    licons = region(layout, layout.top_cell(), layers.LICON)
+
+    # each half: FOOT, MD0, SD0, MS0, DYN, MS1, SD1, MD1, FOOT and so on, the SD strips bare
+    for row, foot, words in ((floorplan.lower_pd, "FOOT", range(4)), (floorplan.upper_pd, "FOOTU", range(4, 8))):
+        nets = [placed.strip.net for placed in row.strips]
+        first, second, third, fourth = words
+        assert nets == [foot, f"SD{first}", "DYN", f"SD{second}", foot, f"SD{third}", "DYN", f"SD{fourth}",
+                        foot, "VGND"]
+        assert [placed.gate.device for placed in row.gates][:4] == [f"MD{first}", f"MS{first}", f"MS{second}",
+                                                                    f"MD{second}"]
+        for placed in row.strips:
+            bare = placed.strip.net.startswith("SD")
+            assert (placed.licons == []) is bare
+            y0, y1 = sorted((row.span(0.65)[0], row.span(0.65)[1]))
+            if row is floorplan.upper_pd:
+                y0, y1 = sorted((t.mirror(y0), t.mirror(y1)))
+            box = db.Box(round(placed.x0 * 1000), round(y0 * 1000), round(placed.x1 * 1000), round(y1 * 1000))
+            assert licons.interacting(db.Region(box)).is_empty() is bare, placed.strip.net

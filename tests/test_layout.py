@@ -232,3 +232,12 @@ def test_hvtp_encloses_the_keeper_and_clears_the_other_pfets(built):
     spacing = round(RULES.relaxed("hvtp.4") / 0.001)
     assert hvtp.separation_check(others, spacing).count() == 0
 
+
+
+def test_uncontacted_strip_holds_no_licon_and_may_not_end_a_row():
+    data, word = Gate("MD0", "D0", 0.65, 0.15, NFET), Gate("MS0", "S0", 0.65, 0.15, NFET)
+    stack = [Strip("FOOT"), data, Strip("SD0", contacted=False), word, Strip("DYN")]
+    row = Row(RULES, stack, 0.245, "up").place(0.2)
+    assert [len(placed.licons) for placed in row.strips] == [2, 0, 2]
+    with pytest.raises(ValueError, match="strip 0 of the row ends the row, so it needs a licon"):
+        Row(RULES, [Strip("SD0", contacted=False), word, Strip("DYN")], 0.245, "up").place(0.2)

@@ -372,17 +372,17 @@ def test_verilog_text():
     assert "input  VPWR;" in power and "supply1 VPWR;" in power and "supply0 VNB;" in power
 
 
-def test_verilog_refuses_other_kinds():
+def test_verilog_of_an_or_circuit_with_a_mux_kind_fails():
     cell = circuit("dor4_1")
     mux = dataclasses.replace(cell, params=dataclasses.replace(cell.params, kind="mux"))
-    with pytest.raises(ValueError, match="no Verilog model is written for the mux kind"):
+    with pytest.raises(ValueError, match="are not those of a cell of kind mux and fan-in 4"):
         verilog_text(mux)
 
 
 def test_verilog_refuses_ports_that_do_not_match():
     cell = circuit("dor4_1")
     swapped = dataclasses.replace(cell, ports=["A0", "CLK", *cell.ports[2:]])
-    with pytest.raises(ValueError, match="are not those of an or cell of fan-in 4"):
+    with pytest.raises(ValueError, match="are not those of a cell of kind or and fan-in 4"):
         verilog_text(swapped)
 
 
@@ -441,3 +441,45 @@ def test_verilog_reads_in_yosys(tmp_path, defines):
     assert run.returncode == 0, run.stdout + run.stderr
     assert "warning" not in (run.stdout + run.stderr).lower()
     assert "Top module:  \\frond_keeper__dor4_1" in run.stdout
+
+
+MUX_BENCH = """`timescale 1ns / 1ps
+module bench;
+    reg CLK;
+    reg [7:0] S, D;
+    wire Z;
+    integer vector, seed;
+
+    frond_keeper__dmux8_1 dut (.CLK(CLK),
+        .S0(S[0]), .S1(S[1]), .S2(S[2]), .S3(S[3]), .S4(S[4]), .S5(S[5]), .S6(S[6]), .S7(S[7]),
+        .D0(D[0]), .D1(D[1]), .D2(D[2]), .D3(D[3]), .D4(D[4]), .D5(D[5]), .D6(D[6]), .D7(D[7]), .Z(Z));
+
+    initial begin
+        seed = 20261220;
+        for (vector = 0; vector < 4000; vector = vector + 1) begin
+            {CLK, S, D} = $random(seed);
+            #1 $display("vector %b %b %b Z %b", CLK, S, D, Z);
+        end
+        $finish;
+    end
+endmodule
+"""
+
+
+def test_mux_verilog_simulates(tmp_path):
+    model = write_verilog(circuit("dmux8_1"), tmp_path / "frond_keeper__dmux8_1.v")
+    bench = tmp_path / "bench.v"
+    bench.write_text(MUX_BENCH)
+    compiled = subprocess.run(["iverilog", "-Wall", "-o", str(tmp_path / "bench.vvp"), str(model), str(bench)],
+                              capture_output=True, text=True)
+    assert compiled.returncode == 0 and compiled.stdout + compiled.stderr == "", compiled.stderr
+    run = subprocess.run(["vvp", "-n", str(tmp_path / "bench.vvp")], capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+
+    # Z = CLK & (S0 & D0 | ... | S7 & D7), with S and D printed from bit 7 down
+    seen = [line.split() for line in run.stdout.splitlines() if line.startswith("vector")]
+    assert len(seen) == 4000
+    for _, clk, selects, data, _, z in seen:
+        words = [s == "1" and d == "1" for s, d in zip(selects, data)]
+        assert z == str(int(clk == "1" and any(words))), (clk, selects, data, z)
+    assert {z for *_, z in seen} == {"0", "1"}

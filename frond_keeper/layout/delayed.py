@@ -52,10 +52,11 @@ class DelayedFloorplan:
         self.rules = rules
         self.canvas = canvas
         params = circuit.params
-        if params.style != "delayed" or params.kind != "or":
-            raise ValueError(f"{circuit.name}: the four-band floorplan draws the delayed OR only")
+        if params.style != "delayed":
+            raise ValueError(f"{circuit.name}: the four-band floorplan draws the delayed cells only")
         if params.fan_in % 4:
-            # each half's row alternates FOOT and DYN strips, so it needs an even count of inputs
+            # each half's row alternates FOOT and DYN strips, and a mux's words stand in mirrored
+            # pairs about a DYN strip, so each half needs an even count of branches
             raise ValueError(f"{circuit.name}: the four-band floorplan wants a fan-in divisible by 4, "
                              f"not {params.fan_in}")
         if params.buffer_stages != 2 or params.buffer_stack != 1:
@@ -152,33 +153,51 @@ class DelayedFloorplan:
 
     # the floorplan
 
-    def pulldown_items(self, inputs, footer, foot):
+    def branches(self, words, foot):
+        """The pull-down gates of one half from left to right, and the net of each strip between two.
+
+        An OR's inputs alternate about DYN and FOOT strips. A mux's words stand in pairs, each
+        stack's data device at a FOOT strip and its word-line device at the DYN strip that the
+        pair shares, with the stack's inner node left uncontacted between them.
+        """
+        if self.circuit.params.kind == "mux":
+            gates, nets = [], []
+            for pair in range(0, len(words), 2):
+                first, second = words[pair], words[pair + 1]
+                gates += [f"MD{first}", f"MS{first}", f"MS{second}", f"MD{second}"]
+                nets += [f"SD{first}", "DYN", f"SD{second}", foot]
+            return gates, nets[:-1]
+        gates = [f"MN{i}" for i in words]
+        return gates, ["DYN" if index % 2 == 0 else foot for index in range(len(gates) - 1)]
+
+    def pulldown_items(self, gates, nets, footer, foot):
         circuit = self.circuit
         contact = self.r("licon.1")
-        strip = snap(input_pitch(self.rules) - circuit.device("MN0").length)
+        length = circuit.device(gates[0]).length
+        strip = snap(input_pitch(self.rules) - length)
 
         # the footer strip keeps the last input pad licon.9 clear of the precharge device on the spine
         end = self.r("licon.11") + contact + self.r("licon.5c")
-        clearance = snap(contact / 2 + self.r("licon.9") + max(end, self.r("poly.7"))
-                         - circuit.device("MN0").length / 2)
+        clearance = snap(contact / 2 + self.r("licon.9") + max(end, self.r("poly.7")) - length / 2)
         items = [Strip(foot, min_width=strip, licon_side="far")]
-        for index, name in enumerate(inputs):
+        for index, name in enumerate(gates):
             items.append(_gate(circuit, name))
-            if index < len(inputs) - 1:
-                items.append(Strip("DYN" if index % 2 == 0 else foot, min_width=strip))
+            if index < len(nets):
+                net = nets[index]
+                items.append(Strip(net, min_width=strip, contacted=net in ("DYN", foot)))
         items += [Strip(foot, min_width=max(strip, clearance)), _gate(circuit, footer), Strip("VGND")]
         return items
 
     def build(self):
         circuit = self.circuit
         h = self.half
-        lower_inputs = [f"MN{i}" for i in range(h)]
-        upper_inputs = [f"MN{i}" for i in range(h, 2 * h)]
+        lower_inputs, lower_nets = self.branches(range(h), "FOOT")
+        upper_inputs, upper_nets = self.branches(range(h, 2 * h), "FOOTU")
         margin = snap(self.r("difftap.3") / 2)
 
         # pull-down halves, the same columns in both nfet bands
-        lower_pd = self.row(self.pulldown_items(lower_inputs, "MF", "FOOT"), "n", (None, margin))
-        upper_pd = self.row(self.pulldown_items(upper_inputs, "MFU", "FOOTU"), "n", (None, margin))
+        lower_pd = self.row(self.pulldown_items(lower_inputs, lower_nets, "MF", "FOOT"), "n", (None, margin))
+        upper_pd = self.row(self.pulldown_items(upper_inputs, upper_nets, "MFU", "FOOTU"), "n", (None, margin))
         spine = lower_pd.gate("MF")
         self.spine = (spine.x0, spine.x1)
 
@@ -253,6 +272,7 @@ class DelayedFloorplan:
         if self.pa.x_range()[1] + self.r("difftap.3") > self.pb.x_range()[0] + 1e-9:
             raise ValueError("the precharge island and the keeper island overlap")
 
+        self.lower_pd, self.upper_pd = lower_pd, upper_pd
         lower_pd.draw(self.lower)
         upper_pd.draw(self.upper)
         for row in (self.n1, self.p1, self.n2, self.p2):

@@ -7,7 +7,7 @@ from frond_keeper.layout.domino import Floorplan
 
 # the conventional floorplan is drawn at a fixed width; the four-band one finds its own
 CONVENTIONAL_SITES = {"dor4_1": 8}
-DELAYED = ("dor8_1", "dor16_2")
+DELAYED = ("dor8_1", "dor16_2", "dmux8_1")
 
 
 def draw_cell(circuit, rules, gds_path):

@@ -23,6 +23,7 @@ class Strip:
     most_licons: int = 0
     licon_align: str = "centre"
     licon_side: str = "near"
+    contacted: bool = True
 
 
 @dataclass
@@ -164,6 +165,13 @@ class Row:
             widths = [g.gate.width for g in (left, right) if g]
             tall, short = max(widths), min(widths)
             placed.y0, placed.y1 = self.span(tall)
+            placed.short = short
+
+            # the inner node of a stack joins its two devices in the diffusion alone
+            if not placed.strip.contacted:
+                if left is None or right is None:
+                    raise ValueError(f"strip {index} of the {self.name} ends the row, so it needs a licon")
+                continue
 
             # the tall part stays clear of a shorter gate's end cap
             low = placed.x0 + (to_gate if left else around_end)
@@ -203,7 +211,6 @@ class Row:
             y = snap(y)
             placed.licons = [(x0, snap(y + i * (contact + gap)), snap(x0 + contact),
                               snap(y + i * (contact + gap) + contact)) for i in range(count)]
-            placed.short = short
 
     def draw(self, canvas):
         """Diffusion, gate poly with end caps, and licons."""

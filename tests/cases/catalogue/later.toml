@@ -1,4 +1,4 @@
-# Cells of a kind that the circuit builder does not make yet, in both styles.
+# Mux cells in both styles: the circuit builder refuses the conventional one.
 
 [dmux8_1]
 style = "conventional"
