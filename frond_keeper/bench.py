@@ -1,9 +1,11 @@
 """The specification bench of one cell, run by signoff once per corner."""
 
 import os
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
+from typing import Callable
 
 import numpy as np
 
@@ -135,21 +137,53 @@ def data_wave(amplitude="{vdd}"):
     return "pwl(" + " ".join(f"{at} {level}" for at, level in points) + ")"
 
 
+@dataclass(frozen=True)
+class Case:
+    """The data inputs of one run on the data waveform, on the sweep source and held at VDD."""
+    driven: tuple = ()
+    swept: tuple = ()
+    held: tuple = ()
+
+    def settings(self):
+        return {"driven": list(self.driven), "swept": list(self.swept), "held": list(self.held)}
+
+
+@dataclass(frozen=True)
+class Cases:
+    """The runs of one kind of cell and the printed figures that they make.
+
+    The all-ones read and the noise sweeps may depend on which single read is the slowest,
+    so they are given as functions of its index. The noise and pulse functions take the
+    sweeps' margins and the pulses' DYN in the order of their cases.
+    """
+    singles: tuple
+    every: Callable
+    sweeps: Callable
+    pulses: tuple
+    noise: Callable
+    pulse: Callable
+
+
 class Harness:
     """One instance of a cell with its own supply, clock, inputs, load and parameters.
 
     Every input is the sum of a data waveform scaled by its drive parameter and the sweep
-    source scaled by its swept parameter. The sweep source is the DC sweep in a DC run and
-    the noise pulse in a transient, and CLK holds high in DC through a source that stands
-    at 0 V in transients. So one instance serves every run of the bench, and `alterparam`
-    chooses what drives it. A suffix keeps the names of several harnesses in one deck apart,
-    and a preset gives the parameters' values in the deck.
+    source scaled by its swept parameter, and in a mux a DC level at VDD scaled by its held
+    parameter. The sweep source is the DC sweep in a DC run and the noise pulse in a
+    transient, and CLK holds high in DC through a source that stands at 0 V in transients.
+    So one instance serves every run of the bench, and `alterparam` chooses what drives it.
+    A suffix keeps the names of several harnesses in one deck apart, and a preset gives the
+    parameters' values in the deck.
     """
 
-    def __init__(self, netlist, load, delayed, cell=None, suffix="", preset=None):
+    def __init__(self, netlist, load, delayed, cell=None, suffix="", preset=None, kind="or"):
+        if kind not in KINDS:
+            raise BenchError(f"{netlist.name}: the bench knows no cell kind {kind!r}")
         self.netlist = netlist
         self.cell = cell or netlist.name
-        self.inputs = [port for port in netlist.ports if port.upper().startswith("A")]
+        self.kind = kind
+        self.inputs = [port for port in netlist.ports if KINDS[kind].ports.match(port)]
+        self.holds = KINDS[kind].holds
         self.load = load
         self.delayed = delayed
         self.suffix = suffix
@@ -166,15 +200,25 @@ class Harness:
     def parameter(self, name):
         return f"{name}{self.suffix}"
 
-    def settings(self, driven=(), swept=(), clock_held=0, noise_amplitude=0, pulse_at=0):
+    def settings(self, driven=(), swept=(), held=(), clock_held=0, noise_amplitude=0, pulse_at=0):
         """Every parameter of the harness, so that no run inherits another's conditions."""
-        for name in (*driven, *swept):
+        for name in (*driven, *swept, *held):
             if name not in self.inputs:
                 raise BenchError(f"{self.netlist.name} has no data input {name}")
+        if held and not self.holds:
+            raise BenchError(f"{self.netlist.name}: the bench holds no input of {self.kind} cells at VDD")
+
+        # a held input on a waveform too would stand above VDD
+        twice = sorted(set(held) & {*driven, *swept}, key=self.inputs.index)
+        if twice:
+            raise BenchError(f"{self.netlist.name}: inputs {twice} are held at VDD and on a waveform at once")
+
         values = {"clock_held": clock_held, "noise_amplitude": noise_amplitude, "pulse_at": pulse_at}
         for index, name in enumerate(self.inputs):
             values[f"drive{index}"] = 1 if name in driven else 0
             values[f"swept{index}"] = 1 if name in swept else 0
+            if self.holds:
+                values[f"held{index}"] = 1 if name in held else 0
         return {self.parameter(name): value for name, value in values.items()}
 
     def lines(self):
@@ -190,8 +234,12 @@ class Harness:
                  f"cz{self.suffix} {node('z')} 0 {self.load:g}"]
         for index, name in enumerate(self.inputs):
             data = node(name)
-            lines += [f"v{data} {data} m{data} {data_wave('{vdd*' + parameter(f'drive{index}') + '}')}",
-                      f"e{data} m{data} 0 {node('sweep')} 0 {{{parameter(f'swept{index}')}}}"]
+            swept = f"m{data}"
+            lines.append(f"v{data} {data} m{data} {data_wave('{vdd*' + parameter(f'drive{index}') + '}')}")
+            if self.holds:
+                swept = f"h{data}"
+                lines.append(f"vh{data} m{data} {swept} {{vdd*{parameter(f'held{index}')}}}")
+            lines.append(f"e{data} {swept} 0 {node('sweep')} 0 {{{parameter(f'swept{index}')}}}")
         connections = {"CLK": node("clk"), "Z": node("z"), "VPWR": node("vpwr"), "VPB": node("vpwr"),
                        "VGND": "0", "VNB": "0", **{name.upper(): node(name) for name in self.inputs}}
         lines.append(f"{self.instance} {' '.join(connections[port.upper()] for port in self.netlist.ports)} "
@@ -265,7 +313,7 @@ def cycle_figures(waves, harness, driven, vdd):
 
 
 def transient_figures(singles, every):
-    """The printed figures of the single-input runs, in input order, and of the all-ones read."""
+    """The printed figures of the single reads, in input or word order, and of the all-ones read."""
     slowest = slowest_input([figures["clk_z"] for figures in singles])
     one = singles[slowest]
     figures = {
@@ -293,6 +341,22 @@ def transient_figures(singles, every):
 def noise_figures(one, every):
     """The noise margins of the slowest input and of every input swept, in volts, and the lower."""
     return {"ugdn_one_mv": one * 1e3, "ugdn_all_mv": every * 1e3, "ugdn_mv": min(one, every) * 1e3}
+
+
+def mux_noise_figures(every, stored):
+    """The noise margins of a mux with every input swept and with stored ones, in volts, and the
+    lower (design review S3)."""
+    return {"ugdn_all_mv": every * 1e3, "ugdn_stored_mv": stored * 1e3, "ugdn_mv": min(every, stored) * 1e3}
+
+
+def or_pulse_figures(every):
+    return {"pulse_dyn_end_pct": every}
+
+
+def mux_pulse_figures(every, stored):
+    """DYN at the end of evaluation after the pulse on every input and on the word lines over
+    stored ones, and the lower (design review S3)."""
+    return {"pulse_all_pct": every, "pulse_stored_pct": stored, "pulse_dyn_end_pct": min(every, stored)}
 
 
 def window_figures(waves, harness, vdd, buffer, one_peak):
@@ -323,15 +387,17 @@ class Bench:
 
     The session holds the cell's circuit, one instance in its harness, and for a delayed
     cell a second circuit with the output-gated copy. Every run on the cell's circuit sets
-    its conditions with `alterparam`.
+    its conditions with `alterparam`, and the cell's kind gives the runs' cases.
     """
 
     def __init__(self, circuit, netlist_text, header, netlist_line, vdd, folder, name, where="netlist"):
         self.vdd = vdd
         self.netlist = read_netlist(netlist_text, circuit.name, where)
+        self.kind = circuit.params.kind
         self.delayed_style = circuit.params.style == "delayed"
         self.load = LOAD_PER_DRIVE * circuit.params.drive
-        self.harness = Harness(self.netlist, self.load, self.delayed_style)
+        self.harness = Harness(self.netlist, self.load, self.delayed_style, kind=self.kind)
+        self.cases = KINDS[self.kind].cases(self.inputs)
         self.header, self.netlist_line = header, netlist_line
         self.name = name
         self.title = f"* bench of {self.netlist.name}"
@@ -349,26 +415,33 @@ class Bench:
         self.session.select(title)
         self.session.alter(**harness.settings(**settings))
 
+    def _named(self, names):
+        if list(names) == self.inputs:
+            return "every input"
+        return " ".join(names)
+
     # the runs
 
-    def transients(self):
-        """One transient for each single input and one for the all-ones read."""
-        singles = []
-        for name in self.inputs:
-            self._run_on(self.title, self.harness, driven=[name])
-            waves = self.session.tran(MAX_STEP, STOP, MAX_STEP)
-            singles.append(cycle_figures(waves, self.harness, [name], self.vdd))
-        self._run_on(self.title, self.harness, driven=self.inputs)
+    def _cycle(self, case):
+        self._run_on(self.title, self.harness, **case.settings())
         waves = self.session.tran(MAX_STEP, STOP, MAX_STEP)
-        every = cycle_figures(waves, self.harness, self.inputs, self.vdd)
+        return cycle_figures(waves, self.harness, case.driven, self.vdd)
+
+    def transients(self):
+        """One transient for each single read and one for the all-ones read."""
+        singles = [self._cycle(case) for case in self.cases.singles]
+        slowest = slowest_input([figures["clk_z"] for figures in singles])
+        every = self._cycle(self.cases.every(slowest))
         self.figures.update(transient_figures(singles, every))
         self.slowest = self.figures["slowest_input"]
         self.one = singles[self.slowest]
 
-    def sweep(self, swept):
-        """Noise margin with the inputs given on the DC source and CLK held high."""
-        self._run_on(self.title, self.harness, swept=swept, clock_held=self.vdd)
-        case = f"{self.netlist.name} with {'every input' if len(swept) > 1 else swept[0]} swept"
+    def sweep(self, swept, held=()):
+        """Noise margin with the inputs given on the DC source, those held at VDD, and CLK held high."""
+        self._run_on(self.title, self.harness, swept=swept, held=held, clock_held=self.vdd)
+        case = f"{self.netlist.name} with {self._named(swept)} swept"
+        if held:
+            case += f" and {self._named(held)} at VDD"
 
         # the sweep stops short of VDD when the margin lies below that
         waves = self.session.dc("vsweep", 0, SWEEP_SHARE * self.vdd, SWEEP_STEP)
@@ -379,36 +452,38 @@ class Bench:
             return dc_margin(waves.voltage("sweep"), waves.voltage("z"), self.vdd, case)
 
     def noise_margin(self):
-        """The DC margin with the slowest single input swept and with every input swept."""
+        """The DC margin of each of the kind's noise cases, and the lower."""
         if self.slowest is None:
             raise BenchError(f"{self.netlist.name}: the noise sweep needs the slowest input, "
                              f"which the transients find")
-        one = self.sweep([self.inputs[self.slowest]])
-        every = self.sweep(self.inputs)
-        self.figures.update(noise_figures(one, every))
+        margins = [self.sweep(case.swept, case.held) for case in self.cases.sweeps(self.slowest)]
+        self.figures.update(self.cases.noise(*margins))
 
     def delayed(self):
-        """Window and contention ratio on the output-gated copy, then the noise pulse."""
+        """Window and contention ratio on the output-gated copy, then the noise pulses."""
         if self.one is None:
             raise BenchError(f"{self.netlist.name}: the output-gated run needs the slowest input, "
                              f"which the transients find")
 
-        # The copy enters with the slowest input driven and is never altered: ngspice cannot
+        # The copy enters in the slowest read's state and is never altered: ngspice cannot
         # alter the cell's circuit again once another circuit has been reset after it.
         gated = Harness(self.netlist, self.load, self.delayed_style, cell=f"{self.netlist.name}__gated",
-                        preset={"driven": [self.inputs[self.slowest]]})
+                        preset=self.cases.singles[self.slowest].settings(), kind=self.kind)
         deck = deck_text(self.gated_title, self.header, self.netlist_line, [gated], gated_copy(self.netlist))
         self.session.load(deck, f"{self.name}_gated")
         waves = self.session.tran(MAX_STEP, GATED_STOP, MAX_STEP)
         window = window_figures(waves, gated, self.vdd, self.one["buffer"], self.one["peak"])
         self.figures.update(window)
 
-        # noise pulse after the window, on every input
+        # noise pulse after the window
         pulse_at = FIRST_CLOCK + window["window_ps"] * 1e-12 + NOISE_DELAY
-        self._run_on(self.title, self.harness, swept=self.inputs, noise_amplitude=NOISE_AMPLITUDE,
-                     pulse_at=pulse_at)
-        waves = self.session.tran(MAX_STEP, PULSE_STOP, MAX_STEP)
-        self.figures["pulse_dyn_end_pct"] = pulse_figure(waves, self.harness, self.vdd)
+        ends = []
+        for case in self.cases.pulses:
+            self._run_on(self.title, self.harness, **case.settings(), noise_amplitude=NOISE_AMPLITUDE,
+                         pulse_at=pulse_at)
+            waves = self.session.tran(MAX_STEP, PULSE_STOP, MAX_STEP)
+            ends.append(pulse_figure(waves, self.harness, self.vdd))
+        self.figures.update(self.cases.pulse(*ends))
 
     def run(self):
         self.transients()
@@ -417,6 +492,65 @@ class Bench:
             self.delayed()
         self.figures["runs"] = self.session.runs
         return self.figures
+
+
+def or_cases(inputs):
+    """Each input read alone and all of them together; the noise sweeps take the slowest
+    input alone and every input, the pulse every input."""
+    inputs = tuple(inputs)
+    return Cases(singles=tuple(Case(driven=(name,)) for name in inputs),
+                 every=lambda slowest: Case(driven=inputs),
+                 sweeps=lambda slowest: (Case(swept=(inputs[slowest],)), Case(swept=inputs)),
+                 pulses=(Case(swept=inputs),),
+                 noise=noise_figures, pulse=or_pulse_figures)
+
+
+def mux_cases(inputs):
+    """Each word read alone in the slowest state that a one-hot read allows, the all-ones read,
+    and the noise sweeps and pulses with every input on the source and with stored ones."""
+    selects, data = words(inputs)
+
+    # Every other word has its D high and its S low, so its stack hangs its inner node on
+    # FOOT (plan section 3, design review R3).
+    singles = tuple(Case(driven=(data[word],), held=(selects[word], *data[:word], *data[word + 1:]))
+                    for word in range(len(data)))
+
+    # One-hot word lines read all ones with every D high and one S high. With the slowest
+    # word's S, that is the slowest word's own state, each D on the data waveform.
+    def every(slowest):
+        return Case(driven=data, held=(selects[slowest],))
+
+    # stored ones: every D at VDD and the word lines on the source
+    noise = (Case(swept=tuple(inputs)), Case(swept=selects, held=data))
+    return Cases(singles=singles, every=every, sweeps=lambda slowest: noise, pulses=noise,
+                 noise=mux_noise_figures, pulse=mux_pulse_figures)
+
+
+def words(inputs):
+    """Word lines S0 ... Sn-1 and data inputs D0 ... Dn-1 of a mux, each in word order."""
+    found = {"S": {}, "D": {}}
+    for name in inputs:
+        match = re.fullmatch(r"([SD])(\d+)", name, re.IGNORECASE)
+        if match is None:
+            raise BenchError(f"mux input {name} is neither a word line S<i> nor a data input D<i>")
+        found[match.group(1).upper()][int(match.group(2))] = name
+    count = len(found["S"])
+    if count == 0 or any(sorted(found[letter]) != list(range(count)) for letter in found):
+        raise BenchError(f"a mux needs word lines S0 ... Sn-1 and data inputs D0 ... Dn-1 in pairs, "
+                         f"got {list(inputs)}")
+    return tuple(found["S"][word] for word in range(count)), tuple(found["D"][word] for word in range(count))
+
+
+@dataclass(frozen=True)
+class Kind:
+    """A kind of cell: its data ports by name, whether its runs hold inputs at VDD, and its cases."""
+    ports: re.Pattern
+    holds: bool
+    cases: Callable
+
+
+KINDS = {"or": Kind(re.compile(r"A\d+$", re.IGNORECASE), False, or_cases),
+         "mux": Kind(re.compile(r"[SD]\d+$", re.IGNORECASE), True, mux_cases)}
 
 
 def slowest_input(delays):

@@ -8,12 +8,14 @@ import numpy as np
 import pytest
 
 from frond_keeper import bench
-from frond_keeper.bench import (SWEEP_SHARE, Bench, BenchError, Harness, dc_margin, deck_text,
-                                gated_copy, noise_figures, print_figures, read_netlist, slowest_input,
-                                supply_energy, transient_figures)
+from frond_keeper.bench import (SWEEP_SHARE, Bench, BenchError, Case, Harness, dc_margin, deck_text,
+                                gated_copy, mux_cases, mux_noise_figures, mux_pulse_figures, noise_figures,
+                                or_cases, print_figures, read_netlist, slowest_input, supply_energy,
+                                transient_figures)
 from frond_keeper.circuits import circuit
 from frond_keeper.measure import MeasureError, unity_gain_point
 from frond_keeper.spice import Session, model_header
+from frond_keeper.views.cdl import cdl_text
 
 CASES = Path(__file__).parent / "cases" / "bench"
 CELLS = Path(__file__).parents[1] / "cells"
@@ -31,6 +33,18 @@ def harness(name, path, **options):
     sized = circuit(name)
     return Harness(netlist(path, sized.name), 9e-15 * sized.params.drive, sized.params.style == "delayed",
                    **options)
+
+
+def mux_netlist(folder):
+    """dmux8_1's schematic written to a file of the test's own."""
+    path = folder / "frond_keeper__dmux8_1.cdl"
+    path.write_text(cdl_text(circuit("dmux8_1"), "frond-keeper layout"))
+    return path
+
+
+def mux_harness(folder, **options):
+    path = mux_netlist(folder)
+    return Harness(netlist(path, "frond_keeper__dmux8_1"), 9e-15, True, kind="mux", **options), path
 
 
 def signoff_environment(monkeypatch, tmp_path, netlist_path, header="* models\n"):
@@ -136,6 +150,74 @@ def test_noise_margin_is_the_lower_of_the_two(one, every, lower):
     assert (figures["ugdn_one_mv"], figures["ugdn_all_mv"]) == (pytest.approx(one * 1e3), pytest.approx(every * 1e3))
 
 
+@pytest.mark.parametrize("every, stored, lower", [(0.8, 0.7, 700), (0.7, 0.8, 700), (0.75, 0.75, 750)])
+def test_mux_noise_margin_is_the_lower_of_the_two(every, stored, lower):
+    figures = mux_noise_figures(every, stored)
+    assert list(figures) == ["ugdn_all_mv", "ugdn_stored_mv", "ugdn_mv"]
+    assert figures["ugdn_mv"] == pytest.approx(lower)
+    assert (figures["ugdn_all_mv"], figures["ugdn_stored_mv"]) == (pytest.approx(every * 1e3),
+                                                                   pytest.approx(stored * 1e3))
+
+
+@pytest.mark.parametrize("every, stored, lower", [(99.5, 97.0, 97.0), (97.0, 99.5, 97.0), (98.0, 98.0, 98.0)])
+def test_mux_pulse_is_the_lower_of_the_two(every, stored, lower):
+    figures = mux_pulse_figures(every, stored)
+    assert list(figures) == ["pulse_all_pct", "pulse_stored_pct", "pulse_dyn_end_pct"]
+    assert figures["pulse_dyn_end_pct"] == lower
+    assert (figures["pulse_all_pct"], figures["pulse_stored_pct"]) == (every, stored)
+
+
+# the cases of each kind
+
+def test_or_cases():
+    inputs = ["A0", "A1", "A2"]
+    cases = or_cases(inputs)
+    assert cases.singles == (Case(driven=("A0",)), Case(driven=("A1",)), Case(driven=("A2",)))
+    assert cases.every(1) == cases.every(2) == Case(driven=("A0", "A1", "A2"))
+
+    # the single sweep follows the slowest input
+    assert cases.sweeps(1) == (Case(swept=("A1",)), Case(swept=("A0", "A1", "A2")))
+    assert cases.sweeps(2) == (Case(swept=("A2",)), Case(swept=("A0", "A1", "A2")))
+    assert cases.pulses == (Case(swept=("A0", "A1", "A2")),)
+    assert cases.noise is noise_figures
+    assert cases.pulse(95.0) == {"pulse_dyn_end_pct": 95.0}
+
+
+def test_mux_cases():
+    # ports in an order of their own; the words come out in word order
+    inputs = ["D1", "S2", "S0", "D0", "S1", "D2"]
+    cases = mux_cases(inputs)
+
+    # each word alone, with every other word's D high and its S low
+    assert cases.singles == (Case(driven=("D0",), held=("S0", "D1", "D2")),
+                             Case(driven=("D1",), held=("S1", "D0", "D2")),
+                             Case(driven=("D2",), held=("S2", "D0", "D1")))
+
+    # the all-ones read: every D on the data waveform and the slowest word's S high
+    assert cases.every(0) == Case(driven=("D0", "D1", "D2"), held=("S0",))
+    assert cases.every(2) == Case(driven=("D0", "D1", "D2"), held=("S2",))
+
+    # every input on the source, and the word lines on it over stored ones
+    noise = (Case(swept=("D1", "S2", "S0", "D0", "S1", "D2")),
+             Case(swept=("S0", "S1", "S2"), held=("D0", "D1", "D2")))
+    assert cases.sweeps(0) == cases.sweeps(2) == noise
+    assert cases.pulses == noise
+    assert cases.noise is mux_noise_figures
+    assert cases.pulse is mux_pulse_figures
+
+
+@pytest.mark.parametrize("inputs", [["S0", "S1", "D0"], ["S0", "D0", "S2", "D2"], ["S1", "D1"], []])
+def test_mux_cases_of_inputs_that_are_not_whole_words_fail(inputs):
+    with pytest.raises(BenchError, match=re.escape("a mux needs word lines S0 ... Sn-1 and data inputs "
+                                                   f"D0 ... Dn-1 in pairs, got {inputs}")):
+        mux_cases(inputs)
+
+
+def test_mux_cases_of_an_input_that_is_no_word_line_nor_data_fail():
+    with pytest.raises(BenchError, match="mux input A2 is neither a word line S<i> nor a data input D<i>"):
+        mux_cases(["S0", "D0", "A2"])
+
+
 @pytest.mark.parametrize("current, femtojoules", [(-1e-3, 1800), (1e-3, -1800)])
 def test_supply_energy_counts_a_delivering_source_positive(current, femtojoules):
     time = np.linspace(0, 2e-9, 201)
@@ -235,6 +317,65 @@ def test_harness_with_a_suffix_and_a_preset():
                         "frond_keeper__dor8_1"
     assert {"v(xcell_s3.clkd)", "@m.xcell_s3.xmk.msky130_fd_pr__pfet_01v8_hvt[id]", "i(vpwr_s3)"} <= \
         set(tested.saved())
+
+
+def test_harness_of_dmux8_1(tmp_path):
+    tested, path = mux_harness(tmp_path)
+    words = range(8)
+    assert tested.inputs == [f"S{word}" for word in words] + [f"D{word}" for word in words]
+    lines = deck_text("* bench of dmux8_1", ["* models"], f".include {path}", [tested]).splitlines()
+    assert [line for line in lines if line.startswith("x")] == [
+        "xcell clk s0 s1 s2 s3 s4 s5 s6 s7 d0 d1 d2 d3 d4 d5 d6 d7 z vpwr 0 vpwr 0 frond_keeper__dmux8_1"]
+
+    # each input the data waveform, then a level held at VDD, then the sweep source, in series
+    for index, name in enumerate(tested.inputs):
+        node = name.lower()
+        assert next(line for line in lines if line.startswith(f"v{node} {node} m{node} pwl(")).count(
+            f"{{vdd*drive{index}}}") == 4
+        assert f"vh{node} m{node} h{node} {{vdd*held{index}}}" in lines
+        assert f"e{node} h{node} 0 sweep 0 {{swept{index}}}" in lines
+    assert len(lines) == 3 + 7 + 3 * 16 + 1 + 3
+    parameters = next(line for line in lines if line.startswith(".param ")).split()[1:]
+    assert parameters == ["clock_held=0", "noise_amplitude=0", "pulse_at=0",
+                          *(f"{name}{index}=0" for index in range(16) for name in ("drive", "swept", "held"))]
+
+
+def test_mux_harness_settings_set_every_parameter(tmp_path):
+    tested, _ = mux_harness(tmp_path)
+    values = tested.settings(driven=["D2"], swept=["S5"], held=["S2", "D5"])
+    assert len(values) == 3 + 3 * 16
+    assert {name for name, value in values.items() if value} == {"drive10", "swept5", "held2", "held13"}
+    assert set(tested.settings()) == set(values)
+
+
+def test_mux_input_held_and_on_a_waveform_fails(tmp_path):
+    tested, _ = mux_harness(tmp_path)
+    with pytest.raises(BenchError, match=re.escape("frond_keeper__dmux8_1: inputs ['S1', 'D3'] are held at VDD "
+                                                   "and on a waveform at once")):
+        tested.settings(driven=["D3"], swept=["S1"], held=["D3", "S1", "S2"])
+
+
+def test_or_harness_holds_no_input():
+    with pytest.raises(BenchError, match="frond_keeper__dor4_1: the bench holds no input of or cells at VDD"):
+        harness("dor4_1", DOR4_1).settings(held=["A0"])
+
+
+def test_harness_of_an_unknown_kind_fails():
+    with pytest.raises(BenchError, match="frond_keeper__dor4_1: the bench knows no cell kind 'and'"):
+        Harness(netlist(DOR4_1), 9e-15, False, kind="and")
+
+
+def test_or_netlist_on_a_mux_bench_fails():
+    with pytest.raises(BenchError, match=re.escape("frond_keeper__dor4_1: the bench does not know how to drive "
+                                                   "ports ['A0', 'A1', 'A2', 'A3']")):
+        Harness(netlist(DOR4_1), 9e-15, True, kind="mux")
+
+
+def test_mux_netlist_without_a_data_input_fails(tmp_path):
+    path = mux_netlist(tmp_path)
+    text = path.read_text().replace(" D3 D4 ", " D4 ", 1)
+    with pytest.raises(BenchError, match="a mux needs word lines S0 ... Sn-1 and data inputs D0 ... Dn-1 in pairs"):
+        Bench(circuit("dmux8_1"), text, ["* models"], f".include {path}", VDD, tmp_path, "dmux8_1")
 
 
 def test_deck_of_the_gated_copy():
@@ -393,6 +534,39 @@ def test_bench_command_of_dor4_1_at_tt(monkeypatch, tmp_path):
     assert float(figures["ugdn_mv"]) == min(float(figures["ugdn_one_mv"]), float(figures["ugdn_all_mv"]))
     assert all(float(value) > 0 for name, value in figures.items() if name != "slowest_input")
     assert (tmp_path / "dor4_1_tt.sp").is_file() and (tmp_path / "dor4_1_tt.log").is_file()
+
+
+def test_mux_bench_of_dmux8_1_at_tt(monkeypatch, tmp_path, capsys):
+    path = mux_netlist(tmp_path)
+    signoff_environment(monkeypatch, tmp_path, path, "\n".join(model_header("tt", 25, VDD)) + "\n")
+    assert bench.main(["dmux8_1"]) == 0
+    printed = capsys.readouterr()
+    assert printed.err == ""
+    figures = dict(line.split(" = ") for line in printed.out.splitlines())
+    assert list(figures) == [
+        "slowest_input", "clk_z_one_ps", "clk_z_all_ps", "a_z_ps", "a_z_all_ps", "clk_fall_z_one_ps",
+        "clk_fall_z_all_ps", "contention_peak_ua", "contention_peak_all_ua", "contention_charge_fc",
+        "contention_charge_all_fc", "energy_one_fj", "energy_all_fj", "energy_clk_one_fj", "energy_clk_all_fj",
+        "buffer_ps", "ugdn_all_mv", "ugdn_stored_mv", "ugdn_mv", "window_ps", "margin_ps", "contention_ratio",
+        "pulse_all_pct", "pulse_stored_pct", "pulse_dyn_end_pct", "runs"]
+    slowest = int(figures["slowest_input"])
+    assert slowest in range(8)
+    values = {name: float(value) for name, value in figures.items()}
+    assert values["ugdn_mv"] == min(values["ugdn_all_mv"], values["ugdn_stored_mv"])
+    assert values["pulse_dyn_end_pct"] == min(values["pulse_all_pct"], values["pulse_stored_pct"])
+
+    # eight words and the all-ones read, two sweeps that each stop at 60% of VDD, the gated
+    # copy and two noise pulses
+    assert figures["runs"] == "14"
+    assert all(math.isfinite(value) for value in values.values())
+    assert all(value > 0 for name, value in values.items() if name not in ("slowest_input", "margin_ps"))
+
+    # the gated copy enters in the slowest word's state
+    gated = (tmp_path / "dmux8_1_tt_gated.sp").read_text().splitlines()
+    parameters = next(line for line in gated if line.startswith(".param clock_held")).split()[1:]
+    high = {name for name, value in (word.split("=") for word in parameters) if value != "0"}
+    assert high == {f"drive{8 + slowest}", f"held{slowest}", *(f"held{8 + word}" for word in range(8)
+                                                                if word != slowest)}
 
 
 def test_print_figures_writes_to_the_current_stdout(capsys):

@@ -11,14 +11,15 @@ from frond_keeper.bench import (DATA_LEAD, EDGE, EVALUATION, FIRST_CLOCK, KEEPER
 from frond_keeper.circuits import circuit
 from frond_keeper.measure import unity_gain_point
 from frond_keeper.spice import Session, model_header
+from frond_keeper.views.cdl import cdl_text
 
 ROOT = Path(__file__).resolve().parent.parent
 VDD = 1.8
 HEADER = model_header("tt", 25, VDD)
 
 
-def schematic_bench(cell, folder):
-    netlist = ROOT / "cells" / f"frond_keeper__{cell}.cdl"
+def schematic_bench(cell, folder, netlist=None):
+    netlist = netlist or ROOT / "cells" / f"frond_keeper__{cell}.cdl"
     return Bench(circuit(cell), netlist.read_text(), HEADER, f".include {netlist}", VDD, folder, cell,
                  where=str(netlist))
 
@@ -37,9 +38,23 @@ def dor8_1(tmp_path_factory):
     return bench
 
 
-def rerun(bench, driven):
+@pytest.fixture(scope="module")
+def dmux8_1_netlist(tmp_path_factory):
+    path = tmp_path_factory.mktemp("dmux8_1_netlist") / "frond_keeper__dmux8_1.cdl"
+    path.write_text(cdl_text(circuit("dmux8_1"), "frond-keeper layout"))
+    return path
+
+
+@pytest.fixture(scope="module")
+def dmux8_1(tmp_path_factory, dmux8_1_netlist):
+    bench = schematic_bench("dmux8_1", tmp_path_factory.mktemp("dmux8_1"), dmux8_1_netlist)
+    bench.transients()
+    return bench
+
+
+def rerun(bench, driven, held=()):
     """The bench's transient again with the inputs given high, for .meas to read."""
-    bench._run_on(bench.title, bench.harness, driven=driven)
+    bench._run_on(bench.title, bench.harness, driven=driven, held=held)
     bench.session.tran(MAX_STEP, STOP, MAX_STEP)
 
 
@@ -52,6 +67,20 @@ def test_clk_to_z_against_meas(dor4_1):
     rerun(dor4_1, dor4_1.inputs)
     measured = dor4_1.session.measure("clkzfall", f"trig v(clk) val={VDD / 2} fall=1 targ v(z) val={VDD / 2} fall=1")
     assert dor4_1.figures["clk_fall_z_all_ps"] == pytest.approx(measured * 1e12, abs=0.5)
+
+
+def test_mux_clk_to_z_against_meas(dmux8_1):
+    # the slowest word with every other word's D high and its S low
+    word = dmux8_1.slowest
+    others = [f"D{index}" for index in range(8) if index != word]
+    rerun(dmux8_1, [f"D{word}"], [f"S{word}", *others])
+    measured = dmux8_1.session.measure("clkz", f"trig v(clk) val={VDD / 2} rise=1 targ v(z) val={VDD / 2} rise=1")
+    assert dmux8_1.figures["clk_z_one_ps"] == pytest.approx(measured * 1e12, abs=0.5)
+
+    # the all-ones read, every D high and the slowest word's S
+    rerun(dmux8_1, [f"D{index}" for index in range(8)], [f"S{word}"])
+    measured = dmux8_1.session.measure("clkz", f"trig v(clk) val={VDD / 2} rise=1 targ v(z) val={VDD / 2} rise=1")
+    assert dmux8_1.figures["clk_z_all_ps"] == pytest.approx(measured * 1e12, abs=0.5)
 
 
 def test_data_to_z_against_meas(dor4_1):
@@ -111,19 +140,19 @@ def test_delayed_figures_against_meas(dor8_1):
         figures["contention_peak_ua"] / (highest * 1e6), rel=0.01)
 
 
-def ramp_margin(folder, driven):
-    """Noise margin of dor4_1 from a slow ramp of the inputs given, after a real precharge and
-    with CLK then held high; the other inputs stay at 0 V."""
-    netlist = ROOT / "cells" / "frond_keeper__dor4_1.cdl"
+def ramp_margin(folder, driven, netlist=ROOT / "cells" / "frond_keeper__dor4_1.cdl", cell="frond_keeper__dor4_1",
+                inputs=4, held=()):
+    """Noise margin of a cell from a slow ramp of the inputs given, after a real precharge and
+    with CLK then held high; the inputs held stand at VDD and the others at 0 V."""
     ramp_start, ramp_end = 4e-9, 4e-9 + 4e-6
-    inputs = " ".join("in" if index in driven else "0" for index in range(4))
+    nodes = " ".join("in" if index in driven else "vpwr" if index in held else "0" for index in range(inputs))
     deck = "\n".join([
-        "* slow ramp of dor4_1", *HEADER, f".include {netlist}",
+        f"* slow ramp of {cell}", *HEADER, f".include {netlist}",
         "vpwr vpwr 0 {vdd}",
         "vclk clk 0 pwl(0 0 1n 0 1.05n {vdd})",
         f"vin in 0 pwl(0 0 {ramp_start:g} 0 {ramp_end:g} {{vdd}})",
         "cz z 0 9f",
-        f"xdut clk {inputs} z vpwr 0 vpwr 0 frond_keeper__dor4_1",
+        f"xdut clk {nodes} z vpwr 0 vpwr 0 {cell}",
         ".save v(in) v(z)", ".end"])
     session = Session(deck, folder, "ramp")
     waves = session.tran(1e-10, ramp_end, 2e-9)
@@ -142,6 +171,13 @@ def test_noise_margin_against_a_slow_ramp(dor4_1, tmp_path):
     single = ramp_margin(tmp_path / "one", [dor4_1.slowest])
     assert dor4_1.figures["ugdn_one_mv"] == pytest.approx(single, abs=10)
     assert single - dor4_1.figures["ugdn_all_mv"] > 50
+
+
+def test_mux_stored_ones_noise_margin_against_a_slow_ramp(dmux8_1, dmux8_1_netlist, tmp_path):
+    # every word line ramped over stored ones, S0 ... S7 then D0 ... D7 in the port list
+    dmux8_1.noise_margin()
+    ramp = ramp_margin(tmp_path, range(8), dmux8_1_netlist, "frond_keeper__dmux8_1", 16, range(8, 16))
+    assert dmux8_1.figures["ugdn_stored_mv"] == pytest.approx(ramp, abs=10)
 
 
 def test_energy_against_c_v_squared(tmp_path):
