@@ -1,4 +1,4 @@
-"""Sizing study of the delayed keeper of dor8_1 and dor16_2, on schematics with wiring loads."""
+"""Sizing study of the delayed keeper of dor8_1, dor16_2 and dmux8_1, on schematics with wiring loads."""
 
 import dataclasses
 import itertools
@@ -18,11 +18,13 @@ WORK = ROOT / "build" / "studies" / "keeper_sizing"
 REPORT = ROOT / "reports" / "keeper_sizing.txt"
 COMMAND = "studies/keeper_sizing.py"
 
-CELLS = ("dor8_1", "dor16_2")
+CELLS = ("dor8_1", "dor16_2", "dmux8_1")
 CORNERS = (("tt", 1.80, 25), ("ss", 1.60, 100), ("ff", 1.95, -40), ("sf", 1.80, 25), ("fs", 1.80, 25))
 STAGES = (2, 4)
 STACKS = (1, 2, 3)
-RATIOS = (0.098, 0.125, 0.15, 0.2)
+# A mux branch is two stacked devices, so a keeper of 0.42 um, the hvt pfet's least, at
+# 1.0 um already has a ratio of 0.194 against it; the mux sweep starts there.
+RATIOS = {"or": (0.098, 0.125, 0.15, 0.2), "mux": (0.2, 0.25, 0.3, 0.4)}
 
 # the specification's limits, and how each figure's slack is scaled to compare them
 LIMITS = {
@@ -70,7 +72,7 @@ def wiring_loads():
 
 def candidates(cell, catalogue):
     params = catalogue[cell]
-    for stages, stack, ratio in itertools.product(STAGES, STACKS, RATIOS):
+    for stages, stack, ratio in itertools.product(STAGES, STACKS, RATIOS[params.kind]):
         yield dataclasses.replace(params, buffer_stages=stages, buffer_stack=stack, keeper_ratio=ratio)
 
 

@@ -610,6 +610,8 @@ def test_dmux8_1_stacks_and_keeper():
     for i in range(8):
         assert (result.device(f"MS{i}").width, result.device(f"MD{i}").width) == (0.65, 0.65)
 
-    # a branch of two stacked 0.65/0.15 devices counts as 0.65/0.30
-    assert result.device("MK").width == 0.435
-    assert keeper_ratio(result) == pytest.approx(0.2, abs=0.001)
+    # a branch of two stacked 0.65/0.15 devices counts as 0.65/0.30, and each half's footer
+    # is the widest that one finger holds
+    assert result.device("MK").width == 0.865
+    assert keeper_ratio(result) == pytest.approx(0.4, abs=0.001)
+    assert (result.device("MF").width, result.device("MFU").width) == (0.65, 0.65)
