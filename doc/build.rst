@@ -45,7 +45,7 @@ Cells and order
 ---------------
 
 The Makefile lists the cells once, in ``CENTRAL_CELLS`` and ``OTHER_CELLS``.
-``CENTRAL_CELLS`` holds dor4_1, dor8_1 and dor16_2, the central cells drawn so far, and
+``CENTRAL_CELLS`` holds the four central cells, dor4_1, dor8_1, dor16_2 and dmux8_1, and
 ``OTHER_CELLS`` is empty. The library builds the central cells first and stops at the
 first failure, so the other cells are built only after the central ones have passed
 every stage. ``make build-cells CELLS="dor4_1"`` rebuilds the named cells alone.
@@ -94,6 +94,17 @@ its own on all but one of the cores that it may use, works in build/studies/benc
 and writes reports/bench_shapes.txt. It exits with 1 when a figure or the speed misses
 its bar.
 
+The footer sizing study reads dor4_1's extraction for its wiring loads, as the keeper
+sizing study does.
+
+.. code-block:: sh
+
+   build/venv/bin/python studies/footer_sizing.py
+
+It runs the bench's transients of each footer width in a process of its own on all but
+one of the cores that it may use, works in build/studies/footer_sizing and writes
+reports/footer_sizing.txt.
+
 Continuous integration
 ----------------------
 
@@ -124,41 +135,41 @@ its budget is a defect of that stage and stands in signoff/pending until it is f
      - 2 cores
    * - system packages and install
      - 3 min
-     - 39 s
+     - 27 s
    * - pytest (unit tests, and benches of the committed schematics at tt)
      - 5 min
-     - 33 s
-   * - layout, CDL, LEF, pin check (dor4_1, dor8_1, dor16_2)
+     - 28 s
+   * - layout, CDL, LEF, pin check (the four central cells)
      - 1 min
-     - 3 s
-   * - ``signoff extract`` (the same three)
+     - 2 s
+   * - ``signoff extract`` (the same four)
      - 2 min
-     - 6 s
+     - 4 s
    * - characterisation, tt and ss side by side (at most 1,500 runs per corner)
      - 10 min
      - not built
-   * - views (the same three)
+   * - views (the same four)
      - 1 min
      - 1 s
    * - block place and route (one variant)
      - 10 min
      - not built
-   * - ``signoff run``, whole, with three benches at tt and ss and three faults
+   * - ``signoff run``, whole, with four benches at tt and ss and four faults
      - 25 min
      - 178 s
    * - total
      - 57 min
-     - 261 s
+     - 240 s
 
-The figures come from a run of ``.ci/run`` on a fresh clone of commit ff75053, beside a
+The figures come from a run of ``.ci/run`` on a fresh clone of commit 20043bf, beside a
 copy of shared/ and with an empty ``HOME``, pinned to cores 0 and 1 of an 8-core machine
-with ``taskset -c 0,1``, so ``nproc`` and the extraction's ``-j`` saw two. Nothing else ran
-on the machine. The install stage fetches klayout, numpy and pytest from PyPI. pytest ran
-631 tests. The run ended with SIGNOFF OPEN, with routed, liberty, arcs, spec and goals
-open as signoff/pending lists them. In signoff's report the spec check took 124 s and the
-faults 52 s. The same run of commit b1e4305, before the pins were redrawn, took 216 s,
-and that of commit 0d16a04, before the benches took their present run shape, 712 s with
-a spec check of 506 s.
+with ``taskset -c 0,1``, so ``nproc`` and the extraction's ``-j`` saw two. The install
+stage fetches klayout, numpy and pytest from PyPI. pytest ran 667 tests. The run ended
+with SIGNOFF OPEN, with routed, liberty, arcs, spec and goals open as signoff/pending
+lists them. In signoff's report the spec check took 127 s and the faults 50 s. The same
+run of commit ff75053, with three cells, took 261 s, that of commit b1e4305, before the
+pins were redrawn, 216 s, and that of commit 0d16a04, before the benches took their
+present run shape, 712 s with a spec check of 506 s.
 
 Characterisation and the routed block are not part of the build yet, so CI prints no
 time for them.

@@ -94,6 +94,16 @@ delayed cell's bench makes two more, the output-gated copy and the noise pulse, 
 for dor8_1 and 21 for dor16_2. A sweep whose margin lies above 60% of VDD takes one run
 more.
 
+A mux reads one word at a time, in the slowest state that a one-hot read allows. For each
+word the bench holds its S high and drives its D with the data waveform, and holds every
+other word's D high and S low, so that each unselected stack hangs its inner node on FOOT
+(design review R3). The slowest word is the one with the greatest CLK-to-Z delay, and
+slowest_input gives its index. a_z_ps is then D rising to Z with the word selected. The
+all-ones read drives every D with the data waveform and holds the slowest word's S high,
+which in a one-hot read is that word's own state. A DC level held at VDD is the third term
+of each mux input, beside the data waveform and the sweep source. dmux8_1's bench makes 14
+runs, eight words, the all-ones read, two sweeps, the gated copy and two pulses.
+
 Run shapes
 ~~~~~~~~~~
 
@@ -156,7 +166,10 @@ data input high and "all" is the all-ones read.
        rising edge to the start of the falling edge
    * - ugdn_one_mv, ugdn_all_mv
      - unity-gain DC noise margin with the slowest single input swept and with every
-       input swept together
+       input swept together (OR cells)
+   * - ugdn_all_mv, ugdn_stored_mv
+     - the same with every S and D swept together, and with every S swept and every D
+       at VDD (mux cells)
    * - ugdn_mv
      - the lower of the two, which the specification's row judges
    * - buffer_ps
@@ -170,9 +183,11 @@ data input high and "all" is the all-ones read.
      - contention_peak_ua over the output-gated copy's peak current
    * - pulse_dyn_end_pct
      - DYN at the end of evaluation, in percent of VDD, after a 500 mV pulse of 1 ns on
-       every data input whose rising edge starts 50 ps after the window ends
+       every data input whose rising edge starts 50 ps after the window ends. For a mux,
+       the lower of pulse_all_pct, the pulse on every S and D, and pulse_stored_pct, the
+       pulse on every S with every D at VDD.
    * - slowest_input, runs
-     - the index of the slowest single input, and the session's count of runs
+     - the index of the slowest single input or word, and the session's count of runs
 
 Keeper current
 ~~~~~~~~~~~~~~
@@ -265,7 +280,7 @@ dor4_1
 
 The bench of dor4_1 runs in every sign-off on the extracted netlist. The figures below
 are those that the ``signoff run`` of ``.ci/run`` printed on a fresh clone of commit
-b1e4305, pinned to two cores, in the run shape described under Benches. The
+20043bf, pinned to two cores, in the run shape described under Benches. The
 specification's row dor4_1_ugdn passed at both corners.
 
 .. list-table::
@@ -282,14 +297,14 @@ specification's row dor4_1_ugdn passed at both corners.
      - 143.6
      - 192.3
    * - a_z_ps
-     - 156.7
-     - 214.9
+     - 156.8
+     - 215.0
    * - a_z_all_ps
-     - 133.9
+     - 134.0
      - 179.1
    * - clk_fall_z_one_ps
      - 190.9
-     - 280.8
+     - 280.9
    * - clk_fall_z_all_ps
      - 209.6
      - 304.1
@@ -304,7 +319,7 @@ specification's row dor4_1_ugdn passed at both corners.
      - 0.589
    * - contention_charge_all_fc
      - 0.602
-     - 0.452
+     - 0.453
    * - energy_one_fj
      - 79.7
      - 63.3
@@ -373,9 +388,9 @@ file with ``read_liberty -min``, so that OpenSTA's hold checks use the earliest 
 Mux noise figures
 -----------------
 
-The mux cells are not built yet. Their benches are to report ugdn_mv and
-pulse_dyn_end_pct as the worse of two cases, that is the lower figure. The
-specification's limits stay as they are.
+For the mux cells the bench reports ugdn_mv and pulse_dyn_end_pct as the worse of two
+cases, that is the lower figure, and prints both cases, ugdn_all_mv and ugdn_stored_mv,
+pulse_all_pct and pulse_stored_pct. The specification's limits stay as they are.
 
 .. list-table::
    :header-rows: 1
@@ -395,7 +410,10 @@ For ugdn_mv the noise source is the DC sweep of the plan, started from the prech
 state in both cases. For pulse_dyn_end_pct it is the plan's pulse. The stored-ones case is
 the usual worst state of a register file. With every D high and noise on word lines that
 are low, each stack conducts nearly like a single device, while in the all-driven case
-both devices of a stack are barely on. The OR cells keep the single case of the plan.
+both devices of a stack are barely on. The OR cells keep the single case of the plan. A
+test holds the choice of the lower with unequal values in both orders, and a cross-check
+compares dmux8_1's stored-ones margin with a slow ramp of every S after a real precharge
+with every D at VDD.
 
 Characterisation budget
 -----------------------
@@ -425,7 +443,7 @@ dor8_1 and dor16_2
 
 The benches of the two delayed cells run in every sign-off on the extracted netlists, as
 dor4_1's does. The figures below are those that the ``signoff run`` of ``.ci/run``
-printed on a fresh clone of commit b1e4305. The specification's rows ugdn, margin,
+printed on a fresh clone of commit 20043bf. The specification's rows ugdn, margin,
 contention and noise_pulse of both cells passed at both corners. The slowest single
 input is counted from A0.
 
@@ -444,35 +462,35 @@ input is counted from A0.
      - 5
      - 5
    * - clk_z_one_ps
-     - 198.2
-     - 293.9
-     - 261.8
-     - 397.4
+     - 198.1
+     - 293.8
+     - 261.7
+     - 397.3
    * - clk_z_all_ps
      - 135.1
      - 188.4
-     - 163.4
-     - 230.6
+     - 163.3
+     - 230.5
    * - a_z_ps
-     - 197.4
-     - 278.8
+     - 197.3
+     - 278.7
      - 253.7
-     - 374.4
+     - 374.3
    * - a_z_all_ps
      - 125.3
      - 171.1
      - 149.6
      - 209.7
    * - clk_fall_z_one_ps
-     - 232.1
-     - 339.4
-     - 200.9
-     - 294.1
+     - 232.0
+     - 339.2
+     - 200.7
+     - 293.8
    * - clk_fall_z_all_ps
-     - 294.7
-     - 419.3
-     - 262.3
-     - 371.8
+     - 294.6
+     - 419.2
+     - 262.0
+     - 371.4
    * - contention_peak_ua
      - 2.9e-12
      - 1.2e-09
@@ -497,11 +515,11 @@ input is counted from A0.
      - 101.3
      - 81.7
      - 162.8
-     - 130.8
+     - 130.7
    * - energy_all_fj
      - 118.6
      - 95.2
-     - 193.8
+     - 193.7
      - 154.9
    * - energy_clk_one_fj
      - 17.2
@@ -516,8 +534,8 @@ input is counted from A0.
    * - buffer_ps
      - 88.2
      - 127.3
-     - 87.8
-     - 126.7
+     - 88.0
+     - 126.9
    * - ugdn_one_mv
      - 881.7
      - 842.7
@@ -535,14 +553,14 @@ input is counted from A0.
      - 623.5
    * - window_ps
      - 213.4
-     - 318.8
-     - 265.6
-     - 407.2
+     - 318.6
+     - 265.5
+     - 407.0
    * - margin_ps
-     - 125.3
-     - 191.5
-     - 177.8
-     - 280.5
+     - 125.1
+     - 191.3
+     - 177.5
+     - 280.2
    * - contention_ratio
      - 1.6e-13
      - 1.2e-10
@@ -558,3 +576,90 @@ On the extracted netlists the keeper carries almost no current while a single in
 all the inputs discharge DYN. KB is still high when the pull-down network has taken DYN
 low, so the contention figures of these cells are at the level of leakage, and the
 contention ratio sits far under its limit.
+
+dmux8_1
+-------
+
+The bench of dmux8_1 runs in every sign-off on the extracted netlist, with the one-hot
+states described under Benches. The figures below are those that the ``signoff run`` of
+``.ci/run`` printed on a fresh clone of commit 20043bf. The specification's rows ugdn,
+margin, contention and noise_pulse of the cell passed at both corners. The slowest word
+is counted from word 0. The keeper's contention figures are at the level of leakage, as in
+dor8_1 and dor16_2, and are left out here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - tt_025C_1v80
+     - ss_100C_1v60
+   * - slowest_input
+     - 1
+     - 2
+   * - clk_z_one_ps
+     - 257.5
+     - 392.5
+   * - clk_z_all_ps
+     - 256.5
+     - 392.8
+   * - a_z_ps
+     - 254.9
+     - 375.7
+   * - a_z_all_ps
+     - 274.1
+     - 408.8
+   * - clk_fall_z_one_ps
+     - 270.5
+     - 388.8
+   * - clk_fall_z_all_ps
+     - 270.5
+     - 388.8
+   * - energy_one_fj
+     - 120.0
+     - 94.3
+   * - energy_all_fj
+     - 115.3
+     - 90.3
+   * - energy_clk_one_fj
+     - 17.1
+     - 13.2
+   * - energy_clk_all_fj
+     - 17.3
+     - 13.3
+   * - buffer_ps
+     - 87.5
+     - 126.3
+   * - ugdn_all_mv
+     - 783.2
+     - 738.3
+   * - ugdn_stored_mv
+     - 706.9
+     - 668.2
+   * - ugdn_mv
+     - 706.9
+     - 668.2
+   * - window_ps
+     - 285.4
+     - 440.8
+   * - margin_ps
+     - 197.8
+     - 314.5
+   * - contention_ratio
+     - 6.6e-14
+     - 8.6e-11
+   * - pulse_all_pct
+     - 99.44
+     - 98.11
+   * - pulse_stored_pct
+     - 99.42
+     - 97.63
+   * - pulse_dyn_end_pct
+     - 99.42
+     - 97.63
+
+The stored-ones case gives the lower noise margin at both corners, 76 mV under the
+all-driven case at tt and 70 mV at ss, as the second review expected. With every D high, a
+word line that rises a little turns on a stack whose data device is fully on. The all-ones
+read reads the same state as the slowest word, so its CLK-to-Z delay differs from the
+single word's by about a picosecond.

@@ -168,14 +168,57 @@ buffer's devices must have the minimum length, 0.15 um, because a long channel s
 over the corners differently from the pull-down network whose discharge sets the
 contention window (design review B3).
 
-Sizes of dor8_1 and dor16_2
----------------------------
+Read multiplexer
+----------------
 
-The two cells take the plan's starting sizes except for the keeper. Each has a buffer of
-two unstacked inverters of 0.42/0.15 devices and a keeper ratio of 0.2, which gives an hvt
-keeper of 0.855/1.0 um. The NAND devices are 0.42/0.15, the footers two devices of
+dmux8_1 reads one of eight words. It keeps the delayed cell's precharge pfet, footers,
+output inverter, delay buffer and keeper, and replaces each pull-down device by a stack of
+two nfets. The word-line device MSi, gated by Si, stands at DYN, and the data device MDi,
+gated by Di, below it at FOOT or FOOTU, so that the word-line device isolates the stack's
+inner node SDi from DYN for every word that is not selected. Words 0 to 3 pull down
+through FOOT and MF, words 4 to 7 through FOOTU and MFU.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 10 10 10 26
+
+   * - Device
+     - Model
+     - Drain
+     - Gate
+     - Source
+     - Role
+   * - MS0 to MS7
+     - sky130_fd_pr__nfet_01v8
+     - DYN
+     - S0 to S7
+     - SD0 to SD7
+     - word-line devices
+   * - MD0 to MD7
+     - sky130_fd_pr__nfet_01v8
+     - SD0 to SD7
+     - D0 to D7
+     - FOOT, FOOTU
+     - data devices
+
+Z is CLK and the OR of Si and Di over the words. The cell is specified for a one-hot read,
+in which at most one word line is high in an evaluation. The register file's decoder
+guarantees this, and the sign-off configuration declares it as the cell's ``legal`` rule,
+so that signoff's logic check applies only one-hot word lines. The keeper ratio of a mux
+is taken against a branch of two stacked devices, which counts as one device of twice the
+length.
+
+Sizes of the delayed cells
+--------------------------
+
+dor8_1 and dor16_2 take the plan's starting sizes except for the keeper. Each has a buffer
+of two unstacked inverters of 0.42/0.15 devices and a keeper ratio of 0.2, which gives an
+hvt keeper of 0.855/1.0 um. The NAND devices are 0.42/0.15, the footers two devices of
 0.64/0.15, and the output inverter 1.00/0.15 and 0.42/0.15 per unit of drive. dor16_2's
-precharge is 1.68/0.15 in two fingers.
+precharge is 1.68/0.15 in two fingers. dmux8_1 has the same buffer, NAND, precharge and
+inverter as dor8_1, stack devices of 0.65/0.15 in one finger each, a keeper ratio of 0.4
+against its two-device branch, which gives an hvt keeper of 0.865/1.0 um, and footers of
+0.65/0.15.
 
 The keeper sizing study, ``studies/keeper_sizing.py``, chose the buffer and the keeper. It
 runs the bench of each candidate on the cell's schematic, with wiring capacitance on DYN
@@ -183,7 +226,11 @@ and Z taken from dor4_1's extraction. dor4_1 carries 1.69 fF on DYN with four in
 0.95 fF on Z at drive 1. The study scales the DYN load with the fan-in, to 3.37 fF for
 dor8_1 and 6.74 fF for dor16_2, and the Z load with the drive, and puts both to ground.
 The candidates have 2 or 4 buffer stages, stacks 1, 2 or 3 deep and keeper ratios of
-0.098, 0.125, 0.15 and 0.2, each at tt, ss, ff, sf and fs, which takes 960 ngspice runs.
+0.098, 0.125, 0.15 and 0.2, each at tt, ss, ff, sf and fs. A mux keeper of 0.42 um, the hvt
+pfet's least, at 1.0 um already has a ratio of 0.194 against a branch of two stacked
+devices, so the mux candidates take ratios of 0.2, 0.25, 0.3 and 0.4. The study takes 5760
+ngspice runs. dmux8_1's DYN load is scaled from its eight words as dor8_1's from its eight
+inputs.
 
 A candidate qualifies when margin_ps, contention_ratio, ugdn_mv and pulse_dyn_end_pct
 meet the specification's limits at all five corners. Its slack is the least, over the
@@ -193,21 +240,39 @@ ratio over 0.5, the noise margin over 500 mV less one, and the pulse figure's ex
 which is the resolution that the sweep's 5 mV step gives against 500 mV, and picks the
 least worst-corner CLK-to-Z delay among them.
 
-On the schematics the keeper hardly fights the pull-down network. The greatest
-contention ratio is 0.011, for dor16_2 with the smallest keeper and the shortest buffer,
-and every other is at most 0.001. By the time CLKD rises, DYN has fallen far enough that
-M8 holds KB high. The buffers with stacks three deep, and four stages two deep, come out
-longer than the window at some corner, so the margin row excludes them. For the other
-candidates the least slack is the noise margin, except in dor8_1 with two-deep stacks,
-where the buffer's margin is less. The noise margin does not depend on the buffer, grows
-with the keeper, and is lowest at sf for the picked sizes. The pick is therefore the
-largest keeper of the sweep, twice the plan's starting ratio, with the shortest buffer,
-which is also the fastest. A larger keeper would add noise margin at the cost of width in
-the pfet band, and the sweep stops at this one. From a keeper ratio of 0.098 to 0.2 the
-worst CLK-to-Z delay grows by 1.8 ps in dor8_1 and 1.8 ps in dor16_2.
+On the schematics the keeper hardly fights the pull-down network. The greatest contention
+ratio is 0.003, for dor16_2 with the smallest keeper and the shortest buffer, and every
+other is below 0.001. By the time CLKD rises, DYN has fallen far enough that M8 holds KB
+high. The buffers with stacks three deep, and four stages two deep, come out longer than
+the window at some corner, so the margin row excludes them. For the other candidates the
+least slack is the noise margin, except in dor8_1 with two-deep stacks, where the buffer's
+margin is less. The noise margin does not depend on the buffer, grows with the keeper, and
+is lowest at sf for the picked sizes. The pick is therefore the largest keeper of the
+sweep, twice the plan's starting ratio, with the shortest buffer, which is also the
+fastest. A larger keeper would add noise margin at the cost of width in the pfet band, and
+the sweep stops at this one. From a keeper ratio of 0.098 to 0.2 the worst CLK-to-Z delay
+grows by 1.7 ps in dor8_1 and in dor16_2. dmux8_1 behaves in the same way. Its least slack
+is the noise margin, lowest at sf, and the study picks the largest keeper of its sweep,
+ratio 0.4, with the shortest buffer. From ratio 0.2 to 0.4 its worst CLK-to-Z delay grows
+by 2.4 ps.
+
+dor8_1 and dor16_2 have footers of 0.64 um a half, so a single input discharges DYN through
+half of the footer, where dor4_1 has 1.28 um in one piece. dmux8_1's footer was sized on
+its one-word case by ``studies/footer_sizing.py``, which runs the bench's transients on
+the schematics with the keeper study's wiring loads and writes reports/footer_sizing.txt.
+The four-band floorplan draws each half's footer in one finger of at most 0.65 um. From
+0.42 to 0.65 um a half, dmux8_1's slowest one-word CLK-to-Z delay falls from 230.9 to
+202.3 ps at tt and from 364.3 to 309.9 ps at ss, for 2.0 fJ more on CLK per cycle at tt,
+so the cell takes 0.65 um, the widest that one finger holds. Two fingers of 0.64 um a half
+would take 26.5 ps more off at tt and 44.8 ps at ss. The same change on dor8_1's and
+dor16_2's schematics, from 0.64 to 1.28 um a half, makes CLK to Z 23.2 and 37.7 ps faster
+at tt and 39.3 and 66.0 ps faster at ss, for 5.6 fJ more on CLK per cycle at tt. It needs a
+second footer finger in each half, which the floorplan does not draw yet, and the layouts
+of the three cells keep one finger. The figures come from the study's run on the code of
+commit 20043bf.
 
 The figures below are schematic figures from the run of the study that wrote
-reports/keeper_sizing.txt in commit e49f079, which took about an hour on 7 of 8 cores.
+reports/keeper_sizing.txt at commit 20043bf, which took 6.9 minutes on 7 of 8 cores.
 The extracted figures follow them.
 
 .. list-table:: dor8_1, schematic with wiring loads
@@ -222,40 +287,40 @@ The extracted figures follow them.
      - pulse_dyn_end_pct
      - clk_z_one_ps
    * - tt
-     - 46.4
-     - 172.3
-     - 125.8
+     - 46.8
+     - 172.8
+     - 125.9
      - 702.7
      - 99.77
-     - 158.3
+     - 158.6
    * - ss
-     - 66.3
-     - 258.6
-     - 192.3
+     - 66.9
+     - 259.1
+     - 192.2
      - 665.0
      - 98.83
-     - 235.8
+     - 236.0
    * - ff
-     - 34.4
-     - 128.7
-     - 94.3
+     - 35.7
+     - 129.4
+     - 93.7
      - 717.2
      - 99.96
-     - 120.0
+     - 120.2
    * - sf
      - 50.3
-     - 163.9
-     - 113.5
+     - 164.1
+     - 113.9
      - 616.1
      - 99.54
-     - 158.4
+     - 158.6
    * - fs
-     - 45.9
-     - 186.5
-     - 140.6
+     - 47.0
+     - 187.1
+     - 140.1
      - 787.7
      - 99.83
-     - 162.5
+     - 162.9
 
 .. list-table:: dor16_2, schematic with wiring loads
    :header-rows: 1
@@ -269,44 +334,91 @@ The extracted figures follow them.
      - pulse_dyn_end_pct
      - clk_z_one_ps
    * - tt
-     - 46.3
-     - 227.1
+     - 46.7
+     - 227.5
      - 180.8
      - 665.2
      - 99.01
-     - 223.7
+     - 223.8
    * - ss
-     - 66.1
-     - 352.3
-     - 286.2
+     - 66.6
+     - 352.5
+     - 285.9
      - 625.0
      - 96.86
      - 343.9
    * - ff
-     - 34.3
-     - 160.1
-     - 125.8
+     - 35.6
+     - 160.7
+     - 125.1
      - 683.6
      - 99.71
-     - 160.1
+     - 160.3
    * - sf
-     - 50.1
-     - 210.3
-     - 160.2
+     - 50.0
+     - 210.8
+     - 160.8
      - 578.4
-     - 97.87
-     - 216.5
+     - 97.86
+     - 216.7
    * - fs
-     - 45.8
-     - 250.7
-     - 204.8
+     - 46.9
+     - 251.1
+     - 204.2
      - 752.5
      - 99.22
-     - 235.6
+     - 235.7
+
+.. list-table:: dmux8_1, schematic with wiring loads
+   :header-rows: 1
+   :widths: 10 15 15 15 15 15 15
+
+   * - Corner
+     - buffer_ps
+     - window_ps
+     - margin_ps
+     - ugdn_mv
+     - pulse_dyn_end_pct
+     - clk_z_one_ps
+   * - tt
+     - 46.7
+     - 226.3
+     - 179.6
+     - 704.7
+     - 99.72
+     - 202.3
+   * - ss
+     - 66.6
+     - 351.1
+     - 284.5
+     - 667.7
+     - 98.58
+     - 309.9
+   * - ff
+     - 35.6
+     - 162.8
+     - 127.2
+     - 719.8
+     - 99.95
+     - 148.2
+   * - sf
+     - 50.0
+     - 212.1
+     - 162.1
+     - 618.8
+     - 99.47
+     - 199.6
+   * - fs
+     - 46.8
+     - 249.4
+     - 202.5
+     - 789.6
+     - 99.78
+     - 210.5
 
 The extracted figures come from the sign-off run of ``.ci/run`` on a fresh clone of
-commit b1e4305, on the netlists that ``signoff extract`` wrote from the layouts drawn
-below. Every row of the specification for the two cells passes at tt and ss.
+commit 20043bf, on the netlists that ``signoff extract`` wrote from the layouts drawn
+below. Every row of the specification for the three cells passes at tt and ss.
 
 .. list-table:: dor8_1 and dor16_2, extracted
    :header-rows: 1
@@ -320,18 +432,18 @@ below. Every row of the specification for the two cells passes at tt and ss.
    * - buffer_ps
      - 88.2
      - 127.3
-     - 87.8
-     - 126.7
+     - 88.0
+     - 126.9
    * - window_ps
      - 213.4
-     - 318.8
-     - 265.6
-     - 407.2
+     - 318.6
+     - 265.5
+     - 407.0
    * - margin_ps
-     - 125.3
-     - 191.5
-     - 177.8
-     - 280.5
+     - 125.1
+     - 191.3
+     - 177.5
+     - 280.2
    * - contention_ratio
      - 1.6e-13
      - 1.2e-10
@@ -348,20 +460,52 @@ below. Every row of the specification for the two cells passes at tt and ss.
      - 98.58
      - 96.01
    * - clk_z_one_ps
-     - 198.2
-     - 293.9
-     - 261.8
-     - 397.4
+     - 198.1
+     - 293.8
+     - 261.7
+     - 397.3
 
-Against the study's schematic figures, extraction slows the buffer and widens the window
-by about the same time, 38 to 42 ps at tt and 55 to 61 ps at ss, so the margin moves by
-0.5 to 5.7 ps. The noise margin, the figure that decided the pick, agrees within 1.5 mV,
-and the pulse figure is 0.2 to 0.9 points lower. The study's schematic has no junction
-capacitance and no wiring on CLK, CLKB and CLKD, and its wiring loads on DYN and Z go to
-ground, so the extracted cells add capacitance on every node of the buffer and the
-discharge. CLK-to-Z grows by 40 ps at tt in dor8_1 and 38 ps in dor16_2 for the same
-reason. No extracted figure misses a limit that the study met, and the figure that chose
-the keeper did not move, so the sizes stand and the study was not run again.
+.. list-table:: dmux8_1, extracted
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - tt
+     - ss
+   * - buffer_ps
+     - 87.5
+     - 126.3
+   * - window_ps
+     - 285.4
+     - 440.8
+   * - margin_ps
+     - 197.8
+     - 314.5
+   * - contention_ratio
+     - 6.6e-14
+     - 8.6e-11
+   * - ugdn_mv
+     - 706.9
+     - 668.2
+   * - pulse_dyn_end_pct
+     - 99.42
+     - 97.63
+   * - clk_z_one_ps
+     - 257.5
+     - 392.5
+
+Against the study's schematic figures, extraction slows dor8_1's and dor16_2's buffers and
+widens their windows by about the same time, 38 to 42 ps at tt and 55 to 61 ps at ss, so
+the margin moves by 0.8 to 5.7 ps. The noise margin, the figure that decided the pick,
+agrees within 1.5 mV, and the pulse figure is 0.2 to 0.9 points lower. The study's
+schematic has no junction capacitance and no wiring on CLK, CLKB and CLKD, and its wiring
+loads on DYN and Z go to ground, so the extracted cells add capacitance on every node of
+the buffer and the discharge. CLK-to-Z grows by 40 ps at tt in dor8_1 and 38 ps in dor16_2
+for the same reason. In dmux8_1 extraction widens the window by 59 ps at tt and 90 ps at
+ss, more than it slows the buffer, 41 and 60 ps, so the margin grows by 18 and 30 ps. Its
+CLK-to-Z delay grows by 55 ps at tt and 83 ps at ss, its noise margin agrees within 2.2 mV
+and its pulse figure is 0.3 to 1.0 points lower. No extracted figure misses a limit that
+the study met, and the figure that chose the keeper did not move, so the sizes stand.
 
 Floorplan of dor4_1
 -------------------
@@ -474,13 +618,73 @@ takes columns of its own beside the network, 3.81 um right of the spine in dor8_
 4.04 um in dor16_2, where the second precharge finger and the inverter's second column
 make the upper row the longer.
 
+Floorplan of dmux8_1
+--------------------
+
+dmux8_1 is drawn on the four-band floorplan of dor16_2, with four words in each half. A
+half's nfet row is FOOT, MD0, SD0, MS0, DYN, MS1, SD1, MD1, FOOT, MD2, SD2, MS2, DYN, MS3,
+SD3, MD3, FOOT, MF and VGND, so that two words stand mirrored about each DYN strip and each
+stack's data device meets FOOT. A stack's inner node SDi joins its two devices in the
+diffusion alone, with no contact. Those strips keep the 0.36 um of the contacted ones, so
+that the gates, and the sixteen pads over them, keep the pitch of 0.51 um that the pads
+need. The upper half mirrors the lower one with words 4 to 7 and FOOTU. The clock spine,
+the keeper logic, the precharge pfet, the keeper and the inverter stand as in dor8_1, and
+the inner li1 labels are the same.
+
+The pins land at y = 1.87 in the lower row, D0, S0, S1 and D1 on the x tracks 0.69 to 2.07,
+D2, S2 and S3 on 2.53 to 3.45, D3 on 4.37 and CLK on 4.83. In the upper row they land at
+y = 3.57, D4 on 0.23 and S4 to D7 on 1.15 to 3.91. Z lands at (8.51, 4.25).
+
+The cell is 20 sites wide, 9.20 by 5.44 um or 50.05 um2, against the plan's target of 12
+sites (frond-keeper architecture, section 4, Floorplans). As in dor16_2, the rows of
+sixteen input pads and the DYN buses above each half of the network fill the pfet bands,
+so the keeper logic takes columns of its own beside the network, and the stacks' inner
+nodes cannot close up as the target assumed, because the pads above them need the 0.51 um
+pitch. The miss stands in signoff/pending as the cell's area goal row.
+
+dmux8_1 against the kit
+-----------------------
+
+Two static read muxes of the kit were measured outside the project at tt and 9 fF, as
+extracted kit cells on the worst input and edge. The one-hot one is four a22oi_1 and a
+nand4_1, and the binary one two mux4_1 and a mux2_1. dmux8_1's figures beside them come
+from its bench in the sign-off run of commit 20043bf, at the same load and edges, with
+CLK to Z taken on the slowest word and the energy drawn from VPWR over one cycle of that
+word's read.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Cell
+     - Area um2
+     - Delay ps
+     - Energy fJ
+   * - dmux8_1, CLK to Z
+     - 50.05
+     - 257.5
+     - 120.0
+   * - four a22oi_1 and nand4_1, one-hot
+     - 36.28
+     - 333.5
+     - 74.2
+   * - two mux4_1 and mux2_1, binary
+     - 63.81
+     - 912.6
+     - 97.7
+
+Against the one-hot kit mux, dmux8_1 reads 23% faster in 1.38 times the area and 1.62
+times the energy per cycle. Its energy includes the precharge of DYN and the buffer and
+NAND that drive the keeper in every cycle, which the static mux does not spend.
+
 Pins on the track grid
 ----------------------
 
-Every signal pin of the three cells holds an mcon landing on a crossing of the hd tracks,
-and ``make library`` checks it (Template, Pin check). Before the landings were drawn no
-input pin of the three cells held one, and neither did the output of dor4_1. The
-landings added li1 only, and the dor16_2 pads' move, so no cell grew.
+Every signal pin of the four central cells holds an mcon landing on a crossing of the hd
+tracks, and ``make library`` checks it (Template, Pin check). Before the landings were
+drawn no input pin of dor4_1, dor8_1 or dor16_2 held one, and neither did the output of
+dor4_1. The landings added li1 only, and the dor16_2 pads' move, so no cell grew.
+dmux8_1 was drawn with its landings from the start.
 
 .. list-table::
    :header-rows: 1
@@ -500,6 +704,10 @@ landings added li1 only, and the dor16_2 pads' move, so no cell grew.
      - none
    * - dor16_2
      - 20 sites, 9.20 um
+     - 20 sites, 9.20 um
+     - 0.03 um left in the lower row, 0.08 um left in the upper row
+   * - dmux8_1
+     - not drawn before
      - 20 sites, 9.20 um
      - 0.03 um left in the lower row, 0.08 um left in the upper row
 

@@ -33,8 +33,8 @@ forward with the test or run that must show each fix.
        labels, and the CDL, LEF and Liberty list both ports (sections 1 and 3).
      - signoff lvs on every cell.
      - signoff lvs matched dor4_1, 9 devices and 10 ports, in the sign-off run recorded
-       under Build, and dor8_1 and dor16_2 in the run of commit 0d16a04. Not run on the
-       other cells, which are not built.
+       under Build, and dor8_1, dor16_2 and dmux8_1 in the run of commit 20043bf. Not run
+       on the other cells, which are not built.
    * - R2
      - The ugdn_mv sweep of dor16_2 at ss starts with no precharge history. With CLK high
        and the inputs at 0 V the gate has a second DC state (DYN low, Z high, keeper and
@@ -62,8 +62,10 @@ forward with the test or run that must show each fix.
        the precharge arc with every data input high (sections 3 and 6).
      - signoff arcs on dmux8_1 and dor16_2, and a characteriser test that picks the
        slowest of unequal states in both orders.
-     - Not run, since the characteriser of section 6 and the delayed and mux cells of
-       sections 3 and 4 are not built. The second case of the second review concerns the
+     - dmux8_1 declares the one-hot read with ``legal``, and signoff's logic check passed
+       on it under that rule in the sign-off run of commit 20043bf. Its bench reads each
+       word with every other word's D high and S low. The characteriser, and with it
+       signoff arcs, is not built. The second case of the second review concerns the
        precharge rule of this fix.
    * - R4
      - The fault that lengthens dor8_1's delay buffer patches generator source but had no
@@ -74,11 +76,11 @@ forward with the test or run that must show each fix.
      - Every fault has a build that regenerates its cell. DYN, FOOT, CLKB, CLKD, KB and KX
        carry plain li1 labels, which the LEF leaves out (sections 1 and 10).
      - signoff faults, all four entries caught.
-     - Three entries were caught in the sign-off run of commit b1e4305 recorded under
-       Build: the redundant-contact case of L4, the lengthened buffer of dor8_1 by
-       spec:dor8_1_margin (-147.2 ps at tt, -237.3 ps at ss) and the keeper gated from Z
-       by spec:dor8_1_contention (1.003 at tt, 1.002 at ss). The fourth needs dmux8_1,
-       which is not generated yet.
+     - All four entries were caught in the sign-off run of commit 20043bf: the
+       redundant-contact case of L4, the lengthened buffer of dor8_1 by spec:dor8_1_margin
+       (-147.2 ps at tt, -237.2 ps at ss), the keeper gated from Z by
+       spec:dor8_1_contention (1.003 at tt, 1.002 at ss) and the swap of dmux8_1's CLK
+       and D1 pin labels by lvs.
    * - R5
      - A generator change moves pin A2 of dor8_1. A build that writes the committed LEF
        in place makes the rebuilt check compare the file with itself, so the stale LEF
@@ -168,8 +170,10 @@ forward with the test or run that must show each fix.
      - Stack devices are 0.65/0.15 in one finger, and the mux keeper ratio is stated
        against the branch of two stacked devices (section 4).
      - dmux16_1's width in its LEF, and the area row of ``make compare``.
-     - Not run, since the mux cells of sections 3 and 4 and the comparison of section 8
-       are not built.
+     - dmux8_1's stack devices are 0.65/0.15 in one finger each, and the cell is 20
+       sites wide (50.05 um\ :sup:`2`) in its LEF, against 36.28 um\ :sup:`2` of the
+       static one-hot mux of eight words (Circuits and layouts, dmux8_1 against the kit).
+       dmux16_1 and ``make compare`` are not built.
    * - B3
      - A long-channel delay buffer slows by about 1.67 from tt to ss while the contention
        window slows by about 1.27, so no single length keeps the buffer within 0.8 to 1.0
@@ -203,7 +207,7 @@ They were judged by reading the plan, and nothing was simulated. The run count o
 fourth case follows from the plan's own numbers. The other figures in the cases are the
 review's hand estimates and have not been checked. All four cases held. The rules that
 they add stand in :doc:`characterisation`, and each case has a row in signoff/pending
-until its part is built.
+until its part is built, or the run that settles it is made.
 
 .. list-table::
    :header-rows: 1
@@ -258,7 +262,9 @@ until its part is built.
      - For the mux cells ugdn_mv and pulse_dyn_end_pct report the worse of two cases,
        every S and D driven together, and every D at VDD with every S driven. The limits
        stay as they are.
-     - Not run, since the part is not built. Listed in signoff/pending.
+     - Run on dmux8_1. In the sign-off run of commit 20043bf the stored-ones case was the
+       lower at both corners, 706.9 mV at tt and 668.2 mV at ss for ugdn_mv and 97.63% of
+       VDD at ss for the pulse, and the rows passed. dmux16_1 is not built.
    * - **Characterisation time** (``plan:review:characterisation_device_time``).
        Packing cuts runs but not work. Two constraints, nine table points and up to 14
        bisection steps make 252 runs per cell even with every pin moved at once, and
@@ -342,7 +348,9 @@ for each.
      - dor8_1 came out at 15 sites and dor16_2 at 20. Both goal rows are open in
        signoff/pending with their cause, the input pads and the DYN bus that fill the pfet
        band above each half of the network (Circuits and layouts, Floorplan of dor8_1 and
-       dor16_2). dmux8_1 is not generated yet.
+       dor16_2). dmux8_1 came out at 20 sites against its 12, for the same cause and
+       because its uncontacted stacks keep the pads' pitch, and its goal row is open
+       too.
    * - T3
      - The taps come before the domino cells, every 14 um as a double row sees them. A
        cell wider than about 6 um leaves a piece narrower than a dfxtp_1 (7.36 um) beside
@@ -459,5 +467,5 @@ site budget of T2 and the packed constraint tables of T4, as sections 4 and 6 no
      - The pin-grid check runs in every ``make library`` and passes on every signal pin
        of dor4_1, dor8_1 and dor16_2, redrawn with a landing on each pin at their
        earlier widths, and on the kit's nor4_1, nand4_1 and or4_1 in the tests (Template,
-       Pin check). No routing probe has been run on the redrawn cells. dmux8_1 is not
-       drawn yet.
+       Pin check). dmux8_1 was drawn to it and passes too. No routing probe has been run
+       on the redrawn cells.

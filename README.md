@@ -1,11 +1,11 @@
 # frond-keeper
 
-frond-keeper generates wide fan-in domino OR cells for SKY130, and dynamic
-read-multiplexer cells are planned to join them. Each cell is to carry every view that a
-digital flow needs, and the Views section below says which exist so far. The cells are
-double height and sit in the rows of sky130_fd_sc_hd. Each cell is described once as a
-sized circuit, and both its schematic and its layout are generated from that
-description.
+frond-keeper generates wide fan-in domino OR cells and dynamic read-multiplexer cells for
+SKY130. Three OR cells and the eight-word mux dmux8_1 are built so far. Each cell is to
+carry every view that a digital flow needs, and the Views section below says which exist
+so far. The cells are double height and sit in the rows of sky130_fd_sc_hd. Each cell is
+described once as a sized circuit, and both its schematic and its layout are generated
+from that description.
 
 ## Building and checking
 
