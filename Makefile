@@ -22,7 +22,7 @@ MAKEFLAGS += --no-print-directory
 # is relative, so a copy of the project that signoff makes writes into its own build/.
 export PYTHONPYCACHEPREFIX := build/pycache
 
-.PHONY: library views check install install-test test build-cells signoff-run
+.PHONY: library views check install install-test test build-cells characterise constraints signoff-run
 .DELETE_ON_ERROR:
 
 # Runs one stage and prints its elapsed time, also when it fails.
@@ -37,12 +37,23 @@ endef
 library: install
 	$(MAKE) build-cells CELLS="$(CENTRAL_CELLS)"
 	$(if $(strip $(OTHER_CELLS)),$(MAKE) build-cells CELLS="$(OTHER_CELLS)")
+	$(call timed,views ($(strip $(CELLS))),$(FROND_KEEPER) views $(CELLS))
 
 build-cells: install
 	$(call timed,layout ($(strip $(CELLS))),$(FROND_KEEPER) layout $(CELLS))
 	$(call timed,pins ($(strip $(CELLS))),$(FROND_KEEPER) pins --check $(CELLS))
 	$(call timed,extract ($(strip $(CELLS))),signoff extract -j $(JOBS) --out build/extracted/logs $(CONFIG) $(addprefix frond_keeper__,$(CELLS)))
-	$(call timed,views ($(strip $(CELLS))),$(FROND_KEEPER) views $(CELLS))
+
+# Each corner is one session in a process of its own; both run side by side, and the stage
+# fails when either does. The library does not run it yet, since it takes far longer than
+# CI's budget (doc: Characterisation, Characteriser).
+characterise: install
+	$(call timed,characterise (tt and ss),$(FROND_KEEPER) characterise ss_100C_1v60 $(CELLS) > build/characterise.ss.txt & ss=$$!; $(FROND_KEEPER) characterise tt_025C_1v80 $(CELLS) > build/characterise.tt.txt; tt=$$?; wait $$ss; ss=$$?; cat build/characterise.tt.txt build/characterise.ss.txt; [ $$tt -eq 0 ] && [ $$ss -eq 0 ])
+
+# setup and hold simulated again, at the middle of each table, which signoff does not do for
+# a precharged cell
+constraints: install
+	$(call timed,constraints (tt and ss),$(FROND_KEEPER) constraints ss_100C_1v60 $(CELLS) > build/constraints.ss.txt & ss=$$!; $(FROND_KEEPER) constraints tt_025C_1v80 $(CELLS); tt=$$?; wait $$ss; ss=$$?; cat build/constraints.ss.txt; [ $$tt -eq 0 ] && [ $$ss -eq 0 ])
 
 views:
 	cp build/views/cells/* cells/

@@ -2,9 +2,11 @@ Characterisation
 ================
 
 Every figure of the library comes from one simulation engine. The benches that signoff
-runs for the specification use it now. The characteriser that will write the Liberty
-files (``frond-keeper characterise``) is not built yet, and the sections after the
-benches hold the rules that the reviews added to it (see :doc:`design_review`).
+runs for the specification use it, and so does the characteriser, ``frond-keeper
+characterise``, which writes the Liberty files. The characteriser is built and tested but
+does not yet run in ``make library`` or CI, because a corner of the four central cells
+takes it far longer than CI's budget (Characteriser, below), so the library has no
+committed Liberty yet.
 
 Simulation engine
 -----------------
@@ -415,28 +417,71 @@ test holds the choice of the lower with unequal values in both orders, and a cro
 compares dmux8_1's stored-ones margin with a slow ramp of every S after a real precharge
 with every D at VDD.
 
-Characterisation budget
------------------------
+Characteriser
+-------------
 
-The budget of 1,500 runs and 10 minutes per corner is counted in simulated device-time
-as well as in runs, because packing more instances into one run cuts the count without
-cutting the work. The device-time of a run is the number of elements in its netlist
-(transistors and extracted resistors and capacitors) times the simulated time. The
-characteriser prints, for each cell and corner, its runs, its device-time and its time
-per run. The fastest-state tables of the minimum-delay file count in the same budget.
+``frond_keeper/characterise.py`` characterises one corner in one engine session, in a
+process of its own, and ``make characterise`` runs tt and ss side by side. Each cell enters
+the session as one circuit that holds one instance, and the cells follow one another,
+because ngspice 45 cannot alter a circuit again once another circuit has been reset. Its
+harness drives CLK and a data waveform as parameterised pulses, holds each data input at
+VDD or puts it on the data waveform by its own parameters, and loads Z with a capacitor
+whose value is a parameter too, so every run sets its conditions with ``alterparam``. The
+command writes build/views/lib/frond_keeper__CORNER.lib and the minimum-delay file
+frond_keeper__CORNER_min.lib, in sky130_fd_sc_hd's units and thresholds (50% for delays,
+20% and 80% for transitions), with CLK to Z as a rising_edge and a falling_edge arc, each
+data pin's rising arc to Z, setup_rising and hold_rising fall_constraint tables, internal
+power, three leakage states, pin capacitances and ``dont_use : true`` on every cell. The
+Liberty is read back with the liberty-parser package, and OpenSTA and Yosys read a written
+file with no warning in the tests.
 
-The first measurement made when the characteriser is built is the time of one run on a
-dmux16_1 netlist, the largest run of the release. The conversion from device-time to
-minutes comes from it, and the run count is costed from it before anything else depends
-on it.
+.. list-table:: Indexes
+   :header-rows: 1
+   :widths: 30 70
 
-Constraints are searched on the worst pin only. For hold that is the slowest single
-input. For setup it is the falling combination of the setup rule above, so an OR cell
-has one search for all its pins. Each table point's search starts from the result of the
-neighbouring point already found, rather than from the whole range. One run for each
-other pin then confirms it at the value found, and each pin's table takes that value. A
-pin that fails the confirming run is searched on its own, and its runs count in the
-budget.
+   * - Index
+     - Points
+   * - input transition
+     - hd's seven, 0.01 to 1.5 ns
+   * - load
+     - seven from 0.5 fF to 0.13 pF per unit of drive, spaced evenly in ratio
+   * - constraint transitions
+     - 0.01, 0.5 and 1.5 ns for CLK and for the data pin
+
+The delay tables take a run for each load and each group of input transitions. The three
+fastest transitions each run alone and the four slowest share a run, one CLK pulse each,
+since a run's step limit is a fifth of its fastest ramp. The step limit also follows Z, an
+eighteenth of its edge as estimated from the load. With only the fifth of the input ramp, a
+1.5 ns ramp into 0.5 fF left Z's edge of about 40 ps to steps of 300 ps and moved its delay
+by 86 ps against a 1 ps run. With the eighteenth, a test holds each kind of table within a
+tenth of the arcs tolerance of a 1 ps run at its four corner points.
+
+The slowest state of each CLK table, and the fastest one-path state of the
+minimum-delay file's fall, are found at the middle of the grid among the candidates of the
+plan, single inputs, pairs within and across the halves and all-ones for an OR, and each
+word with the other words' D high and low for a mux. A table takes the state of CLK rising
+to Z where that lies within a tenth of the arcs tolerance of the extreme, so that one set
+of runs serves both, and the characteriser prints each table's spread. Data arcs are run on
+the worst pin at every point, and a pin whose figure at the middle of the grid differs from
+it by more than a tenth of the arcs tolerance heads a table of its own.
+
+Constraints are searched at least-load. Each constraint table's four corner points are
+searched from a bracket that doubles outward from the last value found, down to 2 ps, and
+each inner point starts from a bilinear prediction and is confirmed by two runs, working
+at the prediction and disturbed 2 ps short of it. A search that reaches its cap of 14 runs
+stops the characterisation with the cell, the corner and the point, and writes nothing.
+``frond-keeper constraints CORNER`` then simulates each cell again at the middle point of
+its setup table and, on its first and last data pins, of its hold table, and fails unless
+the cell works at the value and is disturbed 30% short of it.
+
+A run of ``make characterise`` on the four central cells, on the code of this page's
+commit with both corners side by side on an 8-core machine, took 303 runs and 127 s for
+dor4_1 and 340 runs and 581 s for dor8_1 at ss, against the plan's budget of 750 runs
+and 5 minutes a corner for all four central cells. dor16_2 and dmux8_1 take about three
+times dor8_1's time per run. So a corner of the four takes close to an hour on one core,
+and the characteriser stays out of ``make library`` and CI until its runs are cut. Most of
+the time goes to the fine steps that the fastest transition and the least load ask, and
+to the constraint searches, whose runs near 0.01 ns transitions step at 2 ps.
 
 dor8_1 and dor16_2
 ------------------

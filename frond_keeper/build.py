@@ -9,10 +9,12 @@ from frond_keeper.rules import load_rules
 from frond_keeper.template import CELL_HEIGHT
 from frond_keeper.views.cdl import write_cdl
 from frond_keeper.views.lef import write_lef, write_site_lef
+from frond_keeper.views.liberty import read_tables
 from frond_keeper.views.verilog import write_verilog
 
 LAYOUT_COMMAND = "frond-keeper layout"
 MODELS_COMMAND = "frond-keeper views"
+
 
 
 @dataclass
@@ -48,6 +50,19 @@ def build_layout(cell, paths):
     return Result(cell, drawn.sites, drawn.width, CELL_HEIGHT, drawn.fallbacks)
 
 
-def build_models(cell, paths):
-    """The Verilog model of one catalogue cell; returns its path."""
-    return write_verilog(build_circuit(cell), paths.built("verilog", cell), MODELS_COMMAND)
+def build_models(cell, paths, corner=None):
+    """The Verilog model of one catalogue cell; returns its path. With a corner, its specify
+    delays come from that corner's built Liberty."""
+    circuit = build_circuit(cell)
+    timing = None
+    if corner is not None:
+        lib = paths.built_lib(corner)
+        try:
+            cells = read_tables(lib)
+        except OSError as error:
+            raise ValueError(f"cannot read {lib} ({error.strerror}); frond-keeper characterise {corner} "
+                             f"writes it") from None
+        if circuit.name not in cells:
+            raise ValueError(f"{lib} holds no cell {circuit.name}")
+        timing = cells[circuit.name]
+    return write_verilog(circuit, paths.built("verilog", cell), MODELS_COMMAND, timing=timing)

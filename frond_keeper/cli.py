@@ -78,11 +78,39 @@ def command_pins(args):
     return 1 if failed or (args.check and missed) else 0
 
 
+def command_characterise(args):
+    from frond_keeper.characterise import CharacterisationError, characterise
+    from frond_keeper.views.liberty import write_liberty
+    paths = Paths(args.root)
+    try:
+        libraries = characterise(args.corner, [full_name(cell) for cell in _cells(args.cells)], paths)
+    except CharacterisationError as error:
+        raise CommandError(str(error)) from None
+    for library, minimum in zip(libraries, (False, True)):
+        path = write_liberty(library, paths.built_lib(args.corner, minimum),
+                             command=f"frond-keeper characterise {args.corner}")
+        print(f"{args.corner}: wrote {path}")
+    return 0
+
+
+def command_constraints(args):
+    from frond_keeper.characterise import CharacterisationError, check_library
+    paths = Paths(args.root)
+    lib = args.lib or paths.built_lib(args.corner)
+    try:
+        checks = check_library(args.corner, [full_name(cell) for cell in _cells(args.cells)], paths, lib)
+    except CharacterisationError as error:
+        raise CommandError(str(error)) from None
+    failed = [check for check in checks if not (check.works and check.disturbed)]
+    print(f"{args.corner}: {len(checks) - len(failed)} of {len(checks)} constraint checks pass")
+    return 1 if failed else 0
+
+
 def command_views(args):
     from frond_keeper.build import build_models
     paths = Paths(args.root)
     for cell in _cells(args.cells):
-        path = build_models(cell, paths)
+        path = build_models(cell, paths, args.timing)
         print(f"{cell}: wrote {path}")
     return 0
 
@@ -113,8 +141,21 @@ def parser():
                       help="fail on a signal pin that holds no mcon landing on an hd track crossing")
     pins.set_defaults(run=command_pins)
 
+    characterise = commands.add_parser("characterise", help="Liberty of catalogue cells at one corner")
+    characterise.add_argument("corner", help="a corner such as tt_025C_1v80")
+    characterise.add_argument("cells", nargs="*", help="cells by short or full name (default: every cell)")
+    characterise.set_defaults(run=command_characterise)
+
+    constraints = commands.add_parser("constraints", help="setup and hold of a Liberty simulated again")
+    constraints.add_argument("corner", help="a corner such as tt_025C_1v80")
+    constraints.add_argument("cells", nargs="*", help="cells by short or full name (default: every cell)")
+    constraints.add_argument("--lib", help="read this Liberty instead of the built one")
+    constraints.set_defaults(run=command_constraints)
+
     views = commands.add_parser("views", help="Verilog models of catalogue cells")
     views.add_argument("cells", nargs="*")
+    views.add_argument("--timing", metavar="CORNER",
+                       help="add specify delays from this corner's built Liberty, such as tt_025C_1v80")
     views.set_defaults(run=command_views)
 
     return top

@@ -12,6 +12,7 @@ COMMITTED = {
     "fallbacks": "reports/{cell}.fallbacks.txt",
 }
 SITE_LEF = "lef/frond_keeper_site.lef"
+LIB = "lib/frond_keeper__{corner}.lib"
 
 
 class Paths:
@@ -34,6 +35,12 @@ class Paths:
 
     def committed_site_lef(self):
         return self.root / SITE_LEF
+
+    def built_lib(self, corner, minimum=False):
+        return self.views / LIB.format(corner=corner + ("_min" if minimum else ""))
+
+    def committed_lib(self, corner, minimum=False):
+        return self.root / LIB.format(corner=corner + ("_min" if minimum else ""))
 
     def extracted(self, cell):
         return self.build / "extracted" / f"{full_name(cell)}.spice"

@@ -31,8 +31,43 @@ def _function(circuit):
     return " | ".join(inputs), ["    wire any_input;", "", f"    or  or0  (any_input, {', '.join(inputs)});"]
 
 
-def verilog_text(circuit, command="frond-keeper views"):
-    _inputs(circuit)
+def _delay(timing, cell, key, name):
+    """One entry of a Liberty table, at the middle of both its indexes, and that point."""
+    pin, related_pin, timing_type = key
+    table = timing.get(key, {}).get(name)
+    if table is None:
+        raise ValueError(f"{cell}: the Liberty has no {name} table for {pin} {timing_type} from {related_pin}")
+    row, column = len(table.index_1) // 2, len(table.index_2) // 2
+    value = table.values[row][column]
+    if value <= 0:
+        raise ValueError(f"{cell}: {name} of {pin} {timing_type} from {related_pin} is {value} ns at "
+                         f"index_1[{row}], index_2[{column}]; a specify delay must be positive")
+    return value, (row, column, table.index_1[row], table.index_2[column])
+
+
+def _specify(circuit, inputs, timing):
+    """Path delays from the Liberty tables. Each source moves Z one way only, so a path carries
+    its one delay in both slots. Setup and hold are left out: Icarus warns under -gspecify that
+    it does not support timing checks."""
+    paths = [("posedge CLK => (Z +: 1'b1)", ("Z", "CLK", "rising_edge"), "cell_rise"),
+             ("negedge CLK => (Z +: 1'b0)", ("Z", "CLK", "falling_edge"), "cell_fall")]
+    paths += [(f"{pin} => Z", ("Z", pin, "combinational"), "cell_rise") for pin in inputs]
+    delays, points = [], set()
+    for path, key, name in paths:
+        value, point = _delay(timing, circuit.name, key, name)
+        text = f"{value:.10f}".rstrip("0").rstrip(".")
+        delays.append(f"        ({path}) = ({text}, {text});")
+        points.add(point)
+
+    lines = [f"    // delays in ns: each its Liberty table's entry at index_1[{row}] = {transition:.7f} ns "
+             f"input transition, index_2[{column}] = {load:.7f} pF load"
+             for row, column, transition, load in sorted(points)]
+    return ["", *lines, "    specify", *delays, "    endspecify"]
+
+
+def verilog_text(circuit, command="frond-keeper views", timing=None):
+    """The cell's model; timing, one cell's tables as read_tables gives them, adds a specify block."""
+    inputs = _inputs(circuit)
     comment, gates = _function(circuit)
     signals = [port for port in circuit.ports if port not in SUPPLIES]
     supplies = [port for port in circuit.ports if port in SUPPLIES]
@@ -66,8 +101,10 @@ def verilog_text(circuit, command="frond-keeper views"):
 
     # function
     lines += gates
+    lines.append("    and and0 (Z, CLK, any_input);")
+    if timing is not None:
+        lines += _specify(circuit, inputs, timing)
     lines += [
-        "    and and0 (Z, CLK, any_input);",
         "",
         "endmodule",
         "`endcelldefine",
@@ -77,7 +114,7 @@ def verilog_text(circuit, command="frond-keeper views"):
     return "\n".join(lines) + "\n"
 
 
-def write_verilog(circuit, path, command="frond-keeper views"):
+def write_verilog(circuit, path, command="frond-keeper views", timing=None):
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(verilog_text(circuit, command))
+    path.write_text(verilog_text(circuit, command, timing))
     return path

@@ -1,0 +1,289 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from frond_keeper import characterise as ch
+from frond_keeper.characterise import (CharacterisationError, Characteriser, Fixture, State, fastest, lef_area,
+                                       loads, mux_candidates, or_candidates, slowest, within)
+from frond_keeper.circuits import circuit
+from frond_keeper.spice import model_header
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases" / "characterise"
+VDD = 1.8
+
+
+def schematic(cell, folder):
+    netlist = ROOT / "cells" / f"frond_keeper__{cell}.cdl"
+    return Characteriser(None, circuit(cell), netlist.read_text(), model_header("tt", 25, VDD),
+                         f".include {netlist}", "tt_025C_1v80", str(netlist), folder)
+
+
+@pytest.fixture(scope="module")
+def dor4_1(tmp_path_factory):
+    return schematic("dor4_1", tmp_path_factory.mktemp("dor4_1"))
+
+
+# indexes and states
+
+def test_loads_run_from_half_a_femtofarad_to_the_drives_max_capacitance():
+    assert loads(1)[0] == 0.0005 and loads(1)[-1] == pytest.approx(0.13)
+    assert loads(2)[-1] == pytest.approx(0.26)
+    assert all(b / a == pytest.approx(loads(1)[1] / loads(1)[0], rel=1e-4) for a, b in zip(loads(1), loads(1)[1:]))
+
+
+def test_or_candidates_are_singles_pairs_within_and_across_the_halves_and_all_ones():
+    inputs = [f"A{i}" for i in range(8)]
+    names = [state.name for state in or_candidates(inputs)]
+    assert names[:8] == inputs
+    assert names[8:] == ["A0&A1", "A2&A3", "A0&A4", "A3&A7", "all"]
+    assert or_candidates(inputs)[-1].held == tuple(inputs)
+
+
+def test_mux_candidates_hold_one_word_with_the_other_data_high_and_low():
+    inputs = circuit("dmux8_1").ports[1:17]
+    states = mux_candidates(inputs)
+    assert len(states) == 16
+    assert states[2].held == ("S1", "D1", "D0", "D2", "D3", "D4", "D5", "D6", "D7")
+    assert states[3].held == ("S1", "D1")
+    assert all(sum(name.startswith("S") for name in state.held) == 1 for state in states)
+
+
+@pytest.mark.parametrize("values, slow, fast", [([1.0, 2.0, 3.0], 2, 0), ([3.0, 2.0, 1.0], 0, 2), ([2.0, 2.0], 0, 0)])
+def test_slowest_and_fastest_in_both_orders(values, slow, fast):
+    names = [f"s{i}" for i in range(len(values))]
+    assert (slowest(values, names), fastest(values, names)) == (slow, fast)
+
+
+def test_choice_among_no_states_fails():
+    with pytest.raises(CharacterisationError, match="no values to choose among"):
+        slowest([], [])
+    with pytest.raises(CharacterisationError, match="no values to choose among"):
+        fastest([1.0], ["a", "b"])
+
+
+@pytest.mark.parametrize("value, tenth", [(0.02, 0.0002), (0.1, 0.0005), (-0.4, 0.002)])
+def test_a_tenth_of_the_arcs_tolerance(value, tenth):
+    assert within(value) == pytest.approx(tenth)
+
+
+def test_states_that_differ_within_a_tenth_share_the_rise_states_table(dor4_1, monkeypatch):
+    # the rise state A0, a fall state A1 slower by more than a tenth, and a fastest fall in A2
+    # within a tenth of A0's, so that only the slowest fall needs runs of its own
+    figures = {"A0": (0.30, 0.10, 0.20, 0.08), "A1": (0.25, 0.09, 0.22, 0.07), "A2": (0.24, 0.09, 0.1999, 0.07),
+               "A3": (0.24, 0.09, 0.205, 0.07)}
+    keys = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+
+    def run(state, load, slews):
+        name = state.held[0] if len(state.held) == 1 else "A3"
+        return [dict(zip(keys, figures[name]))]
+    monkeypatch.setattr(dor4_1, "clock_run", run)
+    picks = dor4_1.clock_states()
+    assert picks["cell_rise"].name == "A0" and picks["rise_transition"].name == "A0"
+    assert picks["cell_fall"].name == "A1"
+    assert picks["cell_fall_min"].name == "A0"
+
+
+# the fixture and its settings
+
+def test_fixture_settings_refuse_what_the_runs_cannot_hold(dor4_1):
+    fixture = dor4_1.fixture
+    with pytest.raises(CharacterisationError, match="has no data input A9"):
+        fixture.settings(0.001, held=("A9",))
+    with pytest.raises(CharacterisationError, match=r"inputs \['A1'\] are held and driven at once"):
+        fixture.settings(0.001, held=("A1",), driven=("A1",))
+    with pytest.raises(CharacterisationError, match="5 pulses of one waveform, where a run holds 4"):
+        fixture.settings(0.001, clock=[(i, 0.01, 0.1) for i in range(5)])
+    values = fixture.settings(0.002, clock=[(0.3, 0.05, 1.0)], held=("A2",))
+    assert values["cload"] == pytest.approx(2e-15) and values["cr1"] == pytest.approx(0.3e-9)
+    assert (values["held2"], values["drive2"], values["held0"]) == (1, 0, 0)
+
+
+# searches
+
+def test_search_finds_the_least_working_value_within_the_resolution(dor4_1):
+    for threshold in (-0.1234, 0.0, 0.2871):
+        found = dor4_1.search(lambda value: value >= threshold, 0.0, "a test threshold")
+        assert threshold <= found <= threshold + ch.RESOLUTION + 1e-9
+
+
+def test_search_just_past_its_cap_fails(dor4_1):
+    # from 0 ns in steps of 50 ps doubling outward, a threshold at 0.75 ns settles in 13 runs
+    # and one at 0.76 ns needs a fifteenth
+    dor4_1.search(lambda value: value >= 0.75, 0.0, "a near threshold")
+    with pytest.raises(CharacterisationError, match="the search of a far threshold reached its cap of 14 runs"):
+        dor4_1.search(lambda value: value >= 0.76, 0.0, "a far threshold")
+
+
+def test_constraint_table_predicts_inner_points_and_confirms_them(dor4_1):
+    calls = []
+
+    def works(related, constrained, value):
+        calls.append((related, constrained))
+        return value >= 0.1 * related - 0.05 * constrained
+    table = dor4_1.constraint_table(works, 0.0, "a plane")
+    for row, related in enumerate(ch.CONSTRAINT_SLEWS):
+        for column, constrained in enumerate(ch.CONSTRAINT_SLEWS):
+            exact = 0.1 * related - 0.05 * constrained
+            assert exact <= table.values[row][column] <= exact + ch.RESOLUTION + 1e-9
+
+    # the plane is bilinear, so each inner point takes the two runs of its confirmation
+    inner = [call for call in calls if call not in {(0.01, 0.01), (0.01, 1.5), (1.5, 0.01), (1.5, 1.5)}]
+    assert len(inner) == 10
+
+
+# static figures
+
+def test_lef_area_from_the_size_line(tmp_path):
+    lef = tmp_path / "cell.lef"
+    lef.write_text("MACRO x\n  SIZE 3.680 BY 5.440 ;\nEND x\n")
+    assert lef_area(lef) == pytest.approx(20.0192)
+    lef.write_text("MACRO x\n  SIZE 3.680 5.440 ;\nEND x\n")
+    with pytest.raises(CharacterisationError, match="garbled SIZE line"):
+        lef_area(lef)
+    lef.write_text("MACRO x\nEND x\n")
+    with pytest.raises(CharacterisationError, match="has no SIZE line"):
+        lef_area(lef)
+    with pytest.raises(CharacterisationError, match="cannot read"):
+        lef_area(tmp_path / "nosuch.lef")
+
+
+def test_unknown_corner_fails(tmp_path):
+    netlist = ROOT / "cells" / "frond_keeper__dor4_1.cdl"
+    with pytest.raises(CharacterisationError, match="unknown corner nokit_025C_1v80"):
+        Characteriser(None, circuit("dor4_1"), netlist.read_text(), [], "", "nokit_025C_1v80", str(netlist), tmp_path)
+
+
+# the step limit of a fifth of the fastest ramp, held to 1 ps runs (design review U4)
+
+@pytest.mark.parametrize("slew", [ch.SLEWS[0], ch.SLEWS[-1]])
+@pytest.mark.parametrize("column", [0, 6])
+def test_each_kind_of_table_agrees_with_a_1_ps_run_at_its_corner_points(dor4_1, slew, column):
+    load = dor4_1.loads[column]
+    state = State("A1", held=("A1",))
+    runs = {}
+    for fine in (None, 1e-12):
+        dor4_1.fine = fine
+        runs[fine] = (dor4_1.clock_run(state, load, [slew])[0],
+                      dor4_1.data_run("A1", State("A1 alone"), load, [slew])[0])
+    dor4_1.fine = None
+    for shaped, fine in zip(runs[None], runs[1e-12]):
+        for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+            if kind in shaped:
+                assert abs(shaped[kind] - fine[kind]) <= within(fine[kind]), (kind, shaped[kind], fine[kind])
+
+
+# figures against hand calculations and a second simulation
+
+@pytest.fixture(scope="module")
+def known(tmp_path_factory):
+    netlist = CASES / "known.cdl"
+    return Characteriser(None, circuit("dor4_1"), netlist.read_text(), model_header("tt", 25, VDD),
+                         f".include {netlist}", "tt_025C_1v80", str(netlist), tmp_path_factory.mktemp("known"))
+
+
+def test_pin_capacitance_is_charge_over_swing(known):
+    assert known.capacitance("A0") * 1e3 == pytest.approx(2.0, rel=0.01)
+    assert known.capacitance("CLK") * 1e3 == pytest.approx(3.0, rel=0.01)
+
+
+def test_clock_energy_against_c_v_squared(known):
+    # CLK's rise charges 10 fF from VPWR through a switch, and its fall empties it to ground
+    for result in known.clock_energy(ch.LOAD_LEAST, [ch.SLEWS[3], ch.SLEWS[6]]):
+        assert result["rise_power"] == pytest.approx(10e-15 * VDD ** 2 * 1e12, rel=0.01)
+        assert abs(result["fall_power"]) < 0.01 * 10e-15 * VDD ** 2 * 1e12
+
+
+def test_minimum_delay_fall_against_meas(dor4_1, tmp_path):
+    # the state of the minimum-delay file's CLK fall, one input high, at the probe point, run
+    # again at a 1 ps step in a deck of its own and read by ngspice's .meas, within the arcs
+    # tolerance of 2 ps
+    slew, load = ch.SLEWS[ch.PROBE[0]], dor4_1.loads[ch.PROBE[1]]
+    fall = dor4_1.clock_run(State("A0", held=("A0",)), load, [slew])[0]["cell_fall"]
+    netlist = ROOT / "cells" / "frond_keeper__dor4_1.cdl"
+    rise_end, fall_start = 0.3 + slew, 0.3 + slew + 2.0
+    deck = "\n".join([
+        "* one fall", *model_header("tt", 25, VDD), f".include {netlist}",
+        "vpwr vpwr 0 {vdd}", "va0 a0 0 {vdd}",
+        f"vclk clk 0 pwl(0 0 0.3n 0 {rise_end}n {{vdd}} {fall_start}n {{vdd}} {fall_start + slew}n 0)",
+        f"cz z 0 {load}p",
+        "xcell clk a0 0 0 0 z vpwr 0 vpwr 0 frond_keeper__dor4_1", ".end"])
+    from frond_keeper.spice import Session
+    session = Session(deck, tmp_path, "fall")
+    session.tran(1e-12, (fall_start + slew + 2.0) * 1e-9, 1e-12)
+    measured = session.measure("fall", f"trig v(clk) val={VDD / 2} fall=1 targ v(z) val={VDD / 2} fall=1")
+    assert fall == pytest.approx(measured * 1e9, abs=0.002)
+
+
+# the own constraint check
+
+class Stand:
+    """A characteriser whose cell works from a setup and a hold threshold on."""
+
+    def __init__(self, setup, hold, kind="or"):
+        self.setup, self.hold = setup, hold
+        self.netlist = type("Netlist", (), {"name": "frond_keeper__dor4_1"})
+        self.inputs = ["A0", "A1"]
+
+    def setup_cases(self):
+        return [("every input", ("A0", "A1"), ())]
+
+    def pin_states(self):
+        return {"A0": State("A0 alone"), "A1": State("A1 alone")}
+
+    def setup_works(self, driven, held, related, constrained, value):
+        return value >= self.setup
+
+    def hold_works(self, driven, held, related, constrained, value):
+        return value >= self.hold
+
+
+def tables(setup, hold):
+    flat = lambda value: ch.Table(ch.CONSTRAINT_SLEWS, ch.CONSTRAINT_SLEWS, ((value,) * 3,) * 3)
+    return {"setup": flat(setup), "hold": flat(hold), "hold_pins": ("A0", "A1")}
+
+
+@pytest.mark.parametrize("value, short", [(0.1, 0.07), (-0.1, -0.13), (0.0, 0.0)])
+def test_thirty_percent_short_of_a_constraint(value, short):
+    assert ch.short_of(value) == pytest.approx(short)
+
+
+def test_constraint_check_passes_at_the_value_and_finds_the_cell_disturbed_short_of_it():
+    checks = ch.check_constraints(Stand(-0.12, 0.2), tables(-0.12, 0.2))
+    assert [(check.kind, check.works, check.disturbed) for check in checks] == [
+        ("setup", True, True), ("hold", True, True), ("hold", True, True)]
+    assert checks[0].text().endswith("passes")
+
+
+@pytest.mark.parametrize("setup, hold, failing", [
+    (-0.10, 0.2, ("setup", False, True)),    # the table's setup is too short to work
+    (-0.20, 0.2, ("setup", True, False)),    # 30% short of it still works
+    (-0.12, 0.21, ("hold", False, True)),
+    (-0.12, 0.10, ("hold", True, False)),
+])
+def test_constraint_check_fails_a_table_value_that_misses(setup, hold, failing):
+    checks = ch.check_constraints(Stand(setup, hold), tables(-0.12, 0.2))
+    assert failing in [(check.kind, check.works, check.disturbed) for check in checks]
+    assert any(check.text().endswith("FAILS") for check in checks)
+
+
+# the commands
+
+def test_characterise_of_an_unknown_corner_fails(capsys):
+    from frond_keeper import cli
+    assert cli.main(["characterise", "nokit_025C_1v80", "dor4_1"]) == 2
+    assert "unknown corner nokit_025C_1v80" in capsys.readouterr().err
+
+
+def test_characterise_without_an_extracted_netlist_fails(tmp_path, capsys):
+    from frond_keeper import cli
+    assert cli.main(["--root", str(tmp_path), "characterise", "tt_025C_1v80", "dor4_1"]) == 2
+    assert "cannot read the extracted netlist" in capsys.readouterr().err
+
+
+def test_constraint_check_without_its_liberty_fails(tmp_path, capsys):
+    from frond_keeper import cli
+    assert cli.main(["--root", str(tmp_path), "constraints", "tt_025C_1v80", "dor4_1"]) == 2
+    assert "frond_keeper__tt_025C_1v80.lib" in capsys.readouterr().err
