@@ -232,7 +232,9 @@ until its part is built, or the run that settles it is made.
      - OR-cell setup is searched with every data input falling together, and mux setup
        in the worst combination that the one-hot rule allows. Hold stays on the slowest
        single input.
-     - Not run, since the part is not built. Listed in signoff/pending.
+     - The characteriser searches setup so, and on dor4_1's extraction at tt the all-inputs
+       setup came out at -130 ps at the middle of its table. No Liberty is committed, since
+       the characteriser is not in the library's build. Listed in signoff/pending.
    * - **Hold at the capture flip-flops** (``plan:review:hold_fastest_state``).
        The capture flip-flops sample Z on the CLK falling edge that starts precharge, so
        their hold check needs the earliest fall of Z. The only CLK falling to Z falling
@@ -246,7 +248,10 @@ until its part is built, or the run that settles it is made.
      - The slowest-state tables stay for setup and signoff. CLK falling to Z falling in
        the fastest legal state, one data path on, goes into a minimum-delay Liberty file
        that OpenSTA reads with ``read_liberty -min`` for hold.
-     - Not run, since the part is not built. Listed in signoff/pending.
+     - The characteriser writes the minimum-delay file, and a test compares its CLK fall
+       at the middle of the grid with a second simulation at a 1 ps step. No Liberty is
+       committed, since the characteriser is not in the library's build. Listed in
+       signoff/pending.
    * - **Mux noise with stored ones** (``plan:review:mux_noise_stored_ones``).
        With every S and D on one source, both devices of a stack are barely on at
        500 mV. In a register file a dmux16_1 can have every D at VDD and 500 mV of noise
@@ -281,7 +286,10 @@ until its part is built, or the run that settles it is made.
        netlist is timed first. Constraints are searched on the worst pin only, starting
        from the neighbouring table point's result, and the other pins are confirmed in
        one run.
-     - Not run, since the part is not built. Listed in signoff/pending.
+     - The characteriser prints runs, device-time and time per cell and corner. A
+       ``make characterise`` run took 303 runs and 127 s for dor4_1 and 340 runs and
+       581 s for dor8_1 at ss, far over the budget, so it is not in the library's
+       build. Listed in signoff/pending.
 
 After the review, the hold and setup cases were probed on dor4_1, the one cell built so
 far, with its extracted netlist at tt, 1.80 V and 25 C under the bench conditions of the
@@ -333,8 +341,9 @@ for each.
        be disturbed 30% short of it (section 6).
      - The project's constraint test on the extracted netlists, and signoff's printed
        note that it simulated no constraint.
-     - Not run, since the characteriser of section 6 is not built. Listed in
-       signoff/pending.
+     - ``frond-keeper constraints`` is written and its logic tested with a stand-in
+       cell, but it runs only after the characteriser, which is not in the library's
+       build yet, so it has not run on a committed Liberty. Listed in signoff/pending.
    * - T2
      - With one row of gates in each nfet band and about 0.43 g + 0.52 um for g gates at
        the kit minimum, the 15 nfet gates of dor8_1 need 9 sites and the 24 of dor16_2
@@ -372,8 +381,9 @@ for each.
      - The nine points of a table run as nine instances of one transient, so one
        bisection of at most 14 runs settles the whole table (section 6).
      - The characteriser's run counts printed in CI's log.
-     - Not run, since the characteriser of section 6 is not built. Listed in
-       signoff/pending.
+     - Overturned. The plan's profile found several instances in one transient far
+       dearer than separate runs, so the characteriser runs one instance a circuit and
+       searches each point of a table, the inner ones from a prediction (U1).
 
 Fourth review
 -------------
@@ -408,8 +418,10 @@ site budget of T2 and the packed constraint tables of T4, as sections 4 and 6 no
        and point, and never writes a guessed or clamped value (section 6).
      - The characteriser's search tests, in which a case just past the cap must fail,
        and its printed run counts.
-     - Not run, since the characteriser of section 6 is not built. Listed in
-       signoff/pending.
+     - The characteriser searches and predicts so, and its tests hold a threshold that
+       settles in 13 runs and one that needs a fifteenth, which fails. On dor4_1 the
+       inner points' predictions mostly failed their confirmation, since the tables are
+       not bilinear in the transitions, and a table took about 85 runs.
    * - U2
      - Without packing, two 3 by 3 constraint tables at about nine runs a point take
        1,458 runs for the nine cells before any delay table is counted, and about 810
@@ -421,8 +433,9 @@ site budget of T2 and the packed constraint tables of T4, as sections 4 and 6 no
        pin and confirmed on the others (section 6).
      - The cost report, reports/characterisation_cost.txt, and the run counts in CI's
        log.
-     - Not run, since the characteriser of section 6 is not built. Listed in
-       signoff/pending.
+     - The costing study is written but has not run. A ``make characterise`` run was far
+       over the budget (Characterisation, Characteriser), and the characteriser is not
+       in the library's build. Listed in signoff/pending.
    * - U3
      - Sections 6 and 7 then put one instance in each deck, while the engine loads the
        models once per session and never sources a deck again. dor16_2's bench would
@@ -439,7 +452,8 @@ site budget of T2 and the packed constraint tables of T4, as sections 4 and 6 no
        ran one session per cell and corner, with one circuit of one instance for dor4_1
        and a second for the gated copy of dor8_1 and dor16_2, in 7, 13 and 21 runs, and
        met the study's bar against the old shape (Characterisation, Run shapes). The
-       characteriser's sessions are not built. Listed in signoff/pending.
+       characteriser runs one session per corner in which each cell is one circuit of
+       one instance, but it is not in the library's build yet.
    * - U4
      - dor4_1's CLK to Z at hd's 0.01 ns slew and 0.5 fF at tt. The 10 ps step limit was
        checked only on 50 ps ramps, and a 20 ps limit there moved delays by up to 28 ps,
@@ -450,8 +464,10 @@ site budget of T2 and the packed constraint tables of T4, as sections 4 and 6 no
        slowest slew and the least and greatest load, within a tenth of the arcs
        tolerance (section 6).
      - That check in the characteriser's tests, and signoff arcs.
-     - Not run, since the characteriser of section 6 is not built. Listed in
-       signoff/pending.
+     - The test runs dor4_1's schematic at tt and passes with a step limit of a fifth
+       of the fastest ramp and an eighteenth of Z's edge. The fifth alone missed by up to
+       86 ps on a 1.5 ns ramp into 0.5 fF. signoff arcs has not run, since no Liberty is
+       committed.
    * - U5
      - dmux8_1 would be drawn with sixteen pads at a pitch of 0.51 um and no pin holding
        an mcon landing on a track crossing, and the plan left the pin grid of section 1
