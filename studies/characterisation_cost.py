@@ -12,6 +12,7 @@ from frond_keeper.circuits import build, data_inputs, load_catalogue
 from frond_keeper.paths import Paths
 from frond_keeper.spice import model_header
 from frond_keeper.views.cdl import cdl_text
+from frond_keeper.views.liberty import write_liberty
 
 ROOT = Path(__file__).resolve().parent.parent
 WORK = ROOT / "build" / "studies" / "characterisation_cost"
@@ -71,8 +72,12 @@ def largest_run():
 
 def run_corner(corner):
     costs = []
-    ch.characterise(corner, [f"frond_keeper__{cell}" for cell in CELLS], Paths(ROOT), stream=sys.stderr,
-                    costs=costs)
+    libraries = ch.characterise(corner, [f"frond_keeper__{cell}" for cell in CELLS], Paths(ROOT), stream=sys.stderr,
+                                costs=costs)
+
+    # the run's libraries stay in the study's folder, apart from the build's
+    for library, suffix in zip(libraries, ("", "_min")):
+        write_liberty(library, WORK / f"frond_keeper__{corner}{suffix}.lib", command=COMMAND)
     return corner, costs
 
 
