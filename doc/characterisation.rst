@@ -474,14 +474,54 @@ stops the characterisation with the cell, the corner and the point, and writes n
 its setup table and, on its first and last data pins, of its hold table, and fails unless
 the cell works at the value and is disturbed 30% short of it.
 
-A run of ``make characterise`` on the four central cells, on the code of this page's
-commit with both corners side by side on an 8-core machine, took 303 runs and 127 s for
-dor4_1 and 340 runs and 581 s for dor8_1 at ss, against the plan's budget of 750 runs
-and 5 minutes a corner for all four central cells. dor16_2 and dmux8_1 take about three
-times dor8_1's time per run. So a corner of the four takes close to an hour on one core,
-and the characteriser stays out of ``make library`` and CI until its runs are cut. Most of
-the time goes to the fine steps that the fastest transition and the least load ask, and
-to the constraint searches, whose runs near 0.01 ns transitions step at 2 ps.
+The study ``studies/characterisation_cost.py`` costs the characteriser's runs from the
+run shapes and then runs it on the four central cells, both corners side by side, and
+``reports/characterisation_cost.txt`` holds its output. Its run at commit a3c482f on an
+8-core machine is summed up below, against the plan's budget of 750 runs and 5 minutes a
+corner for the central cells.
+
+.. list-table:: Characterisation cost, run at a3c482f
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Cell
+     - Runs tt
+     - Seconds tt
+     - Runs ss
+     - Seconds ss
+   * - dor4_1
+     - 293
+     - 96
+     - 303
+     - 124
+   * - dor8_1
+     - 364
+     - 370
+     - 340
+     - 411
+   * - dor16_2
+     - 446
+     - 1000
+     - 396
+     - 1086
+   * - dmux8_1
+     - 564
+     - 984
+     - 486
+     - 1036
+   * - central cells
+     - 1667
+     - 2450
+     - 1525
+     - 2656
+
+A corner of the four central cells thus takes 41 to 44 minutes on one core, eight to nine
+times the budget, and the characteriser stays out of ``make library`` and CI until its runs are
+cut. The costing from the run shapes already comes to 1021 runs a corner, and the runs
+made exceed it because more data pins head tables of their own than the costing's two,
+up to eight for dmux8_1 at tt. Most of the time goes to the fine steps that the fastest
+transition and the least load ask, and to the constraint searches, whose runs near 0.01 ns
+transitions step at 2 ps.
 
 dor8_1 and dor16_2
 ------------------

@@ -286,10 +286,10 @@ until its part is built, or the run that settles it is made.
        netlist is timed first. Constraints are searched on the worst pin only, starting
        from the neighbouring table point's result, and the other pins are confirmed in
        one run.
-     - The characteriser prints runs, device-time and time per cell and corner. A
-       ``make characterise`` run took 303 runs and 127 s for dor4_1 and 340 runs and
-       581 s for dor8_1 at ss, far over the budget, so it is not in the library's
-       build. Listed in signoff/pending.
+     - The characteriser prints runs, device-time and time per cell and corner. The
+       cost study's run at a3c482f took 2450 s at tt and 2656 s at ss for the four
+       central cells, far over the budget, so it is not in the library's build. Listed
+       in signoff/pending.
 
 After the review, the hold and setup cases were probed on dor4_1, the one cell built so
 far, with its extracted netlist at tt, 1.80 V and 25 C under the bench conditions of the
@@ -433,9 +433,11 @@ site budget of T2 and the packed constraint tables of T4, as sections 4 and 6 no
        pin and confirmed on the others (section 6).
      - The cost report, reports/characterisation_cost.txt, and the run counts in CI's
        log.
-     - The costing study is written but has not run. A ``make characterise`` run was far
-       over the budget (Characterisation, Characteriser), and the characteriser is not
-       in the library's build. Listed in signoff/pending.
+     - The costing comes to 1021 runs a corner for the central cells, and the study's
+       measured run at a3c482f made 1667 at tt and 1525 at ss (Characterisation,
+       Characteriser). The costing was written after the characteriser, not before,
+       and the design has not been cut to fit, so the characteriser is not in the
+       library's build. Listed in signoff/pending.
    * - U3
      - Sections 6 and 7 then put one instance in each deck, while the engine loads the
        models once per session and never sources a deck again. dor16_2's bench would
