@@ -28,6 +28,12 @@ MAX_CAPACITANCE_PER_DRIVE = 0.13
 DELAY_LEVEL = 0.5
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
 
+
+def ramp(slew):
+    """The rail-to-rail time of a straight ramp whose transition between the slew thresholds,
+    as Liberty indexes it, is `slew`."""
+    return slew / (SLEW_HIGH - SLEW_LOW)
+
 # the transitions that share a run; each other one runs alone, since a run's step limit is a
 # fifth of its fastest ramp (plan section 6)
 GROUPS = ((0,), (1,), (2,), (3, 4, 5, 6))
@@ -306,15 +312,16 @@ class Characteriser:
         settle = self.settle(load)
         pulses, t = [], 0.3
         for slew in slews:
-            pulses.append((t, slew, slew + settle))
-            t += 3 * slew + 2 * settle
+            edge = ramp(slew)
+            pulses.append((t, edge, edge + settle))
+            t += 3 * edge + 2 * settle
         waves = self.run(load, t + PAST, slews, clock=pulses)
         if waves.voltage("z").max() > HELD * self.vdd:
             raise CharacterisationError(f"{self.netlist.name} at {self.corner}: Z moves with every data input low")
-        return [{"rise_power": self._energy(waves, start * 1e-9, (start + slew + high) * 1e-9) * 1e12,
-                 "fall_power": self._energy(waves, (start + slew + high) * 1e-9,
-                                            (start + 3 * slew + 2 * settle) * 1e-9) * 1e12}
-                for start, slew, high in pulses]
+        return [{"rise_power": self._energy(waves, start * 1e-9, (start + edge + high) * 1e-9) * 1e12,
+                 "fall_power": self._energy(waves, (start + edge + high) * 1e-9,
+                                            (start + 3 * edge + 2 * settle) * 1e-9) * 1e12}
+                for start, edge, high in pulses]
 
     def clock_run(self, state, load, slews):
         """CLK pulses at the slews given, the state's inputs held; each rise and fall of Z with its
@@ -322,13 +329,14 @@ class Characteriser:
         settle = self.settle(load)
         pulses, t = [], 0.3
         for slew in slews:
-            pulses.append((t, slew, slew + settle))
-            t += 3 * slew + 2 * settle
+            edge = ramp(slew)
+            pulses.append((t, edge, edge + settle))
+            t += 3 * edge + 2 * settle
         waves = self.run(load, t + PAST, slews, clock=pulses, held=state.held, driven=state.driven)
         results = []
-        for start, slew, high in pulses:
-            rise, fall = (start + slew / 2) * 1e-9, (start + slew + high + slew / 2) * 1e-9
-            fall_start, end = (start + slew + high) * 1e-9, (start + 3 * slew + 2 * settle) * 1e-9
+        for (start, edge, high), slew in zip(pulses, slews):
+            rise, fall = (start + edge / 2) * 1e-9, (start + edge + high + edge / 2) * 1e-9
+            fall_start, end = (start + edge + high) * 1e-9, (start + 3 * edge + 2 * settle) * 1e-9
             what = f"{state.name}, CLK at {slew} ns, {load} pF"
 
             # Z is read from the start of each CLK edge, since a slow edge may move it before 50%
@@ -354,25 +362,26 @@ class Characteriser:
         """CLK high, then the pin rising at each slew given with the state's other inputs held;
         each rise of Z with its delay, transition and energy."""
         settle = self.settle(load)
-        edge = slews[0]
+        edge = ramp(slews[0])
         clock, data, t = [], [], 0.3
         for slew in slews:
             rise = t + edge + settle / 2
-            high = (rise - t - edge) + slew + settle
+            high = (rise - t - edge) + ramp(slew) + settle
             clock.append((t, edge, high))
-            data.append((rise, slew, high + edge + 0.1))
-            t += 2 * edge + high + slew + settle + 0.2
-        waves = self.run(load, t + PAST, (edge, *slews), clock=clock, data=data, held=state.held, driven=(pin,))
+            data.append((rise, ramp(slew), high + edge + 0.1))
+            t += 2 * edge + high + ramp(slew) + settle + 0.2
+        waves = self.run(load, t + PAST, (slews[0], *slews), clock=clock, data=data, held=state.held,
+                         driven=(pin,))
         results = []
-        for (start, _, high), (rise, slew, _) in zip(clock, data):
-            middle = (rise + slew / 2) * 1e-9
+        for (start, _, high), (rise, data_edge, _), slew in zip(clock, data, slews):
+            middle = (rise + data_edge / 2) * 1e-9
             fall_start = (start + edge + high) * 1e-9
             what = f"{pin} in {state.name}, at {slew} ns, {load} pF"
             z_rise = self._cross(waves, "z", DELAY_LEVEL, "rise", rise * 1e-9, what)
             if z_rise > fall_start:
                 raise CharacterisationError(f"{self.netlist.name} at {self.corner}: {what}: Z settles after its "
                                             f"window")
-            low = self._cross(waves, "z", SLEW_LOW, "rise", middle - slew * 1e-9, what)
+            low = self._cross(waves, "z", SLEW_LOW, "rise", middle - data_edge * 1e-9, what)
             high_cross = self._cross(waves, "z", SLEW_HIGH, "rise", low, what)
             charge = load * 1e-12 * self.vdd ** 2
             results.append({"cell_rise": (z_rise - middle) * 1e9, "rise_transition": (high_cross - low) * 1e9,
@@ -462,12 +471,13 @@ class Characteriser:
         """Z stays within a tenth of VDD of VGND when the driven inputs, high since the start,
         fall `value` ns before CLK rises."""
         settle = self.settle(LOAD_LEAST)
-        clock_start = 0.2 + max(value, 0) + constrained
-        middle = clock_start + related / 2
-        fall_start = middle - value - constrained / 2
-        end = max(clock_start + related, fall_start + constrained) + settle
-        clock = [(clock_start, related, end - clock_start - related + 0.1)]
-        data = [(fall_start, constrained, end - fall_start)]
+        clock_edge, data_edge = ramp(related), ramp(constrained)
+        clock_start = 0.2 + max(value, 0) + data_edge
+        middle = clock_start + clock_edge / 2
+        fall_start = middle - value - data_edge / 2
+        end = max(clock_start + clock_edge, fall_start + data_edge) + settle
+        clock = [(clock_start, clock_edge, end - clock_start - clock_edge + 0.1)]
+        data = [(fall_start, data_edge, end - fall_start)]
         waves = self.run(LOAD_LEAST, end + PAST, (related, constrained), clock=clock, data=data, held=held,
                          driven=driven, data_high=1)
         inside = waves.time >= middle * 1e-9
@@ -477,12 +487,13 @@ class Characteriser:
         """Z still reaches and holds nine tenths of VDD when the driven input, high since the
         start, falls `value` ns after CLK rises."""
         settle = self.settle(LOAD_LEAST)
-        clock_start = 0.2 + max(-value, 0) + constrained
-        middle = clock_start + related / 2
-        fall_start = middle + value - constrained / 2
-        end = max(clock_start + related, fall_start + constrained) + settle
-        clock = [(clock_start, related, end - clock_start - related + 0.1)]
-        data = [(fall_start, constrained, end - fall_start)]
+        clock_edge, data_edge = ramp(related), ramp(constrained)
+        clock_start = 0.2 + max(-value, 0) + data_edge
+        middle = clock_start + clock_edge / 2
+        fall_start = middle + value - data_edge / 2
+        end = max(clock_start + clock_edge, fall_start + data_edge) + settle
+        clock = [(clock_start, clock_edge, end - clock_start - clock_edge + 0.1)]
+        data = [(fall_start, data_edge, end - fall_start)]
         waves = self.run(LOAD_LEAST, end + PAST, (related, constrained), clock=clock, data=data, held=held,
                          driven=driven, data_high=1)
         z = waves.voltage("z")

@@ -175,6 +175,40 @@ def test_each_kind_of_table_agrees_with_a_1_ps_run_at_its_corner_points(dor4_1, 
                 assert abs(shaped[kind] - fine[kind]) <= within(fine[kind]), (kind, shaped[kind], fine[kind])
 
 
+# input edges against the index
+
+def transition(time, voltage, edge):
+    low, high = (ch.SLEW_LOW * VDD, ch.SLEW_HIGH * VDD) if edge == "rise" else (ch.SLEW_HIGH * VDD, ch.SLEW_LOW * VDD)
+    first = np.interp(low, voltage if edge == "rise" else voltage[::-1], time if edge == "rise" else time[::-1])
+    second = np.interp(high, voltage if edge == "rise" else voltage[::-1], time if edge == "rise" else time[::-1])
+    return abs(second - first) * 1e9
+
+
+def test_input_edges_take_the_index_slew_between_20_and_80_percent(dor4_1, monkeypatch):
+    # only the first edge of each waveform is read, where it is monotonic
+    slew, load = ch.SLEWS[4], dor4_1.loads[0]
+    captured = []
+    run = Characteriser.run
+
+    def keep(self, *args, **kwargs):
+        captured.append(run(self, *args, **kwargs))
+        return captured[-1]
+
+    monkeypatch.setattr(Characteriser, "run", keep)
+    dor4_1.clock_run(State("A1", held=("A1",)), load, [slew])
+    dor4_1.data_run("A1", State("A1 alone"), load, [slew])
+    dor4_1.setup_works(("A0",), (), slew, slew, 0.5)
+    clock, data, setup = captured
+    first = clock.time <= clock.time[np.argmax(clock.voltage("clk"))]
+    assert transition(clock.time[first], clock.voltage("clk")[first], "rise") == pytest.approx(slew, rel=0.01)
+    start = np.flatnonzero(data.voltage("data") > 0.01 * VDD)[0]
+    window = slice(start - 1, start + np.argmax(data.voltage("data")[start:] >= 0.99 * VDD) + 1)
+    assert transition(data.time[window], data.voltage("data")[window], "rise") == pytest.approx(slew, rel=0.01)
+    falling = np.flatnonzero(setup.voltage("data") < 0.99 * VDD)[0]
+    window = slice(falling - 1, falling + np.argmax(setup.voltage("data")[falling:] <= 0.01 * VDD) + 1)
+    assert transition(setup.time[window], setup.voltage("data")[window], "fall") == pytest.approx(slew, rel=0.01)
+
+
 # figures against hand calculations and a second simulation
 
 @pytest.fixture(scope="module")
@@ -203,16 +237,19 @@ def test_minimum_delay_fall_against_meas(dor4_1, tmp_path):
     slew, load = ch.SLEWS[ch.PROBE[0]], dor4_1.loads[ch.PROBE[1]]
     fall = dor4_1.clock_run(State("A0", held=("A0",)), load, [slew])[0]["cell_fall"]
     netlist = ROOT / "cells" / "frond_keeper__dor4_1.cdl"
-    rise_end, fall_start = 0.3 + slew, 0.3 + slew + 2.0
+
+    # hd indexes the transition between 20% and 80%, so the ramp runs for slew / 0.6
+    edge = slew / 0.6
+    rise_end, fall_start = 0.3 + edge, 0.3 + edge + 2.0
     deck = "\n".join([
         "* one fall", *model_header("tt", 25, VDD), f".include {netlist}",
         "vpwr vpwr 0 {vdd}", "va0 a0 0 {vdd}",
-        f"vclk clk 0 pwl(0 0 0.3n 0 {rise_end}n {{vdd}} {fall_start}n {{vdd}} {fall_start + slew}n 0)",
+        f"vclk clk 0 pwl(0 0 0.3n 0 {rise_end}n {{vdd}} {fall_start}n {{vdd}} {fall_start + edge}n 0)",
         f"cz z 0 {load}p",
         "xcell clk a0 0 0 0 z vpwr 0 vpwr 0 frond_keeper__dor4_1", ".end"])
     from frond_keeper.spice import Session
     session = Session(deck, tmp_path, "fall")
-    session.tran(1e-12, (fall_start + slew + 2.0) * 1e-9, 1e-12)
+    session.tran(1e-12, (fall_start + edge + 2.0) * 1e-9, 1e-12)
     measured = session.measure("fall", f"trig v(clk) val={VDD / 2} fall=1 targ v(z) val={VDD / 2} fall=1")
     assert fall == pytest.approx(measured * 1e9, abs=0.002)
 
