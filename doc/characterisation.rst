@@ -431,7 +431,9 @@ command writes build/views/lib/frond_keeper__CORNER.lib and the minimum-delay fi
 frond_keeper__CORNER_min.lib, in sky130_fd_sc_hd's units and thresholds (50% for delays,
 20% and 80% for transitions), with CLK to Z as a rising_edge and a falling_edge arc, each
 data pin's rising arc to Z, setup_rising and hold_rising fall_constraint tables, internal
-power, three leakage states, pin capacitances and ``dont_use : true`` on every cell. The
+power, three leakage states, pin capacitances and ``dont_use : true`` on every cell. Each
+input edge is a straight ramp that takes the index transition divided by 0.6 from rail to
+rail, so that its own time from 20% to 80% is the index value. The
 Liberty is read back with the liberty-parser package, and OpenSTA and Yosys read a written
 file with no warning in the tests.
 

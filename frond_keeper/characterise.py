@@ -59,10 +59,13 @@ FIRST_STEP = 0.05
 # Z within this share of a rail counts as held there
 HELD = 0.1
 
-# a cycle's settling time after an edge, in ns: a fixed part and a part per pF of load,
-# stretched at slow corners by the ratio of tt's VDD over the corner's
+# a cycle's settling time after an edge, in ns: a fixed part and a part per pF of load on
+# each unit of drive, stretched at slow corners by the ratio of tt's VDD over the corner's.
+# Z must reach its rail before the next edge. At 12 ns per pF, dor8_1's Z stood short of VDD
+# at 0.13 pF when CLK fell, and its CLK fall read 94 ps fast. A test holds each figure at the
+# greatest load to a run settled three times as long.
 SETTLE_FIXED = 0.45
-SETTLE_PER_PF = 12.0
+SETTLE_PER_PF = 40.0
 
 # the arcs tolerance of signoff, and the share of it within which another pin may take the
 # worst pin's table
@@ -279,7 +282,7 @@ class Characteriser:
     # runs
 
     def settle(self, load):
-        return self.scale * (SETTLE_FIXED + SETTLE_PER_PF * load)
+        return self.scale * (SETTLE_FIXED + SETTLE_PER_PF * load / self.circuit.params.drive)
 
     def run(self, load, stop, ramps, **settings):
         """One transient to `stop` ns with a step limit of a fifth of the fastest ramp, or less

@@ -175,6 +175,17 @@ def test_each_kind_of_table_agrees_with_a_1_ps_run_at_its_corner_points(dor4_1, 
                 assert abs(shaped[kind] - fine[kind]) <= within(fine[kind]), (kind, shaped[kind], fine[kind])
 
 
+def test_z_settles_before_the_next_edge_at_the_greatest_load(dor4_1, monkeypatch):
+    state = State("all", held=tuple(dor4_1.inputs))
+    load, slews = dor4_1.loads[-1], [ch.SLEWS[1], ch.SLEWS[6]]
+    shaped = dor4_1.clock_run(state, load, slews)
+    monkeypatch.setattr(dor4_1, "settle", lambda load: 3 * Characteriser.settle(dor4_1, load))
+    settled = dor4_1.clock_run(state, load, slews)
+    for ours, long in zip(shaped, settled):
+        for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+            assert abs(ours[kind] - long[kind]) <= within(long[kind]), (kind, ours[kind], long[kind])
+
+
 # input edges against the index
 
 def transition(time, voltage, edge):
