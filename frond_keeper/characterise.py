@@ -67,6 +67,11 @@ HELD = 0.1
 SETTLE_FIXED = 0.45
 SETTLE_PER_PF = 40.0
 
+# A data edge comes this long after CLK has risen, in ns at tt. The delayed cells' keeper
+# strengthens for about 2 ns after CLK rises, and an earlier edge read dor16_2's A1 to Z
+# 16 ps fast against signoff's run from CLK held high.
+KEEPER_WAIT = 3.0
+
 # the arcs tolerance of signoff, and the share of it within which another pin may take the
 # worst pin's table
 TOLERANCE_SHARE, TOLERANCE_PS = 0.05, 2.0
@@ -368,10 +373,10 @@ class Characteriser:
         edge = ramp(slews[0])
         clock, data, t = [], [], 0.3
         for slew in slews:
-            rise = t + edge + settle / 2
+            rise = t + edge + max(settle / 2, self.scale * KEEPER_WAIT)
             high = (rise - t - edge) + ramp(slew) + settle
             clock.append((t, edge, high))
-            data.append((rise, ramp(slew), high + edge + 0.1))
+            data.append((rise, ramp(slew), t + 2 * edge + high + 0.1 - rise - ramp(slew)))
             t += 2 * edge + high + ramp(slew) + settle + 0.2
         waves = self.run(load, t + PAST, (slews[0], *slews), clock=clock, data=data, held=state.held,
                          driven=(pin,))

@@ -186,6 +186,21 @@ def test_z_settles_before_the_next_edge_at_the_greatest_load(dor4_1, monkeypatch
             assert abs(ours[kind] - long[kind]) <= within(long[kind]), (kind, ours[kind], long[kind])
 
 
+@pytest.fixture(scope="module")
+def dor8_1(tmp_path_factory):
+    return schematic("dor8_1", tmp_path_factory.mktemp("dor8_1"))
+
+
+def test_data_edges_meet_a_settled_keeper(dor8_1, monkeypatch):
+    load, slews = dor8_1.loads[1], [ch.SLEWS[0], ch.SLEWS[4]]
+    shaped = dor8_1.data_run("A1", State("A1 alone"), load, slews)
+    monkeypatch.setattr(ch, "KEEPER_WAIT", ch.KEEPER_WAIT + 6.0)
+    settled = dor8_1.data_run("A1", State("A1 alone"), load, slews)
+    for ours, long in zip(shaped, settled):
+        for kind in ("cell_rise", "rise_transition"):
+            assert abs(ours[kind] - long[kind]) <= within(long[kind]), (kind, ours[kind], long[kind])
+
+
 # input edges against the index
 
 def transition(time, voltage, edge):
