@@ -315,15 +315,20 @@ class Characteriser:
         """Energy from VPWR over [start, end] in seconds, in J."""
         return -self.vdd * integral(waves.time, waves.current("vpwr"), start=start, end=end, name="vpwr")
 
-    def clock_energy(self, load, slews):
-        """CLK pulses with every data input low, so Z stays low: the energy of each rise and fall."""
+    def clock_pulses(self, load, slews):
+        """CLK pulses, one at each slew, as (start, edge, high) in ns; the settling time; the stop."""
         settle = self.settle(load)
         pulses, t = [], 0.3
         for slew in slews:
             edge = ramp(slew)
             pulses.append((t, edge, edge + settle))
             t += 3 * edge + 2 * settle
-        waves = self.run(load, t + PAST, slews, clock=pulses)
+        return pulses, settle, t + PAST
+
+    def clock_energy(self, load, slews):
+        """CLK pulses with every data input low, so Z stays low: the energy of each rise and fall."""
+        pulses, settle, stop = self.clock_pulses(load, slews)
+        waves = self.run(load, stop, slews, clock=pulses)
         if waves.voltage("z").max() > HELD * self.vdd:
             raise CharacterisationError(f"{self.netlist.name} at {self.corner}: Z moves with every data input low")
         return [{"rise_power": self._energy(waves, start * 1e-9, (start + edge + high) * 1e-9) * 1e12,
@@ -334,13 +339,8 @@ class Characteriser:
     def clock_run(self, state, load, slews):
         """CLK pulses at the slews given, the state's inputs held; each rise and fall of Z with its
         delay, transition and energy, in ns and pJ."""
-        settle = self.settle(load)
-        pulses, t = [], 0.3
-        for slew in slews:
-            edge = ramp(slew)
-            pulses.append((t, edge, edge + settle))
-            t += 3 * edge + 2 * settle
-        waves = self.run(load, t + PAST, slews, clock=pulses, held=state.held, driven=state.driven)
+        pulses, settle, stop = self.clock_pulses(load, slews)
+        waves = self.run(load, stop, slews, clock=pulses, held=state.held, driven=state.driven)
         results = []
         for (start, edge, high), slew in zip(pulses, slews):
             rise, fall = (start + edge / 2) * 1e-9, (start + edge + high + edge / 2) * 1e-9
