@@ -433,7 +433,12 @@ frond_keeper__CORNER_min.lib, in sky130_fd_sc_hd's units and thresholds (50% for
 data pin's rising arc to Z, setup_rising and hold_rising fall_constraint tables, internal
 power, three leakage states, pin capacitances and ``dont_use : true`` on every cell. Each
 input edge is a straight ramp that takes the index transition divided by 0.6 from rail to
-rail, so that its own time from 20% to 80% is the index value. The
+rail, so that its own time from 20% to 80% is the index value. Before each next edge, Z
+settles for 0.45 ns and 40 ns per pF of load on each unit of drive, 1.8 times as long at
+ss. A data edge comes 3 ns after CLK rises at tt, since the delayed cells' keeper goes on
+strengthening for some time after CLK rises and signoff's arcs check drives a data arc
+from CLK held high. Tests read the ramps back from the waveforms, and hold the settling
+time and the data edge's wait to runs that wait longer. The
 Liberty is read back with the liberty-parser package, and OpenSTA and Yosys read a written
 file with no warning in the tests.
 
