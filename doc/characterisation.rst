@@ -530,6 +530,32 @@ up to eight for dmux8_1 at tt. Most of the time goes to the fine steps that the 
 transition and the least load ask, and to the constraint searches, whose runs near 0.01 ns
 transitions step at 2 ps.
 
+The ramps, the settling time and the data edge's wait above were repaired after that run,
+and the repairs lengthen the runs. ``make characterise CELLS="dor4_1 dor8_1"`` at commit
+6a8d5b8 made 374 runs in 845 s for dor8_1 at tt and 376 runs in 1011 s at ss, 2.3 and
+2.5 times the times of a3c482f. Its times for dor4_1 are left out, because other processes
+shared its cores while dor4_1 ran.
+
+Trial of liberty and arcs
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The Liberty files of that run were judged by ``signoff run --only liberty,arcs`` with a
+configuration outside the project that named them as the two corners' libraries and listed
+dor4_1 and dor8_1 only. liberty passed every item but ``specify``, since the committed
+Verilog models carry no timing yet. arcs passed 111 of its 113 items. The two misses are
+dor8_1's CLK rising to Z at tt, at 122.5 ps and 1.263 fF, where the table gives 168.2 ps and
+40.86 ps and signoff simulated 154.1 ps and 37.44 ps with A0 and A2 high. signoff calls that
+state the slowest, but its decks for dor8_1 at tt hold five input states and no single
+input. The characteriser's own search found A1 alone the slowest. The study
+``studies/arcs_side_state.py`` runs both states at that point in the characteriser's
+harness, and its run at the commit that added it (``reports/arcs_side_state.txt``) gives
+168.2 ps for A1 alone and 153.2 ps for A0 and A2, within 1 ps of signoff's.
+
+An earlier trial, on the Liberty files of the cost study's run at a3c482f, failed 72 of 346
+arcs items. It found the three faults that the repairs above mend. Data arcs read up to 24%
+fast, input ramps took the index as their whole swing, and dor8_1's CLK fall at 0.13 pF
+read 10% fast.
+
 dor8_1 and dor16_2
 ------------------
 
