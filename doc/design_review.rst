@@ -468,8 +468,10 @@ site budget of T2 and the packed constraint tables of T4, as sections 4 and 6 no
      - That check in the characteriser's tests, and signoff arcs.
      - The test runs dor4_1's schematic at tt and passes with a step limit of a fifth
        of the fastest ramp and an eighteenth of Z's edge. The fifth alone missed by up to
-       86 ps on a 1.5 ns ramp into 0.5 fF. signoff arcs has not run, since no Liberty is
-       committed.
+       86 ps on a 1.5 ns ramp into 0.5 fF. signoff arcs does not run in CI, since no
+       Liberty is committed. A trial on dor4_1 and dor8_1 passed 111 of 113 items, and
+       the two misses lie in signoff's sample of side states (Characterisation, Trial of
+       liberty and arcs).
    * - U5
      - dmux8_1 would be drawn with sixteen pads at a pitch of 0.51 um and no pin holding
        an mcon landing on a track crossing, and the plan left the pin grid of section 1
