@@ -34,6 +34,7 @@ def ramp(slew):
     as Liberty indexes it, is `slew`."""
     return slew / (SLEW_HIGH - SLEW_LOW)
 
+
 # the transitions that share a run; each other one runs alone, since a run's step limit is a
 # fifth of its fastest ramp (plan section 6)
 GROUPS = ((0,), (1,), (2,), (3, 4, 5, 6))
@@ -60,7 +61,7 @@ FIRST_STEP = 0.05
 HELD = 0.1
 
 # a cycle's settling time after an edge, in ns: a fixed part and a part per pF of load on
-# each unit of drive, stretched at slow corners by the ratio of tt's VDD over the corner's.
+# each unit of drive, stretched at the slower corners by SETTLE_SCALE.
 # Z must reach its rail before the next edge. At 12 ns per pF, dor8_1's Z stood short of VDD
 # at 0.13 pF when CLK fell, and its CLK fall read 94 ps fast. A test holds each figure at the
 # greatest load to a run settled three times as long.
