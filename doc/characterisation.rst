@@ -541,7 +541,9 @@ Trial of liberty and arcs
 
 The Liberty files of that run were judged by ``signoff run --only liberty,arcs`` with a
 configuration outside the project that named them as the two corners' libraries and listed
-dor4_1 and dor8_1 only. liberty passed every item but ``specify``, since the committed
+dor4_1 and dor8_1 only. This partial run was a trial and signs nothing off. CI runs signoff
+whole, and there liberty and arcs stay open in signoff/pending, because the project's
+configuration names no Liberty yet. liberty passed every item but ``specify``, since the committed
 Verilog models carry no timing yet. arcs passed 111 of its 113 items. The two misses are
 dor8_1's CLK rising to Z at tt, at 122.5 ps and 1.263 fF, where the table gives 168.2 ps and
 40.86 ps and signoff simulated 154.1 ps and 37.44 ps with A0 and A2 high. signoff calls that

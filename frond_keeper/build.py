@@ -16,7 +16,6 @@ LAYOUT_COMMAND = "frond-keeper layout"
 MODELS_COMMAND = "frond-keeper views"
 
 
-
 @dataclass
 class Result:
     cell: str

@@ -653,7 +653,6 @@ class Characteriser:
             clock.setdefault("rise_power", tables["rise_power"])
             if "cell_fall" in kinds:
                 clock["fall_power"] = tables["fall_power"]
-        clock.setdefault("fall_power", clock["rise_power"])
 
         data, worst, states = self.data_arcs()
         setup = self.setup_table()
