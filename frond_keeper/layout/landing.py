@@ -68,12 +68,12 @@ def pad_landings(rules, width, xs, gate_length, y0, y1, low, high, fixed=()):
 
     # a pad may move until it comes within poly.2 of the next gate's poly
     pad = rules.relaxed("licon.1") + 2 * rules.relaxed("licon.8")
-    reach = snap(min(b - a for a, b in zip(xs, xs[1:])) - pad / 2 - gate_length / 2 - rules.relaxed("poly.2"))
-    for offset in _steps(max(reach, 0.0)):
+    limit = snap(min(b - a for a, b in zip(xs, xs[1:])) - pad / 2 - gate_length / 2 - rules.relaxed("poly.2"))
+    for offset in _steps(max(limit, 0.0)):
         moves = [0.0 if index in fixed else offset for index in range(len(xs))]
         pads = [snap(x + move) for x, move in zip(xs, moves)]
         found = _tracks(rules, width, pads, low, high)
         if found is not None:
             return moves, [(x, y) for x in found]
-    raise ValueError(f"no move within {reach} um gives the pads at {xs} a landing each on an x track "
+    raise ValueError(f"no move within {limit} um gives the pads at {xs} a landing each on an x track "
                      f"of its own, li.3 clear of their neighbours, between {low} and {high}")
