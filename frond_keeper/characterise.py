@@ -35,10 +35,9 @@ def ramp(slew):
     return slew / (SLEW_HIGH - SLEW_LOW)
 
 
-# the transitions that share a run; each other one runs alone, since a run's step limit is a
-# fifth of its fastest ramp (plan section 6)
-GROUPS = ((0,), (1,), (2,), (3, 4, 5, 6))
+# a run's step limit is a fifth of its fastest ramp (plan section 6)
 STEP_SHARE = 0.2
+SINGLES = tuple((index,) for index in range(len(SLEWS)))
 
 # The step limit also follows Z: a slow input ramp into a small load leaves Z's own edge of
 # about 40 ps to steps of up to 300 ps, which moved its delay by 86 ps against a 1 ps run. An
@@ -48,6 +47,11 @@ STEP_SHARE = 0.2
 OUTPUT_EDGE_FIXED = 0.036
 OUTPUT_EDGE_PER_PF = 8.0
 OUTPUT_SHARE = 1 / 18
+
+# A constraint run is judged by Z against a tenth of a rail, not by a crossing time, and a
+# quarter of Z's edge gave the same setup and hold as an eighteenth at the constraint tables'
+# slowest corner, with a quarter of the steps.
+CONSTRAINT_OUTPUT_SHARE = 1 / 4
 
 # the grid point at which states and pins are compared: the middle of both indexes
 PROBE = (3, 3)
@@ -68,15 +72,17 @@ HELD = 0.1
 SETTLE_FIXED = 0.45
 SETTLE_PER_PF = 40.0
 
-# A data edge comes this long after CLK has risen, in ns at tt. The delayed cells' keeper
-# strengthens for about 2 ns after CLK rises, and an earlier edge read dor16_2's A1 to Z
-# 16 ps fast against signoff's run from CLK held high.
-KEEPER_WAIT = 3.0
+# A data run starts from the operating point with CLK held high, as signoff's does, and its
+# edge comes this long after the start, in ns. The delayed cells' keeper strengthens for
+# about 2 ns after CLK rises, so an edge soon after a CLK rise read dor16_2's A1 to Z 16 ps
+# fast, and a rise 3 ns before each edge cost a third to five sixths of each run.
+DATA_START = 0.1
 
-# the arcs tolerance of signoff, and the share of it within which another pin may take the
-# worst pin's table
+# the arcs tolerance of signoff; the share of it within which a state or a constraint point is
+# taken as confirmed, and the share within which another pin takes a data table's head's table
 TOLERANCE_SHARE, TOLERANCE_PS = 0.05, 2.0
 CONFIRM_SHARE = 0.1
+PIN_SHARE = 0.25
 
 CORNERS = {
     "tt_025C_1v80": ("tt", 1.80, 25.0),
@@ -90,7 +96,7 @@ CORNERS = {
 PAST = 0.05
 
 # slots of the CLK and data waveforms in one run
-SLOTS = 4
+SLOTS = len(SLEWS)
 UNUSED = 1.0
 
 
@@ -103,6 +109,19 @@ def loads(drive):
     top = MAX_CAPACITANCE_PER_DRIVE * drive
     ratio = (top / LOAD_LEAST) ** (1 / 6)
     return tuple(round(LOAD_LEAST * ratio ** k, 7) for k in range(7))
+
+
+def output_step(load, share=OUTPUT_SHARE):
+    """The step limit from Z's own edge at a load in pF, in ns."""
+    return share * (OUTPUT_EDGE_FIXED + OUTPUT_EDGE_PER_PF * load)
+
+
+def groups(load):
+    """The transitions that share a CLK run at a load: those whose fifth of a ramp is no shorter
+    than the step limit from Z's edge, so that sharing costs no step. Each faster one runs alone."""
+    output = output_step(load)
+    shared = tuple(index for index, slew in enumerate(SLEWS) if STEP_SHARE * ramp(slew) >= output)
+    return tuple((index,) for index in range(len(SLEWS)) if index not in shared) + ((shared,) if shared else ())
 
 
 @dataclass(frozen=True)
@@ -142,9 +161,9 @@ def mux_candidates(inputs):
     return states
 
 
-def within(value):
-    """A tenth of the arcs tolerance about a delay or transition in ns."""
-    return CONFIRM_SHARE * max(TOLERANCE_SHARE * abs(value), TOLERANCE_PS * 1e-3)
+def within(value, share=CONFIRM_SHARE):
+    """A share of the arcs tolerance about a delay or transition in ns, a tenth unless given."""
+    return share * max(TOLERANCE_SHARE * abs(value), TOLERANCE_PS * 1e-3)
 
 
 def one_path(state, kind):
@@ -290,11 +309,10 @@ class Characteriser:
     def settle(self, load):
         return self.scale * (SETTLE_FIXED + SETTLE_PER_PF * load / self.circuit.params.drive)
 
-    def run(self, load, stop, ramps, **settings):
+    def run(self, load, stop, ramps, output_share=OUTPUT_SHARE, **settings):
         """One transient to `stop` ns with a step limit of a fifth of the fastest ramp, or less
-        where Z's own edge at this load is faster."""
-        output = OUTPUT_SHARE * (OUTPUT_EDGE_FIXED + OUTPUT_EDGE_PER_PF * load)
-        step = self.fine or min(STEP_SHARE * min(ramps), output) * 1e-9
+        where a share of Z's own edge at this load is shorter."""
+        step = self.fine or min(STEP_SHARE * min(ramps), output_step(load, output_share)) * 1e-9
 
         # A stop time a rounding error past ngspice's last step ends the run with "timestep too
         # small", so the stop is a whole number of steps of whole femtoseconds.
@@ -367,41 +385,34 @@ class Characteriser:
             })
         return results
 
-    def data_run(self, pin, state, load, slews):
-        """CLK high, then the pin rising at each slew given with the state's other inputs held;
-        each rise of Z with its delay, transition and energy."""
+    def data_run(self, pin, state, load, slew):
+        """CLK held high since the start and the pin rising at `slew` with the state's other inputs
+        held: the rise of Z with its delay, transition and energy."""
         settle = self.settle(load)
-        edge = ramp(slews[0])
-        clock, data, t = [], [], 0.3
-        for slew in slews:
-            rise = t + edge + max(settle / 2, self.scale * KEEPER_WAIT)
-            high = (rise - t - edge) + ramp(slew) + settle
-            clock.append((t, edge, high))
-            data.append((rise, ramp(slew), t + 2 * edge + high + 0.1 - rise - ramp(slew)))
-            t += 2 * edge + high + ramp(slew) + settle + 0.2
-        waves = self.run(load, t + PAST, (slews[0], *slews), clock=clock, data=data, held=state.held,
-                         driven=(pin,))
-        results = []
-        for (start, _, high), (rise, data_edge, _), slew in zip(clock, data, slews):
-            middle = (rise + data_edge / 2) * 1e-9
-            fall_start = (start + edge + high) * 1e-9
-            what = f"{pin} in {state.name}, at {slew} ns, {load} pF"
-            z_rise = self._cross(waves, "z", DELAY_LEVEL, "rise", rise * 1e-9, what)
-            if z_rise > fall_start:
-                raise CharacterisationError(f"{self.netlist.name} at {self.corner}: {what}: Z settles after its "
-                                            f"window")
-            low = self._cross(waves, "z", SLEW_LOW, "rise", middle - data_edge * 1e-9, what)
-            high_cross = self._cross(waves, "z", SLEW_HIGH, "rise", low, what)
-            charge = load * 1e-12 * self.vdd ** 2
-            results.append({"cell_rise": (z_rise - middle) * 1e9, "rise_transition": (high_cross - low) * 1e9,
-                            "rise_power": (self._energy(waves, rise * 1e-9, fall_start) - charge) * 1e12})
-        return results
+        edge = ramp(slew)
+        end = DATA_START + edge + settle
+        waves = self.run(load, end + PAST, (slew,), data=[(DATA_START, edge, end)], held=state.held,
+                         driven=(pin,), clock_dc=1)
+        what = f"{pin} in {state.name}, at {slew} ns, {load} pF"
+        if waves.voltage("z")[0] > HELD * self.vdd:
+            raise CharacterisationError(f"{self.netlist.name} at {self.corner}: {what}: Z is not low with CLK "
+                                        f"held high before the data edge")
+        middle = (DATA_START + edge / 2) * 1e-9
+        z_rise = self._cross(waves, "z", DELAY_LEVEL, "rise", DATA_START * 1e-9, what)
+        if z_rise > end * 1e-9:
+            raise CharacterisationError(f"{self.netlist.name} at {self.corner}: {what}: Z settles after its window")
+        low = self._cross(waves, "z", SLEW_LOW, "rise", DATA_START * 1e-9, what)
+        high = self._cross(waves, "z", SLEW_HIGH, "rise", low, what)
+        charge = load * 1e-12 * self.vdd ** 2
+        return {"cell_rise": (z_rise - middle) * 1e9, "rise_transition": (high - low) * 1e9,
+                "rise_power": (self._energy(waves, DATA_START * 1e-9, end * 1e-9) - charge) * 1e12}
 
-    def table(self, run, kinds):
-        """7 by 7 tables over the transitions and loads, a run for each load and group of transitions."""
+    def table(self, run, kinds, table_groups=None):
+        """7 by 7 tables over the transitions and loads, a run for each load and group of
+        transitions, the CLK runs' groups unless given."""
         values = {kind: [[None] * len(self.loads) for _ in SLEWS] for kind in kinds}
         for column, load in enumerate(self.loads):
-            for group in GROUPS:
+            for group in table_groups or groups(load):
                 for row, result in zip(group, run(load, [SLEWS[index] for index in group])):
                     for kind in kinds:
                         values[kind][row][column] = result[kind]
@@ -454,21 +465,22 @@ class Characteriser:
 
     def data_arcs(self):
         """Data pin to Z tables: the worst pin's at every point, and the pins that differ from it at
-        the probe point by more than a tenth of the arcs tolerance each head a table of their own."""
+        the probe point by more than a quarter of the arcs tolerance each head a table of their own,
+        which the pins within a quarter of them share."""
         states = self.pin_states()
         slew, load = SLEWS[PROBE[0]], self.loads[PROBE[1]]
-        probe = {pin: self.data_run(pin, states[pin], load, [slew])[0] for pin in self.inputs}
+        probe = {pin: self.data_run(pin, states[pin], load, slew) for pin in self.inputs}
         order = sorted(self.inputs, key=lambda pin: (-probe[pin]["cell_rise"], self.inputs.index(pin)))
         tables, heads = {}, []
         kinds = ("cell_rise", "rise_transition", "rise_power")
         for pin in order:
             head = next((head for head in heads if all(
-                abs(probe[pin][kind] - probe[head][kind]) <= within(probe[head][kind])
+                abs(probe[pin][kind] - probe[head][kind]) <= within(probe[head][kind], PIN_SHARE)
                 for kind in ("cell_rise", "rise_transition"))), None)
             if head is None:
                 heads.append(pin)
-                tables[pin] = self.table(lambda load, slews, pin=pin: self.data_run(pin, states[pin], load, slews),
-                                         kinds)
+                tables[pin] = self.table(lambda load, slews, pin=pin: [self.data_run(pin, states[pin], load, slews[0])],
+                                         kinds, SINGLES)
             else:
                 tables[pin] = tables[head]
         self.notes.append(f"data arcs: worst pin {order[0]}, tables of their own for {', '.join(heads)}")
@@ -487,8 +499,8 @@ class Characteriser:
         end = max(clock_start + clock_edge, fall_start + data_edge) + settle
         clock = [(clock_start, clock_edge, end - clock_start - clock_edge + 0.1)]
         data = [(fall_start, data_edge, end - fall_start)]
-        waves = self.run(LOAD_LEAST, end + PAST, (related, constrained), clock=clock, data=data, held=held,
-                         driven=driven, data_high=1)
+        waves = self.run(LOAD_LEAST, end + PAST, (related, constrained), CONSTRAINT_OUTPUT_SHARE, clock=clock,
+                         data=data, held=held, driven=driven, data_high=1)
         inside = waves.time >= middle * 1e-9
         return bool(waves.voltage("z")[inside].max() <= HELD * self.vdd)
 
@@ -503,24 +515,29 @@ class Characteriser:
         end = max(clock_start + clock_edge, fall_start + data_edge) + settle
         clock = [(clock_start, clock_edge, end - clock_start - clock_edge + 0.1)]
         data = [(fall_start, data_edge, end - fall_start)]
-        waves = self.run(LOAD_LEAST, end + PAST, (related, constrained), clock=clock, data=data, held=held,
-                         driven=driven, data_high=1)
+        waves = self.run(LOAD_LEAST, end + PAST, (related, constrained), CONSTRAINT_OUTPUT_SHARE, clock=clock,
+                         data=data, held=held, driven=driven, data_high=1)
         z = waves.voltage("z")
         high = np.flatnonzero((waves.time >= middle * 1e-9) & (z >= (1 - HELD) * self.vdd))
         return bool(high.size and z[high[0]:].min() >= (1 - HELD) * self.vdd)
 
-    def search(self, works, guess, what, step=FIRST_STEP):
+    def search(self, works, guess, what, step=FIRST_STEP, known=None):
         """The least value within RESOLUTION at which `works` holds, in at most SEARCH_CAP runs,
-        from a bracket that doubles outward from the guess."""
+        from a bracket that doubles outward from the guess. `known` holds the verdicts of runs
+        made already, by value, which the search reads and adds to."""
+        known = {} if known is None else known
         runs = 0
 
         def test(value):
             nonlocal runs
-            if runs == SEARCH_CAP:
-                raise CharacterisationError(f"{self.netlist.name} at {self.corner}: the search of {what} "
-                                            f"reached its cap of {SEARCH_CAP} runs without settling")
-            runs += 1
-            return works(round(value, 4))
+            value = round(value, 4)
+            if value not in known:
+                if runs == SEARCH_CAP:
+                    raise CharacterisationError(f"{self.netlist.name} at {self.corner}: the search of {what} "
+                                                f"reached its cap of {SEARCH_CAP} runs without settling")
+                runs += 1
+                known[value] = works(value)
+            return known[value]
 
         if test(guess):
             high, low = guess, guess - step
@@ -542,31 +559,51 @@ class Characteriser:
 
     def constraint_table(self, works, guess, what):
         """A 3 by 3 table: the corners searched, each inner point predicted from them and confirmed
-        by two runs, or searched from its prediction when that fails."""
+        by two runs, or searched from its prediction, with the confirming runs' verdicts, when that
+        fails."""
         values = [[None] * 3 for _ in range(3)]
-        step = FIRST_STEP
         for row, column in ((0, 0), (0, 2), (2, 0), (2, 2)):
             related, constrained = CONSTRAINT_SLEWS[row], CONSTRAINT_SLEWS[column]
+
+            # the later corners start from the first, the last from the plane through the other
+            # three, with a narrower first step
+            step = FIRST_STEP
+            if (row, column) != (0, 0):
+                guess, step = values[0][0], FIRST_STEP / 2
+            if (row, column) == (2, 2):
+                guess = values[0][2] + values[2][0] - values[0][0]
             values[row][column] = self.search(lambda value: works(related, constrained, value), guess,
                                               f"{what} at ({related}, {constrained}) ns", step=step)
 
-            # the next corner starts from this one, with a narrower first step
-            guess, step = values[row][column], FIRST_STEP / 2
-        low, high = CONSTRAINT_SLEWS[0], CONSTRAINT_SLEWS[2]
-        for row, column in itertools.product(range(3), range(3)):
-            if values[row][column] is not None:
-                continue
+        # Each edge's middle is predicted on the line between its corners, plus the bend that the
+        # opposite edge showed once found, and the centre on the line between its row's ends,
+        # plus the rows' bends. The tables bend by up to 50 ps, so a plane through the corners
+        # missed most inner points.
+        share = (CONSTRAINT_SLEWS[1] - CONSTRAINT_SLEWS[0]) / (CONSTRAINT_SLEWS[2] - CONSTRAINT_SLEWS[0])
+        line = lambda first, last: first + (last - first) * share
+        v = values
+        predictions = (
+            ((0, 1), lambda: line(v[0][0], v[0][2])),
+            ((2, 1), lambda: line(v[2][0], v[2][2]) + v[0][1] - line(v[0][0], v[0][2])),
+            ((1, 0), lambda: line(v[0][0], v[2][0])),
+            ((1, 2), lambda: line(v[0][2], v[2][2]) + v[1][0] - line(v[0][0], v[2][0])),
+            ((1, 1), lambda: line(v[1][0], v[1][2]) + line(v[0][1] - line(v[0][0], v[0][2]),
+                                                           v[2][1] - line(v[2][0], v[2][2]))),
+        )
+        for (row, column), predict in predictions:
             related, constrained = CONSTRAINT_SLEWS[row], CONSTRAINT_SLEWS[column]
-            u, v = (related - low) / (high - low), (constrained - low) / (high - low)
-            predicted = round(((1 - u) * (1 - v) * values[0][0] + (1 - u) * v * values[0][2]
-                               + u * (1 - v) * values[2][0] + u * v * values[2][2]) / RESOLUTION) * RESOLUTION
-            predicted = round(predicted, 4)
+            predicted = round(round(predict() / RESOLUTION) * RESOLUTION, 4)
             point = lambda value, related=related, constrained=constrained: works(related, constrained, value)
-            if point(predicted) and not point(predicted - RESOLUTION):
+
+            # a prediction that fails needs no second run
+            known = {predicted: point(predicted)}
+            if known[predicted]:
+                known[round(predicted - RESOLUTION, 4)] = point(predicted - RESOLUTION)
+            if known[predicted] and not known[round(predicted - RESOLUTION, 4)]:
                 values[row][column] = predicted
             else:
                 values[row][column] = self.search(point, predicted, f"{what} at ({related}, {constrained}) ns",
-                                                  step=FIRST_STEP / 2)
+                                                  step=4 * RESOLUTION, known=known)
         return Table(CONSTRAINT_SLEWS, CONSTRAINT_SLEWS, tuple(tuple(row) for row in values))
 
     def setup_cases(self):
@@ -599,6 +636,22 @@ class Characteriser:
     def hold_table(self, pin, state):
         return self.constraint_table(lambda r, c, v: self.hold_works((pin,), state.held, r, c, v), 0.05,
                                      f"hold of {pin}")
+
+    def hold_tables(self, worst, states):
+        """The slowest pin's hold table, and for each other pin one run at the table's middle point
+        that confirms it; a pin that fails there is searched on its own."""
+        table = self.hold_table(worst, states[worst])
+        related = constrained = CONSTRAINT_SLEWS[1]
+        tables, own = {}, []
+        for pin in self.inputs:
+            if pin == worst or self.hold_works((pin,), states[pin].held, related, constrained, table.values[1][1]):
+                tables[pin] = table
+            else:
+                tables[pin] = self.hold_table(pin, states[pin])
+                own.append(pin)
+        self.notes.append(f"hold: {worst}'s table, confirmed for every other pin"
+                          + (f" but {', '.join(own)}, searched on their own" if own else ""))
+        return tables
 
     # static figures
 
@@ -656,10 +709,10 @@ class Characteriser:
 
         data, worst, states = self.data_arcs()
         setup = self.setup_table()
-        hold = self.hold_table(worst, states[worst])
+        hold = self.hold_tables(worst, states)
 
         energy = {}
-        for group in GROUPS:
+        for group in groups(LOAD_LEAST):
             for index, result in zip(group, self.clock_energy(LOAD_LEAST, [SLEWS[i] for i in group])):
                 energy[index] = result
         clock_power = Power("CLK", Table(SLEWS, (), tuple(energy[i]["rise_power"] for i in range(7))),
@@ -669,7 +722,7 @@ class Characteriser:
                     if self.kind == "mux" else "CLK&(" + "|".join(self.inputs) + ")")
         inputs = [Pin(name, "input", capacitance=self.capacitance(name),
                       arcs=(Arc("CLK", "setup_rising", {"fall_constraint": setup}),
-                            Arc("CLK", "hold_rising", {"fall_constraint": hold})))
+                            Arc("CLK", "hold_rising", {"fall_constraint": hold[name]})))
                   for name in self.inputs]
         clock_pin = Pin("CLK", "input", capacitance=self.capacitance("CLK"), clock=True, power=(clock_power,))
         leakage = tuple(self.leakage())
@@ -770,7 +823,8 @@ def short_of(value):
 
 def check_constraints(characteriser, tables):
     """At the middle point of each table: the cell works at the setup and the hold, and is
-    disturbed 30% short of them. tables maps setup and hold to the Liberty's Tables."""
+    disturbed 30% short of them. tables maps setup to the Liberty's Table, and hold to each
+    checked pin's Table."""
     related = constrained = CONSTRAINT_SLEWS[1]
     name = short_name(characteriser.netlist.name)
     checks = []
@@ -781,9 +835,8 @@ def check_constraints(characteriser, tables):
                     for case in cases)
     checks.append(ConstraintCheck(name, "setup", ", ".join(case[0] for case in cases), value, works, disturbed))
     pins = characteriser.pin_states()
-    value = tables["hold"].values[1][1]
-    for pin in tables["hold_pins"]:
-        state = pins[pin]
+    for pin, table in tables["hold"].items():
+        state, value = pins[pin], table.values[1][1]
         works = characteriser.hold_works((pin,), state.held, related, constrained, value)
         disturbed = not characteriser.hold_works((pin,), state.held, related, constrained, short_of(value))
         checks.append(ConstraintCheck(name, "hold", pin, value, works, disturbed))
@@ -812,12 +865,12 @@ def check_library(corner, cells, paths, lib, stream=sys.stdout):
         session = characteriser.session
         inputs = characteriser.inputs
 
-        # every pin takes the same tables, so the first pin gives them and the first and last
+        # every pin takes the same setup table, so the first pin gives it, and the first and last
         # data pins, one in each half, are checked for hold
         try:
             tables = {"setup": timing[inputs[0], "CLK", "setup_rising"]["fall_constraint"],
-                      "hold": timing[inputs[0], "CLK", "hold_rising"]["fall_constraint"],
-                      "hold_pins": (inputs[0], inputs[-1])}
+                      "hold": {pin: timing[pin, "CLK", "hold_rising"]["fall_constraint"]
+                               for pin in (inputs[0], inputs[-1])}}
         except KeyError as error:
             raise CharacterisationError(f"{lib}: {circuit.name} has no constraint {error}") from None
         for check in check_constraints(characteriser, tables):

@@ -94,8 +94,8 @@ def test_fixture_settings_refuse_what_the_runs_cannot_hold(dor4_1):
         fixture.settings(0.001, held=("A9",))
     with pytest.raises(CharacterisationError, match=r"inputs \['A1'\] are held and driven at once"):
         fixture.settings(0.001, held=("A1",), driven=("A1",))
-    with pytest.raises(CharacterisationError, match="5 pulses of one waveform, where a run holds 4"):
-        fixture.settings(0.001, clock=[(i, 0.01, 0.1) for i in range(5)])
+    with pytest.raises(CharacterisationError, match="8 pulses of one waveform, where a run holds 7"):
+        fixture.settings(0.001, clock=[(i, 0.01, 0.1) for i in range(8)])
     values = fixture.settings(0.002, clock=[(0.3, 0.05, 1.0)], held=("A2",))
     assert values["cload"] == pytest.approx(2e-15) and values["cr1"] == pytest.approx(0.3e-9)
     assert (values["held2"], values["drive2"], values["held0"]) == (1, 0, 0)
@@ -129,9 +129,51 @@ def test_constraint_table_predicts_inner_points_and_confirms_them(dor4_1):
             exact = 0.1 * related - 0.05 * constrained
             assert exact <= table.values[row][column] <= exact + ch.RESOLUTION + 1e-9
 
-    # the plane is bilinear, so each inner point takes the two runs of its confirmation
+    # The plane has no bend, so each inner point lies on its prediction but for the corners'
+    # resolution, which may move it a step. It takes the two runs of its confirmation, or a
+    # search of two more runs from them.
     inner = [call for call in calls if call not in {(0.01, 0.01), (0.01, 1.5), (1.5, 0.01), (1.5, 1.5)}]
-    assert len(inner) == 10
+    assert all(inner.count(point) in (2, 4) for point in inner) and len(set(inner)) == 5
+
+
+def test_search_reads_the_verdicts_it_is_given(dor4_1):
+    calls = []
+
+    def works(value):
+        calls.append(value)
+        return value >= 0.1
+    known = {0.1: True, 0.098: False}
+    assert dor4_1.search(works, 0.1, "a known threshold", step=2 * ch.RESOLUTION, known=known) == 0.1
+    assert calls == [0.096] and known[0.096] is False
+
+
+def test_constraint_table_searches_a_failed_prediction_from_its_runs(dor4_1):
+    # a bent surface, whose inner points lie off the plane through the corners
+    calls = []
+
+    def works(related, constrained, value):
+        calls.append((related, constrained, value))
+        return value >= 0.1 * related ** 0.5 - 0.05 * constrained
+    table = dor4_1.constraint_table(works, 0.0, "a bent surface")
+    for row, related in enumerate(ch.CONSTRAINT_SLEWS):
+        for column, constrained in enumerate(ch.CONSTRAINT_SLEWS):
+            exact = 0.1 * related ** 0.5 - 0.05 * constrained
+            assert exact <= table.values[row][column] <= exact + ch.RESOLUTION + 1e-9
+
+    # no value is run twice at one point
+    assert len(calls) == len(set(calls))
+
+
+def test_a_pin_that_fails_the_worst_pins_hold_is_searched_on_its_own(dor4_1, monkeypatch):
+    needed = {"A0": 0.2, "A1": 0.1, "A2": 0.25, "A3": 0.2}
+    monkeypatch.setattr(dor4_1, "hold_works", lambda driven, held, related, constrained, value:
+                        value >= needed[driven[0]])
+    dor4_1.notes.clear()
+    tables = dor4_1.hold_tables("A0", dor4_1.pin_states())
+    assert tables["A1"] is tables["A0"] and tables["A3"] is tables["A0"]
+    assert 0.25 <= tables["A2"].values[1][1] <= 0.25 + ch.RESOLUTION + 1e-9
+    assert 0.2 <= tables["A0"].values[1][1] <= 0.2 + ch.RESOLUTION + 1e-9
+    assert dor4_1.notes[-1].endswith("but A2, searched on their own")
 
 
 # static figures
@@ -167,12 +209,39 @@ def test_each_kind_of_table_agrees_with_a_1_ps_run_at_its_corner_points(dor4_1, 
     for fine in (None, 1e-12):
         dor4_1.fine = fine
         runs[fine] = (dor4_1.clock_run(state, load, [slew])[0],
-                      dor4_1.data_run("A1", State("A1 alone"), load, [slew])[0])
+                      dor4_1.data_run("A1", State("A1 alone"), load, slew))
     dor4_1.fine = None
     for shaped, fine in zip(runs[None], runs[1e-12]):
         for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
             if kind in shaped:
                 assert abs(shaped[kind] - fine[kind]) <= within(fine[kind]), (kind, shaped[kind], fine[kind])
+
+
+@pytest.mark.parametrize("point", [0, 2])
+def test_constraint_searches_agree_with_1_ps_runs_at_their_corner_points(dor4_1, point):
+    # a search resolves to RESOLUTION, so the two searches may part by one step of it
+    slew = ch.CONSTRAINT_SLEWS[point]
+    found = {}
+    for fine in (None, 1e-12):
+        dor4_1.fine = fine
+        found[fine] = (dor4_1.search(lambda value: dor4_1.setup_works(tuple(dor4_1.inputs), (), slew, slew, value),
+                                     0.0, "setup"),
+                       dor4_1.search(lambda value: dor4_1.hold_works(("A1",), (), slew, slew, value), 0.05, "hold"))
+    dor4_1.fine = None
+    for shaped, fine in zip(found[None], found[1e-12]):
+        assert abs(shaped - fine) <= ch.RESOLUTION + 1e-9, (shaped, fine)
+
+
+def test_clock_runs_share_only_transitions_whose_step_the_load_sets(dor4_1):
+    assert ch.groups(dor4_1.loads[0]) == (tuple(range(7)),)
+
+    # at 0.13 pF Z's edge allows 60 ps steps, and the four fastest ramps need finer ones
+    assert ch.groups(dor4_1.loads[-1]) == ((0,), (1,), (2,), (3,), (4, 5, 6))
+    for load in dor4_1.loads:
+        for group in ch.groups(load):
+            if len(group) > 1:
+                fastest = min(ch.SLEWS[index] for index in group)
+                assert ch.STEP_SHARE * ch.ramp(fastest) >= ch.output_step(load)
 
 
 def test_z_settles_before_the_next_edge_at_the_greatest_load(dor4_1, monkeypatch):
@@ -191,14 +260,27 @@ def dor8_1(tmp_path_factory):
     return schematic("dor8_1", tmp_path_factory.mktemp("dor8_1"))
 
 
-def test_data_edges_meet_a_settled_keeper(dor8_1, monkeypatch):
-    load, slews = dor8_1.loads[1], [ch.SLEWS[0], ch.SLEWS[4]]
-    shaped = dor8_1.data_run("A1", State("A1 alone"), load, slews)
-    monkeypatch.setattr(ch, "KEEPER_WAIT", ch.KEEPER_WAIT + 6.0)
-    settled = dor8_1.data_run("A1", State("A1 alone"), load, slews)
-    for ours, long in zip(shaped, settled):
-        for kind in ("cell_rise", "rise_transition"):
-            assert abs(ours[kind] - long[kind]) <= within(long[kind]), (kind, ours[kind], long[kind])
+def test_data_edges_meet_a_settled_keeper(dor8_1):
+    # the run from CLK held high against one in which CLK rises 9 ns before the data edge
+    load, slew = dor8_1.loads[1], ch.SLEWS[0]
+    state = State("A1 alone")
+    shaped = dor8_1.data_run("A1", state, load, slew)
+    edge, rise = ch.ramp(slew), 9.3
+    stop = rise + edge + dor8_1.settle(load)
+    waves = dor8_1.run(load, stop + ch.PAST, (slew,), clock=[(0.3, edge, 2 * stop)], data=[(rise, edge, stop)],
+                       driven=("A1",))
+    middle = (rise + edge / 2) * 1e-9
+    z = dor8_1._cross(waves, "z", ch.DELAY_LEVEL, "rise", rise * 1e-9, "the settled run")
+    low = dor8_1._cross(waves, "z", ch.SLEW_LOW, "rise", rise * 1e-9, "the settled run")
+    high = dor8_1._cross(waves, "z", ch.SLEW_HIGH, "rise", low, "the settled run")
+    settled = {"cell_rise": (z - middle) * 1e9, "rise_transition": (high - low) * 1e9}
+    for kind in ("cell_rise", "rise_transition"):
+        assert abs(shaped[kind] - settled[kind]) <= within(settled[kind]), (kind, shaped[kind], settled[kind])
+
+
+def test_data_run_with_z_already_high_fails(dor4_1):
+    with pytest.raises(CharacterisationError, match="Z is not low with CLK held high"):
+        dor4_1.data_run("A1", State("A0 high", held=("A0",)), dor4_1.loads[0], ch.SLEWS[0])
 
 
 # input edges against the index
@@ -222,7 +304,7 @@ def test_input_edges_take_the_index_slew_between_20_and_80_percent(dor4_1, monke
 
     monkeypatch.setattr(Characteriser, "run", keep)
     dor4_1.clock_run(State("A1", held=("A1",)), load, [slew])
-    dor4_1.data_run("A1", State("A1 alone"), load, [slew])
+    dor4_1.data_run("A1", State("A1 alone"), load, slew)
     dor4_1.setup_works(("A0",), (), slew, slew, 0.5)
     clock, data, setup = captured
     first = clock.time <= clock.time[np.argmax(clock.voltage("clk"))]
@@ -305,7 +387,7 @@ class Stand:
 
 def tables(setup, hold):
     flat = lambda value: ch.Table(ch.CONSTRAINT_SLEWS, ch.CONSTRAINT_SLEWS, ((value,) * 3,) * 3)
-    return {"setup": flat(setup), "hold": flat(hold), "hold_pins": ("A0", "A1")}
+    return {"setup": flat(setup), "hold": {"A0": flat(hold), "A1": flat(hold)}}
 
 
 @pytest.mark.parametrize("value, short", [(0.1, 0.07), (-0.1, -0.13), (0.0, 0.0)])
