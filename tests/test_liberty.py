@@ -228,13 +228,13 @@ def test_specify_delays_are_the_middle_table_entries(written):
                      for (pin, timing_type), tables in arcs.items() if timing_type == "combinational"}
         assert len(set(expected.values())) == len(expected)
         paths = SPECIFY_PATH.findall(model)
-        assert {path: float(rise) for path, rise, _ in paths} == expected
+        assert {path: float(rise) for path, rise, _ in paths} == {path: round(value, 3) for path, value in expected.items()}
         assert all(rise == fall for _, rise, fall in paths)
-        assert "    // delays in ns: each its Liberty table's entry at index_1[3] = 0.1224740 ns input transition, " \
-               "index_2[3] = 0.0052000 pF load\n    specify\n" in model
+        assert "    // delays in ns: each its Liberty table's entry, to the picosecond, at index_1[3] = 0.1224740 ns " \
+               "input transition, index_2[3] = 0.0052000 pF load\n    specify\n" in model
 
     assert "(posedge CLK => (Z +: 1'b1)) = (0.189, 0.189);" in model
-    assert "(D7 => Z) = (0.1755, 0.1755);" in model
+    assert "(D7 => Z) = (0.175, 0.175);" in model
 
 
 def test_specify_needs_every_arc(written):

@@ -46,20 +46,20 @@ def _delay(timing, cell, key, name):
 
 
 def _specify(circuit, inputs, timing):
-    """Path delays from the Liberty tables. Each source moves Z one way only, so a path carries
-    its one delay in both slots. Setup and hold are left out: Icarus warns under -gspecify that
-    it does not support timing checks."""
+    """Path delays from the Liberty tables, to the picosecond of the timescale's precision. Each
+    source moves Z one way only, so a path carries its one delay in both slots. Setup and hold
+    are left out: Icarus warns under -gspecify that it does not support timing checks."""
     paths = [("posedge CLK => (Z +: 1'b1)", ("Z", "CLK", "rising_edge"), "cell_rise"),
              ("negedge CLK => (Z +: 1'b0)", ("Z", "CLK", "falling_edge"), "cell_fall")]
     paths += [(f"{pin} => Z", ("Z", pin, "combinational"), "cell_rise") for pin in inputs]
     delays, points = [], set()
     for path, key, name in paths:
         value, point = _delay(timing, circuit.name, key, name)
-        text = f"{value:.10f}".rstrip("0").rstrip(".")
+        text = f"{value:.3f}"
         delays.append(f"        ({path}) = ({text}, {text});")
         points.add(point)
 
-    lines = [f"    // delays in ns: each its Liberty table's entry at index_1[{row}] = {transition:.7f} ns "
+    lines = [f"    // delays in ns: each its Liberty table's entry, to the picosecond, at index_1[{row}] = {transition:.7f} ns "
              f"input transition, index_2[{column}] = {load:.7f} pF load"
              for row, column, transition, load in sorted(points)]
     return ["", *lines, "    specify", *delays, "    endspecify"]
