@@ -335,13 +335,14 @@ class Characteriser:
         return -self.vdd * integral(waves.time, waves.current("vpwr"), start=start, end=end, name="vpwr")
 
     def clock_pulses(self, load, slews):
-        """CLK pulses, one at each slew, as (start, edge, high) in ns; the settling time; the stop."""
+        """CLK pulses, one at each slew, as (start, edge, high) in ns; the settling time; the stop.
+        Z settles after each edge has ended, so a slow edge's own time counts toward none."""
         settle = self.settle(load)
         pulses, t = [], 0.3
         for slew in slews:
             edge = ramp(slew)
-            pulses.append((t, edge, edge + settle))
-            t += 3 * edge + 2 * settle
+            pulses.append((t, edge, settle))
+            t += 2 * edge + 2 * settle
         return pulses, settle, t + PAST
 
     def clock_energy(self, load, slews):
@@ -352,7 +353,7 @@ class Characteriser:
             raise CharacterisationError(f"{self.netlist.name} at {self.corner}: Z moves with every data input low")
         return [{"rise_power": self._energy(waves, start * 1e-9, (start + edge + high) * 1e-9) * 1e12,
                  "fall_power": self._energy(waves, (start + edge + high) * 1e-9,
-                                            (start + 3 * edge + 2 * settle) * 1e-9) * 1e12}
+                                            (start + 2 * edge + 2 * settle) * 1e-9) * 1e12}
                 for start, edge, high in pulses]
 
     def clock_run(self, state, load, slews):
@@ -363,7 +364,7 @@ class Characteriser:
         results = []
         for (start, edge, high), slew in zip(pulses, slews):
             rise, fall = (start + edge / 2) * 1e-9, (start + edge + high + edge / 2) * 1e-9
-            fall_start, end = (start + edge + high) * 1e-9, (start + 3 * edge + 2 * settle) * 1e-9
+            fall_start, end = (start + edge + high) * 1e-9, (start + 2 * edge + 2 * settle) * 1e-9
             what = f"{state.name}, CLK at {slew} ns, {load} pF"
 
             # Z is read from the start of each CLK edge, since a slow edge may move it before 50%
@@ -557,6 +558,36 @@ class Characteriser:
                 low = middle
         return round(high, 4)
 
+    def confirm(self, point, predicted, what):
+        """A predicted value confirmed by two runs, working there and disturbed RESOLUTION short of
+        it, or else searched from it with the confirming runs' verdicts."""
+        predicted = round(round(predicted / RESOLUTION) * RESOLUTION, 4)
+
+        # a prediction that fails needs no second run
+        known = {predicted: point(predicted)}
+        if known[predicted]:
+            known[round(predicted - RESOLUTION, 4)] = point(predicted - RESOLUTION)
+        if known[predicted] and not known[round(predicted - RESOLUTION, 4)]:
+            return predicted
+        return self.search(point, predicted, what, step=4 * RESOLUTION, known=known)
+
+    def shifted_table(self, works, shape, what):
+        """A 3 by 3 table shaped as another: the middle point searched from the other's value, and
+        each other point predicted as the other's value moved by as much, then confirmed."""
+        related = constrained = CONSTRAINT_SLEWS[1]
+        middle = self.search(lambda value: works(related, constrained, value), shape.values[1][1],
+                             f"{what} at ({related}, {constrained}) ns", step=4 * RESOLUTION)
+        values = [[None] * 3 for _ in range(3)]
+        values[1][1] = middle
+        for row, column in itertools.product(range(3), range(3)):
+            if (row, column) != (1, 1):
+                related, constrained = CONSTRAINT_SLEWS[row], CONSTRAINT_SLEWS[column]
+                values[row][column] = self.confirm(
+                    lambda value, related=related, constrained=constrained: works(related, constrained, value),
+                    shape.values[row][column] + middle - shape.values[1][1],
+                    f"{what} at ({related}, {constrained}) ns")
+        return Table(CONSTRAINT_SLEWS, CONSTRAINT_SLEWS, tuple(tuple(row) for row in values))
+
     def constraint_table(self, works, guess, what):
         """A 3 by 3 table: the corners searched, each inner point predicted from them and confirmed
         by two runs, or searched from its prediction, with the confirming runs' verdicts, when that
@@ -592,18 +623,9 @@ class Characteriser:
         )
         for (row, column), predict in predictions:
             related, constrained = CONSTRAINT_SLEWS[row], CONSTRAINT_SLEWS[column]
-            predicted = round(round(predict() / RESOLUTION) * RESOLUTION, 4)
-            point = lambda value, related=related, constrained=constrained: works(related, constrained, value)
-
-            # a prediction that fails needs no second run
-            known = {predicted: point(predicted)}
-            if known[predicted]:
-                known[round(predicted - RESOLUTION, 4)] = point(predicted - RESOLUTION)
-            if known[predicted] and not known[round(predicted - RESOLUTION, 4)]:
-                values[row][column] = predicted
-            else:
-                values[row][column] = self.search(point, predicted, f"{what} at ({related}, {constrained}) ns",
-                                                  step=4 * RESOLUTION, known=known)
+            values[row][column] = self.confirm(
+                lambda value, related=related, constrained=constrained: works(related, constrained, value),
+                predict(), f"{what} at ({related}, {constrained}) ns")
         return Table(CONSTRAINT_SLEWS, CONSTRAINT_SLEWS, tuple(tuple(row) for row in values))
 
     def setup_cases(self):
@@ -639,18 +661,21 @@ class Characteriser:
 
     def hold_tables(self, worst, states):
         """The slowest pin's hold table, and for each other pin one run at the table's middle point
-        that confirms it; a pin that fails there is searched on its own."""
+        that confirms it. A pin that fails there is searched on its own, each point from the
+        slowest pin's value moved as much as its middle point."""
         table = self.hold_table(worst, states[worst])
         related = constrained = CONSTRAINT_SLEWS[1]
         tables, own = {}, []
         for pin in self.inputs:
-            if pin == worst or self.hold_works((pin,), states[pin].held, related, constrained, table.values[1][1]):
+            works = lambda r, c, v, pin=pin: self.hold_works((pin,), states[pin].held, r, c, v)
+            if pin == worst or works(related, constrained, table.values[1][1]):
                 tables[pin] = table
             else:
-                tables[pin] = self.hold_table(pin, states[pin])
+                tables[pin] = self.shifted_table(works, table, f"hold of {pin}")
                 own.append(pin)
         self.notes.append(f"hold: {worst}'s table, confirmed for every other pin"
-                          + (f" but {', '.join(own)}, searched on their own" if own else ""))
+                          + (f" but {', '.join(own)}, searched on {'its' if len(own) == 1 else 'their'} own"
+                             if own else ""))
         return tables
 
     # static figures

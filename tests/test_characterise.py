@@ -164,6 +164,19 @@ def test_constraint_table_searches_a_failed_prediction_from_its_runs(dor4_1):
     assert len(calls) == len(set(calls))
 
 
+def test_a_table_shaped_as_another_finds_each_point(dor4_1):
+    # the shape's middle is 40 ps short, and one corner bends 10 ps off it
+    exact = {(r, c): 0.1 * r - 0.05 * c + (0.01 if (r, c) == (1.5, 1.5) else 0.0)
+             for r in ch.CONSTRAINT_SLEWS for c in ch.CONSTRAINT_SLEWS}
+    shape = ch.Table(ch.CONSTRAINT_SLEWS, ch.CONSTRAINT_SLEWS,
+                     tuple(tuple(0.1 * r - 0.05 * c - 0.04 for c in ch.CONSTRAINT_SLEWS) for r in ch.CONSTRAINT_SLEWS))
+    table = dor4_1.shifted_table(lambda r, c, v: v >= exact[r, c] - 1e-9, shape, "a shifted plane")
+    for row, related in enumerate(ch.CONSTRAINT_SLEWS):
+        for column, constrained in enumerate(ch.CONSTRAINT_SLEWS):
+            assert exact[related, constrained] <= table.values[row][column] <= \
+                exact[related, constrained] + ch.RESOLUTION + 1e-9
+
+
 def test_a_pin_that_fails_the_worst_pins_hold_is_searched_on_its_own(dor4_1, monkeypatch):
     needed = {"A0": 0.2, "A1": 0.1, "A2": 0.25, "A3": 0.2}
     monkeypatch.setattr(dor4_1, "hold_works", lambda driven, held, related, constrained, value:
@@ -173,7 +186,7 @@ def test_a_pin_that_fails_the_worst_pins_hold_is_searched_on_its_own(dor4_1, mon
     assert tables["A1"] is tables["A0"] and tables["A3"] is tables["A0"]
     assert 0.25 <= tables["A2"].values[1][1] <= 0.25 + ch.RESOLUTION + 1e-9
     assert 0.2 <= tables["A0"].values[1][1] <= 0.2 + ch.RESOLUTION + 1e-9
-    assert dor4_1.notes[-1].endswith("but A2, searched on their own")
+    assert dor4_1.notes[-1].endswith("but A2, searched on its own")
 
 
 # static figures
