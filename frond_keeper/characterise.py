@@ -67,8 +67,8 @@ HELD = 0.1
 # a cycle's settling time after an edge, in ns: a fixed part and a part per pF of load on
 # each unit of drive, stretched at the slower corners by SETTLE_SCALE.
 # Z must reach its rail before the next edge. At 12 ns per pF, dor8_1's Z stood short of VDD
-# at 0.13 pF when CLK fell, and its CLK fall read 94 ps fast. A test holds each figure at the
-# greatest load to a run settled three times as long.
+# at 0.13 pF when CLK fell, and its CLK fall read 94 ps fast. Tests at tt and ss hold each
+# figure at the greatest load to a run settled three times as long.
 SETTLE_FIXED = 0.45
 SETTLE_PER_PF = 40.0
 
@@ -268,7 +268,7 @@ class Fixture:
         return values
 
 
-SETTLE_SCALE = {"tt": 1.0, "ss": 1.8, "ff": 0.8, "sf": 1.3, "fs": 1.3}
+SETTLE_SCALE = {"tt": 1.0, "ss": 1.3, "ff": 0.8, "sf": 1.3, "fs": 1.3}
 
 
 class Characteriser:
@@ -660,19 +660,21 @@ class Characteriser:
                                      f"hold of {pin}")
 
     def hold_tables(self, worst, states):
-        """The slowest pin's hold table, and for each other pin one run at the table's middle point
-        that confirms it. A pin that fails there is searched on its own, each point from the
-        slowest pin's value moved as much as its middle point."""
+        """The slowest pin's hold table, and for each other pin one run at the middle point of the
+        longest hold table found so far, which confirms it. A pin that is disturbed there is
+        searched on its own, each point from that table's value moved as much as its middle
+        point, and its table is the one that later pins are confirmed against."""
         table = self.hold_table(worst, states[worst])
         related = constrained = CONSTRAINT_SLEWS[1]
-        tables, own = {}, []
+        tables, own = {worst: table}, []
         for pin in self.inputs:
+            if pin == worst:
+                continue
             works = lambda r, c, v, pin=pin: self.hold_works((pin,), states[pin].held, r, c, v)
-            if pin == worst or works(related, constrained, table.values[1][1]):
-                tables[pin] = table
-            else:
-                tables[pin] = self.shifted_table(works, table, f"hold of {pin}")
+            if not works(related, constrained, table.values[1][1]):
+                table = self.shifted_table(works, table, f"hold of {pin}")
                 own.append(pin)
+            tables[pin] = table
         self.notes.append(f"hold: {worst}'s table, confirmed for every other pin"
                           + (f" but {', '.join(own)}, searched on {'its' if len(own) == 1 else 'their'} own"
                              if own else ""))

@@ -178,15 +178,22 @@ def test_a_table_shaped_as_another_finds_each_point(dor4_1):
 
 
 def test_a_pin_that_fails_the_worst_pins_hold_is_searched_on_its_own(dor4_1, monkeypatch):
-    needed = {"A0": 0.2, "A1": 0.1, "A2": 0.25, "A3": 0.2}
+    # A1 works at A0's hold, A2 needs more, and A3, needing less than A2, takes A2's table
+    needed = {"A0": 0.2, "A1": 0.1, "A2": 0.25, "A3": 0.22}
     monkeypatch.setattr(dor4_1, "hold_works", lambda driven, held, related, constrained, value:
                         value >= needed[driven[0]])
     dor4_1.notes.clear()
     tables = dor4_1.hold_tables("A0", dor4_1.pin_states())
-    assert tables["A1"] is tables["A0"] and tables["A3"] is tables["A0"]
+    assert tables["A1"] is tables["A0"] and tables["A3"] is tables["A2"]
     assert 0.25 <= tables["A2"].values[1][1] <= 0.25 + ch.RESOLUTION + 1e-9
     assert 0.2 <= tables["A0"].values[1][1] <= 0.2 + ch.RESOLUTION + 1e-9
     assert dor4_1.notes[-1].endswith("but A2, searched on its own")
+
+    # a pin that needs more than the longest table so far is searched again
+    needed["A3"] = 0.3
+    tables = dor4_1.hold_tables("A0", dor4_1.pin_states())
+    assert 0.3 <= tables["A3"].values[1][1] <= 0.3 + ch.RESOLUTION + 1e-9
+    assert dor4_1.notes[-1].endswith("but A2, A3, searched on their own")
 
 
 # static figures
@@ -263,6 +270,20 @@ def test_z_settles_before_the_next_edge_at_the_greatest_load(dor4_1, monkeypatch
     shaped = dor4_1.clock_run(state, load, slews)
     monkeypatch.setattr(dor4_1, "settle", lambda load: 3 * Characteriser.settle(dor4_1, load))
     settled = dor4_1.clock_run(state, load, slews)
+    for ours, long in zip(shaped, settled):
+        for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+            assert abs(ours[kind] - long[kind]) <= within(long[kind]), (kind, ours[kind], long[kind])
+
+
+def test_z_settles_before_the_next_edge_at_the_greatest_load_at_ss(tmp_path, monkeypatch):
+    netlist = ROOT / "cells" / "frond_keeper__dor4_1.cdl"
+    slow = Characteriser(None, circuit("dor4_1"), netlist.read_text(), model_header("ss", 100, 1.6),
+                         f".include {netlist}", "ss_100C_1v60", str(netlist), tmp_path)
+    state = State("all", held=tuple(slow.inputs))
+    load, slews = slow.loads[-1], [ch.SLEWS[1], ch.SLEWS[6]]
+    shaped = slow.clock_run(state, load, slews)
+    monkeypatch.setattr(slow, "settle", lambda load: 3 * Characteriser.settle(slow, load))
+    settled = slow.clock_run(state, load, slews)
     for ours, long in zip(shaped, settled):
         for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
             assert abs(ours[kind] - long[kind]) <= within(long[kind]), (kind, ours[kind], long[kind])
