@@ -37,7 +37,6 @@ def ramp(slew):
 
 # a run's step limit is a fifth of its fastest ramp (plan section 6)
 STEP_SHARE = 0.2
-SINGLES = tuple((index,) for index in range(len(SLEWS)))
 
 # The step limit also follows Z: a slow input ramp into a small load leaves Z's own edge of
 # about 40 ps to steps of up to 300 ps, which moved its delay by 86 ps against a 1 ps run. An
@@ -117,8 +116,9 @@ def output_step(load, share=OUTPUT_SHARE):
 
 
 def groups(load):
-    """The transitions that share a CLK run at a load: those whose fifth of a ramp is no shorter
-    than the step limit from Z's edge, so that sharing costs no step. Each faster one runs alone."""
+    """The transitions that share a run of CLK pulses at a load, for the CLK pin's energy: those
+    whose fifth of a ramp is no shorter than the step limit from Z's edge, so that sharing costs
+    no step. Each faster one runs alone."""
     output = output_step(load)
     shared = tuple(index for index, slew in enumerate(SLEWS) if STEP_SHARE * ramp(slew) >= output)
     return tuple((index,) for index in range(len(SLEWS)) if index not in shared) + ((shared,) if shared else ())
@@ -408,15 +408,17 @@ class Characteriser:
         return {"cell_rise": (z_rise - middle) * 1e9, "rise_transition": (high - low) * 1e9,
                 "rise_power": (self._energy(waves, DATA_START * 1e-9, end * 1e-9) - charge) * 1e12}
 
-    def table(self, run, kinds, table_groups=None):
-        """7 by 7 tables over the transitions and loads, a run for each load and group of
-        transitions, the CLK runs' groups unless given."""
+    def table(self, run, kinds):
+        """7 by 7 tables over the transitions and loads, one run for each point, which starts from
+        the operating point. Later cycles of one run read CLK rising to Z fast, by 3 to 7 ps on
+        dor8_1 at 1.3 fF, since a precharge of a few ns leaves the network's inner nodes short
+        of the charge that the operating point gives them."""
         values = {kind: [[None] * len(self.loads) for _ in SLEWS] for kind in kinds}
         for column, load in enumerate(self.loads):
-            for group in table_groups or groups(load):
-                for row, result in zip(group, run(load, [SLEWS[index] for index in group])):
-                    for kind in kinds:
-                        values[kind][row][column] = result[kind]
+            for row, slew in enumerate(SLEWS):
+                result = run(load, slew)
+                for kind in kinds:
+                    values[kind][row][column] = result[kind]
         return {kind: Table(SLEWS, self.loads, tuple(tuple(row) for row in rows)) for kind, rows in values.items()}
 
     # states and pins
@@ -480,8 +482,7 @@ class Characteriser:
                 for kind in ("cell_rise", "rise_transition"))), None)
             if head is None:
                 heads.append(pin)
-                tables[pin] = self.table(lambda load, slews, pin=pin: [self.data_run(pin, states[pin], load, slews[0])],
-                                         kinds, SINGLES)
+                tables[pin] = self.table(lambda load, slew, pin=pin: self.data_run(pin, states[pin], load, slew), kinds)
             else:
                 tables[pin] = tables[head]
         self.notes.append(f"data arcs: worst pin {order[0]}, tables of their own for {', '.join(heads)}")
@@ -727,7 +728,7 @@ class Characteriser:
             needed.setdefault(picks[kind], []).append(kind)
         for state, kinds in needed.items():
             names = {kind.replace("_min", "") for kind in kinds} | {"rise_power", "fall_power"}
-            tables = self.table(lambda load, slews, state=state: self.clock_run(state, load, slews), tuple(names))
+            tables = self.table(lambda load, slew, state=state: self.clock_run(state, load, [slew])[0], tuple(names))
             for kind in kinds:
                 clock[kind] = tables[kind.replace("_min", "")]
             clock.setdefault("rise_power", tables["rise_power"])

@@ -40,14 +40,13 @@ def costed(cell):
     params = load_catalogue()[cell]
     inputs = data_inputs(params)
     states = len(ch.mux_candidates(inputs) if params.kind == "mux" else ch.or_candidates(inputs))
-    clock_table = sum(len(ch.groups(load)) for load in ch.loads(params.drive))
-    data_table = len(ch.SLEWS) * len(ch.loads(params.drive))
+    table = len(ch.SLEWS) * len(ch.loads(params.drive))
     constraint = 4 * SEARCH_RUNS + 5 * CONFIRM_RUNS
     setup_cases = 3 if params.kind == "mux" else 1
     return {
         "state search": states,
-        "CLK tables, two states": 2 * clock_table,
-        "data pins": len(inputs) + HEADS[params.kind] * data_table,
+        "CLK tables, two states": 2 * table,
+        "data pins": len(inputs) + HEADS[params.kind] * table,
         "setup": (SEARCH_RUNS * setup_cases if setup_cases > 1 else 0) + constraint,
         "hold": constraint + len(inputs) - 1,
         "CLK energy": len(ch.groups(ch.LOAD_LEAST)),
@@ -91,8 +90,7 @@ def report(costing, largest, measured):
         "",
         "costing, runs of each table kind and cell, from the run shapes of plan section 6",
         f"a search {SEARCH_RUNS} runs, an inner constraint point {CONFIRM_RUNS}, data tables "
-        f"{HEADS['or']} for an OR and {HEADS['mux']} for a mux, a data table {len(ch.SLEWS) * 7} runs, "
-        f"a CLK table one run for each load and group of transitions that share a step",
+        f"{HEADS['or']} for an OR and {HEADS['mux']} for a mux, a 7 by 7 table {len(ch.SLEWS) * 7} runs",
         f"{'kind':<24}" + "".join(f"{cell:>9}" for cell in CELLS),
     ]
     kinds = list(next(iter(costing.values())))

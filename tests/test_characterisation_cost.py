@@ -1,8 +1,6 @@
 import importlib.util
 from pathlib import Path
 
-from frond_keeper import characterise as ch
-
 SCRIPT = Path(__file__).resolve().parent.parent / "studies" / "characterisation_cost.py"
 spec = importlib.util.spec_from_file_location("characterisation_cost", SCRIPT)
 study = importlib.util.module_from_spec(spec)
@@ -11,7 +9,7 @@ spec.loader.exec_module(study)
 
 def test_costing_follows_the_run_shapes():
     dor16_2, dmux8_1 = study.costed("dor16_2"), study.costed("dmux8_1")
-    assert dor16_2["CLK tables, two states"] == 2 * sum(len(ch.groups(load)) for load in ch.loads(2))
+    assert dor16_2["CLK tables, two states"] == 2 * 49
     assert dor16_2["data pins"] == 16 + 2 * 49 and dmux8_1["data pins"] == 16 + 3 * 49
     assert dor16_2["state search"] == 16 + 4 + 1
     assert dmux8_1["state search"] == 16

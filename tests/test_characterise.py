@@ -252,7 +252,14 @@ def test_constraint_searches_agree_with_1_ps_runs_at_their_corner_points(dor4_1,
         assert abs(shaped - fine) <= ch.RESOLUTION + 1e-9, (shaped, fine)
 
 
-def test_clock_runs_share_only_transitions_whose_step_the_load_sets(dor4_1):
+def test_tables_take_one_run_for_each_point(dor4_1):
+    asked = []
+    tables = dor4_1.table(lambda load, slew: asked.append((load, slew)) or {"cell_rise": slew * load}, ("cell_rise",))
+    assert sorted(asked) == sorted((load, slew) for load in dor4_1.loads for slew in ch.SLEWS)
+    assert tables["cell_rise"].values[6][0] == ch.SLEWS[6] * dor4_1.loads[0]
+
+
+def test_energy_runs_share_only_transitions_whose_step_the_load_sets(dor4_1):
     assert ch.groups(dor4_1.loads[0]) == (tuple(range(7)),)
 
     # at 0.13 pF Z's edge allows 60 ps steps, and the four fastest ramps need finer ones
