@@ -2,6 +2,10 @@ CENTRAL_CELLS = dor4_1 dor8_1 dor16_2 dmux8_1
 OTHER_CELLS =
 
 CONFIG = signoff/frond_keeper.toml
+
+# the corner whose tables give the Verilog models' specify delays
+TIMING_CORNER = tt_025C_1v80
+
 BASE_PYTHON = python3
 VENV = build/venv
 PYTHON = $(VENV)/bin/python
@@ -37,7 +41,8 @@ endef
 library: install
 	$(MAKE) build-cells CELLS="$(CENTRAL_CELLS)"
 	$(if $(strip $(OTHER_CELLS)),$(MAKE) build-cells CELLS="$(OTHER_CELLS)")
-	$(call timed,views ($(strip $(CELLS))),$(FROND_KEEPER) views $(CELLS))
+	$(MAKE) characterise
+	$(call timed,views ($(strip $(CELLS))),$(FROND_KEEPER) views --timing $(TIMING_CORNER) $(CELLS))
 
 build-cells: install
 	$(call timed,layout ($(strip $(CELLS))),$(FROND_KEEPER) layout $(CELLS))
@@ -45,8 +50,7 @@ build-cells: install
 	$(call timed,extract ($(strip $(CELLS))),signoff extract -j $(JOBS) --out build/extracted/logs $(CONFIG) $(addprefix frond_keeper__,$(CELLS)))
 
 # Each corner is one session in a process of its own; both run side by side, and the stage
-# fails when either does. The library does not run it yet, since it takes far longer than
-# CI's budget (doc: Characterisation, Characteriser).
+# fails when either does.
 characterise: install
 	$(call timed,characterise (tt and ss),$(FROND_KEEPER) characterise ss_100C_1v60 $(CELLS) > build/characterise.ss.txt & ss=$$!; $(FROND_KEEPER) characterise tt_025C_1v80 $(CELLS) > build/characterise.tt.txt; tt=$$?; wait $$ss; ss=$$?; cat build/characterise.tt.txt build/characterise.ss.txt; [ $$tt -eq 0 ] && [ $$ss -eq 0 ])
 
@@ -59,11 +63,12 @@ views:
 	cp build/views/cells/* cells/
 	cp build/views/lef/* lef/
 	cp build/views/reports/* reports/
+	cp build/views/lib/* lib/
 
 # pytest's exit code 5 (no tests collected) fails the check like any other.
 check:
 	@status=0; \
-	$(MAKE) test && $(MAKE) library && $(MAKE) signoff-run || status=$$?; \
+	$(MAKE) test && $(MAKE) library && $(MAKE) constraints && $(MAKE) signoff-run || status=$$?; \
 	echo; \
 	if [ -f signoff/pending ]; then \
 		echo "signoff/pending:"; cat signoff/pending; \

@@ -64,4 +64,5 @@ def build_models(cell, paths, corner=None):
         if circuit.name not in cells:
             raise ValueError(f"{lib} holds no cell {circuit.name}")
         timing = cells[circuit.name]
-    return write_verilog(circuit, paths.built("verilog", cell), MODELS_COMMAND, timing=timing)
+    command = MODELS_COMMAND if corner is None else f"{MODELS_COMMAND} --timing {corner}"
+    return write_verilog(circuit, paths.built("verilog", cell), command, timing=timing)

@@ -246,8 +246,9 @@ def test_specify_needs_every_arc(written):
 
 
 @pytest.mark.parametrize("cell", ["dor4_1", "dor8_1", "dor16_2", "dmux8_1"])
-def test_models_without_timing_are_the_committed_ones(cell):
-    model = verilog_text(circuit(cell), "frond-keeper views")
+def test_committed_models_carry_the_committed_tt_tables(cell):
+    timing = read_tables(ROOT / "lib" / "frond_keeper__tt_025C_1v80.lib")[circuit(cell).name]
+    model = verilog_text(circuit(cell), "frond-keeper views --timing tt_025C_1v80", timing)
     assert model == (ROOT / "cells" / f"frond_keeper__{cell}.v").read_text()
 
 

@@ -24,22 +24,26 @@ Build.
 The project needs Python 3.11 or later, the SKY130 kit under `$PDK_ROOT`, and ngspice,
 Magic, Netgen and KLayout on PATH. The benches drive ngspice through its shared library,
 libngspice, which the dynamic loader must find. The tests simulate the Verilog models
-with Icarus Verilog (`iverilog` and `vvp`) and read them with Yosys, so those must be on
-PATH too. The project also needs the command `signoff` on PATH, which is the sign-off
+with Icarus Verilog (`iverilog` and `vvp`) and read them with Yosys, and read the Liberty
+files with OpenSTA (`sta`), so those must be on PATH too. The project also needs the command `signoff` on PATH, which is the sign-off
 for DRC, LVS, LEF, Liberty, arcs and the specification table. A run is signed off only
 when the last line that `signoff run signoff/frond_keeper.toml` prints is SIGNOFF PASS.
 
 ## Views
 
 The build writes every view under build/views and never over a committed file. The
-committed copies are what the sign-off judges and what users take. Liberty files will
-join them in lib/ once the characteriser is built.
+committed copies are what the sign-off judges and what users take.
 
 | folder | committed views |
 | --- | --- |
 | cells/ | CDL schematic and Verilog model of each cell |
 | lef/ | LEF of each cell and of the site |
 | reports/ | contact redundancy and fallback reports of each cell |
+| lib/ | Liberty of the cells at tt_025C_1v80 and ss_100C_1v60, each with a minimum-delay file for hold |
+
+Every cell in the Liberty files is marked `dont_use`, so synthesis maps no logic onto a
+precharged cell, and a design instantiates the cells by name. The Verilog models carry
+path delays from the tt_025C_1v80 tables.
 
 GDS files and extracted netlists are not committed and stay in build/gds and
 build/extracted. After a change that moves a view, `make views` copies the fresh build
