@@ -21,15 +21,26 @@ Targets
      - Installs the package into build/venv, then builds the central cells and after
        them the other cells. For each group it writes the layout, CDL, LEF and reports
        (``frond-keeper layout``), checks that every signal pin of the LEF holds an mcon
-       landing on the hd track grid (``frond-keeper pins --check``), extracts the layout
-       (``signoff extract``) and writes the Verilog models (``frond-keeper views``).
+       landing on the hd track grid (``frond-keeper pins --check``) and extracts the
+       layout (``signoff extract``). It then characterises every cell (``make
+       characterise``) and writes the Verilog models with path delays from the
+       tt_025C_1v80 tables (``frond-keeper views --timing tt_025C_1v80``).
+   * - ``make characterise``
+     - Writes the Liberty files of tt_025C_1v80 and ss_100C_1v60 under build/views/lib,
+       each corner in a process of its own, side by side, and prints each cell's runs,
+       device-time and time.
+   * - ``make constraints``
+     - Simulates setup and hold again at the middle of each built table of both corners
+       (``frond-keeper constraints``), and fails when a cell does not work at a value or
+       is not disturbed 30% short of it.
    * - ``make views``
-     - Copies build/views/cells, build/views/lef and build/views/reports over cells/,
-       lef/ and reports/, after a change that moves a view. signoff's rebuilt check
+     - Copies build/views/cells, build/views/lef, build/views/reports and build/views/lib
+       over cells/, lef/, reports/ and lib/, after a change that moves a view. signoff's rebuilt check
        compares every one of these committed copies with its fresh build.
    * - ``make check``
-     - Installs the test requirements, runs pytest, then ``make library``, then
-       ``signoff run signoff/frond_keeper.toml``, and prints signoff/pending.
+     - Installs the test requirements, runs pytest, then ``make library``, then ``make
+       constraints``, then ``signoff run signoff/frond_keeper.toml``, and prints
+       signoff/pending.
    * - ``make install``
      - Creates build/venv and installs the package into it, editable.
    * - ``make test``
@@ -105,15 +116,29 @@ It runs the bench's transients of each footer width in a process of its own on a
 one of the cores that it may use, works in build/studies/footer_sizing and writes
 reports/footer_sizing.txt.
 
+The characterisation cost study reads the extractions of the four central cells and the
+built LEF files.
+
+.. code-block:: sh
+
+   build/venv/bin/python studies/characterisation_cost.py
+
+It characterises tt and ss side by side, each in a process of its own, works in
+build/studies/characterisation_cost and writes reports/characterisation_cost.txt. It exits
+with 1 when the central cells miss the budget of runs or time.
+
+The side-state and precharge-history studies read dor8_1's extraction, each in one
+process, and write reports/arcs_side_state.txt and reports/precharge_history.txt.
+
 Continuous integration
 ----------------------
 
 CI runs ``.ci/run`` in a fresh clone, without standard input. The script installs the
 Debian packages it uses that are missing (make, patch, rsync and python3-venv) and
-checks that ngspice, Magic, Netgen, KLayout, Yosys, Icarus Verilog (iverilog and vvp)
-and signoff are on PATH, that the dynamic loader finds libngspice, and that
-``$PDK_ROOT`` holds sky130A. The tests simulate the Verilog models in Icarus Verilog and
-read them in Yosys. It stops with a message naming what is missing, since it does not
+checks that ngspice, Magic, Netgen, KLayout, Yosys, OpenSTA (sta), Icarus Verilog
+(iverilog and vvp) and signoff are on PATH, that the dynamic loader finds libngspice, and
+that ``$PDK_ROOT`` holds sky130A. The tests simulate the Verilog models in Icarus Verilog,
+read them in Yosys, and read Liberty files in OpenSTA and Yosys. It stops with a message naming what is missing, since it does not
 install these. When ``HOME`` is unset or not writable it sets ``HOME`` to an empty
 temporary folder. It then runs ``make check`` and fails when that fails, which includes
 a failing ``signoff run``.

@@ -3,10 +3,7 @@ Characterisation
 
 Every figure of the library comes from one simulation engine. The benches that signoff
 runs for the specification use it, and so does the characteriser, ``frond-keeper
-characterise``, which writes the Liberty files. The characteriser is built and tested but
-does not yet run in ``make library`` or CI, because a corner of the four central cells
-takes it far longer than CI's budget (Characteriser, below), so the library has no
-committed Liberty yet.
+characterise``, which writes the Liberty files.
 
 Simulation engine
 -----------------
@@ -421,26 +418,55 @@ Characteriser
 -------------
 
 ``frond_keeper/characterise.py`` characterises one corner in one engine session, in a
-process of its own, and ``make characterise`` runs tt and ss side by side. Each cell enters
-the session as one circuit that holds one instance, and the cells follow one another,
-because ngspice 45 cannot alter a circuit again once another circuit has been reset. Its
-harness drives CLK and a data waveform as parameterised pulses, holds each data input at
-VDD or puts it on the data waveform by its own parameters, and loads Z with a capacitor
-whose value is a parameter too, so every run sets its conditions with ``alterparam``. The
-command writes build/views/lib/frond_keeper__CORNER.lib and the minimum-delay file
-frond_keeper__CORNER_min.lib, in sky130_fd_sc_hd's units and thresholds (50% for delays,
-20% and 80% for transitions), with CLK to Z as a rising_edge and a falling_edge arc, each
-data pin's rising arc to Z, setup_rising and hold_rising fall_constraint tables, internal
-power, three leakage states, pin capacitances and ``dont_use : true`` on every cell. Each
-input edge is a straight ramp that takes the index transition divided by 0.6 from rail to
-rail, so that its own time from 20% to 80% is the index value. Before each next edge, Z
-settles for 0.45 ns and 40 ns per pF of load on each unit of drive, 1.8 times as long at
-ss. A data edge comes 3 ns after CLK rises at tt, since the delayed cells' keeper goes on
-strengthening for some time after CLK rises and signoff's arcs check drives a data arc
-from CLK held high. Tests read the ramps back from the waveforms, and hold the settling
-time and the data edge's wait to runs that wait longer. The
-Liberty is read back with the liberty-parser package, and OpenSTA and Yosys read a written
-file with no warning in the tests.
+process of its own, and ``make characterise`` runs tt and ss side by side as a stage of
+``make library``. Each cell enters the session as one circuit that holds one instance, and
+the cells follow one another, because ngspice 45 cannot alter a circuit again once another
+circuit has been reset. Its harness drives CLK and a data waveform as parameterised
+pulses, holds each data input at VDD or puts it on the data waveform by its own
+parameters, and loads Z with a capacitor whose value is a parameter too, so every run sets
+its conditions with ``alterparam``. The command writes build/views/lib/frond_keeper__CORNER.lib
+and the minimum-delay file frond_keeper__CORNER_min.lib, and ``make views`` copies both to
+lib/.
+
+Liberty content
+~~~~~~~~~~~~~~~
+
+The files use sky130_fd_sc_hd's units and thresholds, 50% for delays and 20% and 80% for
+transitions. Each cell has the arcs below, internal power, three leakage states, pin
+capacitances and ``dont_use : true``, so that synthesis maps no logic onto a precharged
+cell. CLK to Z is written as a pair of edge arcs, for the reason that plan section 6 gives
+from a flow probe. Clock tree synthesis kept domino CLK pins with edge arcs in the register
+tree, while combinational arcs made it build them a tree of their own and turn their
+outputs into clock nets.
+
+.. list-table:: Arcs of each cell
+   :header-rows: 1
+   :widths: 22 22 56
+
+   * - Arc
+     - Tables
+     - State
+   * - CLK to Z, rising_edge
+     - cell_rise, rise_transition
+     - slowest legal side state of each table
+   * - CLK to Z, falling_edge
+     - cell_fall, fall_transition
+     - slowest legal side state, and in the minimum-delay file the fastest state with one
+       data path on
+   * - data pin to Z, combinational
+     - cell_rise, rise_transition
+     - CLK held high and the other inputs as the pin needs them
+   * - setup_rising from CLK
+     - fall_constraint
+     - every input of an OR falling together, and the worst one-hot case of a mux
+   * - hold_rising from CLK
+     - fall_constraint
+     - the pin falling alone
+
+The minimum-delay file holds the same cells, pins and arcs, and differs only in CLK falling
+to Z. The Verilog models carry ``specify`` path delays, each the entry at the middle of
+both indexes of its tt_025C_1v80 table, rounded to the picosecond of the models' timescale.
+A comment in each model names the entry, and a test holds each delay to it.
 
 .. list-table:: Indexes
    :header-rows: 1
@@ -455,39 +481,98 @@ file with no warning in the tests.
    * - constraint transitions
      - 0.01, 0.5 and 1.5 ns for CLK and for the data pin
 
-The delay tables take a run for each load and each group of input transitions. The three
-fastest transitions each run alone and the four slowest share a run, one CLK pulse each,
-since a run's step limit is a fifth of its fastest ramp. The step limit also follows Z, an
-eighteenth of its edge as estimated from the load. With only the fifth of the input ramp, a
-1.5 ns ramp into 0.5 fF left Z's edge of about 40 ps to steps of 300 ps and moved its delay
-by 86 ps against a 1 ps run. With the eighteenth, a test holds each kind of table within a
-tenth of the arcs tolerance of a 1 ps run at its four corner points.
+Runs
+~~~~
 
-The slowest state of each CLK table, and the fastest one-path state of the
-minimum-delay file's fall, are found at the middle of the grid among the candidates of the
-plan, single inputs, pairs within and across the halves and all-ones for an OR, and each
-word with the other words' D high and low for a mux. A table takes the state of CLK rising
-to Z where that lies within a tenth of the arcs tolerance of the extreme, so that one set
-of runs serves both, and the characteriser prints each table's spread. Data arcs are run on
-the worst pin at every point, and a pin whose figure at the middle of the grid differs from
-it by more than a tenth of the arcs tolerance heads a table of its own.
+Each input edge is a straight ramp that takes the index transition divided by 0.6 from rail
+to rail, so that its own time from 20% to 80% is the index value. Each point of a table
+takes a run of its own, which starts from the operating point. A CLK run holds one pulse,
+and gives a rise and a fall of Z. After each CLK edge has ended, Z settles for 0.45 ns and
+40 ns per pF of load on each unit of drive, 1.3 times as long at ss, and tests at both
+corners hold the figures at the greatest load to runs that settle three times as long.
+A run of several CLK pulses reads CLK rising to Z fast from its second pulse on. The study
+``studies/precharge_history.py``, whose run at the commit that added it wrote
+``reports/precharge_history.txt``, found dor8_1 with A1 alone high at 1.263 fF 3.4 to
+7.2 ps faster in later pulses than alone, and 4 ns more precharge before each pulse won
+back about 1 ps of it. The network's inner nodes take far longer than a precharge to reach
+the charge of the operating point. Only the CLK pin's energy, with every data input low, is
+read from runs of several pulses.
 
-Constraints are searched at least-load. Each constraint table's four corner points are
-searched from a bracket that doubles outward from the last value found, down to 2 ps, and
-each inner point starts from a bilinear prediction and is confirmed by two runs, working
-at the prediction and disturbed 2 ps short of it. A search that reaches its cap of 14 runs
-stops the characterisation with the cell, the corner and the point, and writes nothing.
-``frond-keeper constraints CORNER`` then simulates each cell again at the middle point of
-its setup table and, on its first and last data pins, of its hold table, and fails unless
-the cell works at the value and is disturbed 30% short of it.
+A run's step limit is a fifth of its fastest input ramp, and an eighteenth of Z's own edge
+as estimated from the load where that is shorter. With only the fifth of the input ramp,
+a 1.5 ns ramp into 0.5 fF left Z's edge of about 40 ps to steps of 300 ps and moved its
+delay by 86 ps against a 1 ps run. Tests hold each kind of delay table within a tenth of
+the arcs tolerance of a 1 ps run at its four corner points, and each constraint search
+within its 2 ps resolution of the same search in 1 ps runs at the fastest and slowest
+corner.
 
-The study ``studies/characterisation_cost.py`` costs the characteriser's runs from the
-run shapes and then runs it on the four central cells, both corners side by side, and
-``reports/characterisation_cost.txt`` holds its output. Its run at commit a3c482f on an
-8-core machine is summed up below, against the plan's budget of 750 runs and 5 minutes a
-corner for the central cells.
+A data run starts from the operating point with CLK held high, as signoff's arcs check
+drives a data arc, and its one data edge comes 0.1 ns after the start. The delayed cells'
+keeper goes on strengthening for about 2 ns after CLK rises, and an edge soon after a CLK
+rise read dor16_2's A1 to Z 16 ps fast. A test holds the data run to one in which CLK rose
+9 ns before the edge, and a data run that finds Z high before its edge fails.
 
-.. list-table:: Characterisation cost, run at a3c482f
+States and pins
+~~~~~~~~~~~~~~~
+
+The slowest state of each CLK table, and the fastest one-path state of the minimum-delay
+file's fall, are found at the middle of the grid among the candidates of plan section 6.
+These are single inputs, pairs within and across the halves and all-ones for an OR, and
+each word with the other words' D high and low for a mux. A table takes the state of CLK
+rising to Z where that lies within a tenth of the arcs tolerance of the extreme, so that
+one set of runs serves both, and the characteriser prints each table's spread.
+
+Each data pin is run once at the middle of the grid. The slowest pin heads a table run at
+every point, and each pin that lies within a quarter of the arcs tolerance of a head, in
+delay and transition, takes that head's table. Any other pin heads a table of its own.
+The quarter leaves the rest of the tolerance to the spread of a shared table away from the
+middle and to the step limit's tenth. The characteriser prints the heads of each cell.
+
+Constraints
+~~~~~~~~~~~
+
+Constraints are searched at the least load, where a glitch on Z is greatest. A constraint
+run is judged by Z against a tenth of a rail rather than by a crossing time, and its step
+limit takes a quarter of Z's edge instead of an eighteenth. The test against searches in
+1 ps runs, under Runs above, holds the constraints so.
+
+Each table's four corner points are searched from a bracket that doubles outward, down to
+2 ps. The first starts from 0 ps for setup and 50 ps for hold, the next two from the first
+value found and the last from the plane through the other three. Each inner point starts
+from a prediction and is confirmed by two runs, working at the prediction and disturbed
+2 ps short of it. A prediction that fails is searched from a bracket that doubles outward
+from it in steps of 8 ps, with the verdicts of its confirming runs. The middle of each edge
+is predicted on the line between its corners plus the bend that the opposite edge showed,
+and the centre on the line between its row's ends plus the rows' bends. The tables are far
+from planar in the transitions, and a plane through the corners missed most inner points
+of dor4_1's tables. A search that
+reaches its cap of 14 runs stops the characterisation with the cell, the corner and the
+point, and writes nothing.
+
+Hold is searched on the slowest data pin. Each other pin is run once at the middle point
+of the longest hold table found so far, and takes that table if it works there. A pin that
+is disturbed there is searched on its own. Its middle point is searched from that table's
+value, and each other point starts from that table's value moved by as much, confirmed by
+two runs as above. Its table is then the one that later pins are run against, so each
+pin's table was either confirmed on the pin or searched on it. The characteriser prints
+which pins took tables of their own.
+
+``frond-keeper constraints CORNER``, the ``make constraints`` stage of CI, then simulates
+each cell again at the middle point of its setup table and, on its first and last data
+pins, of their hold tables. It fails unless the cell works at the value and is disturbed
+30% short of it.
+
+Cost
+~~~~
+
+The characteriser prints each cell's runs, its device-time, the elements of its netlist
+times the simulated time, and its time. The study ``studies/characterisation_cost.py``
+costs the runs from the run shapes and then runs the characteriser on the four central
+cells, both corners side by side, and ``reports/characterisation_cost.txt`` holds its
+output. Its run at commit 4250c3c on an 8-core machine is summed up below, against plan
+section 6's budget of 750 runs and 5 minutes a corner for the central cells.
+
+.. list-table:: Characterisation cost, run at 4250c3c
    :header-rows: 1
    :widths: 20 20 20 20 20
 
@@ -497,66 +582,92 @@ corner for the central cells.
      - Runs ss
      - Seconds ss
    * - dor4_1
-     - 293
-     - 96
-     - 303
-     - 124
+     - 301
+     - 68
+     - 311
+     - 75
    * - dor8_1
-     - 364
-     - 370
-     - 340
-     - 411
+     - 379
+     - 277
+     - 378
+     - 316
    * - dor16_2
-     - 446
-     - 1000
-     - 396
-     - 1086
+     - 483
+     - 704
+     - 480
+     - 817
    * - dmux8_1
-     - 564
-     - 984
-     - 486
-     - 1036
+     - 720
+     - 830
+     - 678
+     - 875
    * - central cells
-     - 1667
-     - 2450
-     - 1525
-     - 2656
+     - 1883
+     - 1879
+     - 1847
+     - 2083
 
-A corner of the four central cells thus takes 41 to 44 minutes on one core, eight to nine
-times the budget, and the characteriser stays out of ``make library`` and CI until its runs are
-cut. The costing from the run shapes already comes to 1021 runs a corner, and the runs
-made exceed it because more data pins head tables of their own than the costing's two,
-up to eight for dmux8_1 at tt. Most of the time goes to the fine steps that the fastest
-transition and the least load ask, and to the constraint searches, whose runs near 0.01 ns
-transitions step at 2 ps.
+The central cells miss the budget at both corners, by 2.5 times in runs and 6.3 and 6.9
+times in time. The costing from the run shapes comes to 1434 runs a corner, and it was
+written after the characteriser, not before. The run shapes were cut for time rather than
+for runs. A data table takes 49 runs, one edge each from CLK held high, because a run of
+several data edges needs a CLK rise and a wait for the keeper before each. A CLK table
+takes 49 runs, one pulse each from the operating point, for the reason given under Runs.
+The runs made exceed the costing because the constraint searches take more runs than its
+nine a search and two an inner point, and because some pins take hold tables of their
+own. One run of CLK to Z on dmux16_1's schematic, the largest netlist of the release, took
+0.48 s.
 
-The ramps, the settling time and the data edge's wait above were repaired after that run,
-and the repairs lengthen the runs. ``make characterise CELLS="dor4_1 dor8_1"`` at commit
-6a8d5b8 made 374 runs in 845 s for dor8_1 at tt and 376 runs in 1011 s at ss, 2.3 and
-2.5 times the times of a3c482f. Its times for dor4_1 are left out, because other processes
-shared its cores while dor4_1 ran.
+Sign-off of the Liberty
+~~~~~~~~~~~~~~~~~~~~~~~
 
-Trial of liberty and arcs
-~~~~~~~~~~~~~~~~~~~~~~~~~
+The figures of this section come from ``signoff run --only liberty,arcs,rebuilt,logic``
+and ``frond-keeper constraints`` at both corners, run on the files of commit 1bd0e93, whose
+Liberty is that of the cost study's run. Such a partial run signs nothing off. CI runs
+signoff whole.
 
-The Liberty files of that run were judged by ``signoff run --only liberty,arcs`` with a
-configuration outside the project that named them as the two corners' libraries and listed
-dor4_1 and dor8_1 only. This partial run was a trial and signs nothing off. CI runs signoff
-whole, and there liberty and arcs stay open in signoff/pending, because the project's
-configuration names no Liberty yet. liberty passed every item but ``specify``, since the committed
-Verilog models carry no timing yet. arcs passed 111 of its 113 items. The two misses are
-dor8_1's CLK rising to Z at tt, at 122.5 ps and 1.263 fF, where the table gives 168.2 ps and
-40.86 ps and signoff simulated 154.1 ps and 37.44 ps with A0 and A2 high. signoff calls that
-state the slowest, but its decks for dor8_1 at tt hold five input states and no single
-input. The characteriser's own search found A1 alone the slowest. The study
-``studies/arcs_side_state.py`` runs both states at that point in the characteriser's
-harness, and its run at the commit that added it (``reports/arcs_side_state.txt``) gives
-168.2 ps for A1 alone and 153.2 ps for A0 and A2, within 1 ps of signoff's.
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 50
 
-An earlier trial, on the Liberty files of the cost study's run at a3c482f, failed 72 of 346
-arcs items. It found the three faults that the repairs above mend. Data arcs read up to 24%
+   * - Check
+     - Items passed
+     - Left out or missed
+   * - liberty
+     - 52 of 52
+     - none
+   * - logic
+     - 17 of 17
+     - a sample of input vectors for dor16_2 and dmux8_1
+   * - rebuilt
+     - 25 of 25
+     - none
+   * - arcs
+     - 344 of 346
+     - two items of dor8_1 at tt, below
+   * - frond-keeper constraints
+     - 12 of 12 at each corner
+     - none
+
+signoff notes that it simulates no setup or hold of these cells, since no input sequence
+that the precharge rule allows shows them. The project's own constraint check stands in
+for those items.
+
+The two arcs misses are dor8_1's CLK rising to Z at tt, at 122.5 ps and 1.263 fF. The
+table gives 168.2 ps and 40.86 ps, and signoff simulated 154.1 ps and 37.44 ps with A0 and
+A2 high, 9.1% under the table in both. signoff calls that state the slowest, but its decks
+for dor8_1 at tt hold five input states and no single input. The characteriser's own
+search found A1 alone the slowest. The study ``studies/arcs_side_state.py`` runs both
+states at that point in the characteriser's harness, and its report
+(``reports/arcs_side_state.txt``) gives 168.2 ps for A1 alone and 153.2 ps for A0 and A2,
+within 1 ps of signoff's. The two items stand in signoff/pending with reasons that start
+with 'tool:'.
+
+An earlier trial, on the Liberty files of a run at commit a3c482f, failed 72 of 346 arcs
+items. It found three faults that were mended before this run. Data arcs read up to 24%
 fast, input ramps took the index as their whole swing, and dor8_1's CLK fall at 0.13 pF
 read 10% fast.
+
 
 dor8_1 and dor16_2
 ------------------

@@ -158,10 +158,10 @@ forward with the test or run that must show each fix.
        time per run are printed (section 6).
      - The characterisation counts and times in CI's log, and CI within 60 minutes on two
        cores.
-     - Not run. CI is built and the stage times of a clean run stand under Build, but CI
-       has no characterisation stage, since the characteriser of section 6 is not built.
-       The fourth case of the second review finds that the packed plan still does not
-       fit, and T4 of the third review changes it again.
+     - Run without packing. The fourth case of the second review found that the packed
+       plan did not fit, and T4 of the third review changed it again. CI characterises the
+       four central cells at tt and ss side by side, and its stage times stand under
+       Build.
    * - B2
      - Mux stack devices of 0.84 exceed the 0.65 nfet finger limit, so each takes two
        fingers and dmux16_1 grows to 32 sites (80 um\ :sup:`2`), more than the
@@ -232,9 +232,11 @@ until its part is built, or the run that settles it is made.
      - OR-cell setup is searched with every data input falling together, and mux setup
        in the worst combination that the one-hot rule allows. Hold stays on the slowest
        single input.
-     - The characteriser searches setup so, and on dor4_1's extraction at tt the all-inputs
-       setup came out at -130 ps at the middle of its table. No Liberty is committed, since
-       the characteriser is not in the library's build. Listed in signoff/pending.
+     - The characteriser searches setup so, and the committed Liberty carries these tables.
+       ``frond-keeper constraints`` simulated each cell again at the middle of its setup
+       table on the files of commit 1bd0e93, at tt and ss, and each cell worked at the
+       value and was disturbed 30% short of it (Characterisation, Sign-off of the
+       Liberty).
    * - **Hold at the capture flip-flops** (``plan:review:hold_fastest_state``).
        The capture flip-flops sample Z on the CLK falling edge that starts precharge, so
        their hold check needs the earliest fall of Z. The only CLK falling to Z falling
@@ -248,10 +250,9 @@ until its part is built, or the run that settles it is made.
      - The slowest-state tables stay for setup and signoff. CLK falling to Z falling in
        the fastest legal state, one data path on, goes into a minimum-delay Liberty file
        that OpenSTA reads with ``read_liberty -min`` for hold.
-     - The characteriser writes the minimum-delay file, and a test compares its CLK fall
-       at the middle of the grid with a second simulation at a 1 ps step. No Liberty is
-       committed, since the characteriser is not in the library's build. Listed in
-       signoff/pending.
+     - The characteriser writes the minimum-delay file, committed beside each corner's
+       main file in lib/, and a test compares its CLK fall at the middle of the grid with
+       a second simulation at a 1 ps step.
    * - **Mux noise with stored ones** (``plan:review:mux_noise_stored_ones``).
        With every S and D on one source, both devices of a stack are barely on at
        500 mV. In a register file a dmux16_1 can have every D at VDD and 500 mV of noise
@@ -286,10 +287,10 @@ until its part is built, or the run that settles it is made.
        netlist is timed first. Constraints are searched on the worst pin only, starting
        from the neighbouring table point's result, and the other pins are confirmed in
        one run.
-     - The characteriser prints runs, device-time and time per cell and corner. The
-       cost study's run at a3c482f took 2450 s at tt and 2656 s at ss for the four
-       central cells, far over the budget, so it is not in the library's build. Listed
-       in signoff/pending.
+     - The characteriser prints runs, device-time and time per cell and corner, and it
+       runs in the library's build. The cost study's run at commit 4250c3c took
+       1879 s at tt and 2083 s at ss for the four central cells, over the budget
+       (Characterisation, Cost). Listed in signoff/pending.
 
 After the review, the hold and setup cases were probed on dor4_1, the one cell built so
 far, with its extracted netlist at tt, 1.80 V and 25 C under the bench conditions of the
@@ -341,9 +342,9 @@ for each.
        be disturbed 30% short of it (section 6).
      - The project's constraint test on the extracted netlists, and signoff's printed
        note that it simulated no constraint.
-     - ``frond-keeper constraints`` is written and its logic tested with a stand-in
-       cell, but it runs only after the characteriser, which is not in the library's
-       build yet, so it has not run on a committed Liberty. Listed in signoff/pending.
+     - ``frond-keeper constraints`` runs as CI's constraints stage on the built Liberty,
+       and on the files of commit 1bd0e93 all 12 checks at each corner passed. signoff
+       printed its note that it simulated no setup or hold of these cells.
    * - T2
      - With one row of gates in each nfet band and about 0.43 g + 0.52 um for g gates at
        the kit minimum, the 15 nfet gates of dor8_1 need 9 sites and the 24 of dor16_2
@@ -383,7 +384,8 @@ for each.
      - The characteriser's run counts printed in CI's log.
      - Overturned. The plan's profile found several instances in one transient far
        dearer than separate runs, so the characteriser runs one instance a circuit and
-       searches each point of a table, the inner ones from a prediction (U1).
+       searches each point of a table, the inner ones from a prediction (U1). Its
+       pending row, ``plan:review:packed_constraint_tables``, was removed then.
 
 Fourth review
 -------------
@@ -420,8 +422,10 @@ site budget of T2 and the packed constraint tables of T4, as sections 4 and 6 no
        and its printed run counts.
      - The characteriser searches and predicts so, and its tests hold a threshold that
        settles in 13 runs and one that needs a fifteenth, which fails. On dor4_1 the
-       inner points' predictions mostly failed their confirmation, since the tables are
-       not bilinear in the transitions, and a table took about 85 runs.
+       inner points' predictions from a plane through the corners mostly failed their
+       confirmation, since the tables are not bilinear in the transitions. Inner points
+       are now predicted from the bends of the edges already found (Characterisation,
+       Constraints).
    * - U2
      - Without packing, two 3 by 3 constraint tables at about nine runs a point take
        1,458 runs for the nine cells before any delay table is counted, and about 810
@@ -433,11 +437,12 @@ site budget of T2 and the packed constraint tables of T4, as sections 4 and 6 no
        pin and confirmed on the others (section 6).
      - The cost report, reports/characterisation_cost.txt, and the run counts in CI's
        log.
-     - The costing comes to 1021 runs a corner for the central cells, and the study's
-       measured run at a3c482f made 1667 at tt and 1525 at ss (Characterisation,
-       Characteriser). The costing was written after the characteriser, not before,
-       and the design has not been cut to fit, so the characteriser is not in the
-       library's build. Listed in signoff/pending.
+     - The costing comes to 1434 runs a corner for the central cells, and the study's
+       run at commit 4250c3c made 1883 at tt and 1847 at ss (Characterisation,
+       Cost). The costing was written after the characteriser, not before. The design
+       was cut for time rather than runs, since one data edge for each run from CLK held
+       high and one CLK pulse for each run from the operating point cost runs but save
+       time. Listed in signoff/pending.
    * - U3
      - Sections 6 and 7 then put one instance in each deck, while the engine loads the
        models once per session and never sources a deck again. dor16_2's bench would
@@ -455,7 +460,7 @@ site budget of T2 and the packed constraint tables of T4, as sections 4 and 6 no
        and a second for the gated copy of dor8_1 and dor16_2, in 7, 13 and 21 runs, and
        met the study's bar against the old shape (Characterisation, Run shapes). The
        characteriser runs one session per corner in which each cell is one circuit of
-       one instance, but it is not in the library's build yet.
+       one instance, and prints its counts in CI's log.
    * - U4
      - dor4_1's CLK to Z at hd's 0.01 ns slew and 0.5 fF at tt. The 10 ps step limit was
        checked only on 50 ps ramps, and a 20 ps limit there moved delays by up to 28 ps,
@@ -468,10 +473,9 @@ site budget of T2 and the packed constraint tables of T4, as sections 4 and 6 no
      - That check in the characteriser's tests, and signoff arcs.
      - The test runs dor4_1's schematic at tt and passes with a step limit of a fifth
        of the fastest ramp and an eighteenth of Z's edge. The fifth alone missed by up to
-       86 ps on a 1.5 ns ramp into 0.5 fF. signoff arcs does not run in CI, since no
-       Liberty is committed. A trial on dor4_1 and dor8_1 passed 111 of 113 items, and
-       the two misses lie in signoff's sample of side states (Characterisation, Trial of
-       liberty and arcs).
+       86 ps on a 1.5 ns ramp into 0.5 fF. On the files of commit 1bd0e93 signoff arcs
+       passed 344 of 346 items, and the two misses lie in signoff's sample of side states
+       (Characterisation, Sign-off of the Liberty).
    * - U5
      - dmux8_1 would be drawn with sixteen pads at a pitch of 0.51 um and no pin holding
        an mcon landing on a track crossing, and the plan left the pin grid of section 1

@@ -410,9 +410,9 @@ class Characteriser:
 
     def table(self, run, kinds):
         """7 by 7 tables over the transitions and loads, one run for each point, which starts from
-        the operating point. Later cycles of one run read CLK rising to Z fast, by 3 to 7 ps on
-        dor8_1 at 1.3 fF, since a precharge of a few ns leaves the network's inner nodes short
-        of the charge that the operating point gives them."""
+        the operating point. Later pulses of one run read CLK rising to Z fast, by 3 to 7 ps on
+        dor8_1 at 1.263 fF (reports/precharge_history.txt), since a precharge of a few ns
+        leaves the network's inner nodes short of the charge of the operating point."""
         values = {kind: [[None] * len(self.loads) for _ in SLEWS] for kind in kinds}
         for column, load in enumerate(self.loads):
             for row, slew in enumerate(SLEWS):
