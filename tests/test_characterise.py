@@ -271,26 +271,19 @@ def test_energy_runs_share_only_transitions_whose_step_the_load_sets(dor4_1):
                 assert ch.STEP_SHARE * ch.ramp(fastest) >= ch.output_step(load)
 
 
-def test_z_settles_before_the_next_edge_at_the_greatest_load(dor4_1, monkeypatch):
-    state = State("all", held=tuple(dor4_1.inputs))
-    load, slews = dor4_1.loads[-1], [ch.SLEWS[1], ch.SLEWS[6]]
-    shaped = dor4_1.clock_run(state, load, slews)
-    monkeypatch.setattr(dor4_1, "settle", lambda load: 3 * Characteriser.settle(dor4_1, load))
-    settled = dor4_1.clock_run(state, load, slews)
-    for ours, long in zip(shaped, settled):
-        for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-            assert abs(ours[kind] - long[kind]) <= within(long[kind]), (kind, ours[kind], long[kind])
-
-
-def test_z_settles_before_the_next_edge_at_the_greatest_load_at_ss(tmp_path, monkeypatch):
+@pytest.mark.parametrize("corner, process, temperature, vdd", [("tt_025C_1v80", "tt", 25, 1.8),
+                                                                ("ss_100C_1v60", "ss", 100, 1.6)])
+def test_z_settles_before_the_next_edge_at_the_greatest_load(tmp_path, monkeypatch, corner, process, temperature,
+                                                             vdd):
     netlist = ROOT / "cells" / "frond_keeper__dor4_1.cdl"
-    slow = Characteriser(None, circuit("dor4_1"), netlist.read_text(), model_header("ss", 100, 1.6),
-                         f".include {netlist}", "ss_100C_1v60", str(netlist), tmp_path)
-    state = State("all", held=tuple(slow.inputs))
-    load, slews = slow.loads[-1], [ch.SLEWS[1], ch.SLEWS[6]]
-    shaped = slow.clock_run(state, load, slews)
-    monkeypatch.setattr(slow, "settle", lambda load: 3 * Characteriser.settle(slow, load))
-    settled = slow.clock_run(state, load, slews)
+    characteriser = Characteriser(None, circuit("dor4_1"), netlist.read_text(),
+                                  model_header(process, temperature, vdd), f".include {netlist}", corner,
+                                  str(netlist), tmp_path)
+    state = State("all", held=tuple(characteriser.inputs))
+    load, slews = characteriser.loads[-1], [ch.SLEWS[1], ch.SLEWS[6]]
+    shaped = characteriser.clock_run(state, load, slews)
+    monkeypatch.setattr(characteriser, "settle", lambda load: 3 * Characteriser.settle(characteriser, load))
+    settled = characteriser.clock_run(state, load, slews)
     for ours, long in zip(shaped, settled):
         for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
             assert abs(ours[kind] - long[kind]) <= within(long[kind]), (kind, ours[kind], long[kind])
