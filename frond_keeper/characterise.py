@@ -47,9 +47,8 @@ OUTPUT_EDGE_FIXED = 0.036
 OUTPUT_EDGE_PER_PF = 8.0
 OUTPUT_SHARE = 1 / 18
 
-# A constraint run is judged by Z against a tenth of a rail, not by a crossing time, and a
-# quarter of Z's edge gave the same setup and hold as an eighteenth at the constraint tables'
-# slowest corner, with a quarter of the steps.
+# A constraint run is judged by Z against a tenth of a rail, not by a crossing time, so its
+# step may take a quarter of Z's edge. A test holds its searches to searches in 1 ps runs.
 CONSTRAINT_OUTPUT_SHARE = 1 / 4
 
 # the grid point at which states and pins are compared: the middle of both indexes
@@ -74,7 +73,7 @@ SETTLE_PER_PF = 40.0
 # A data run starts from the operating point with CLK held high, as signoff's does, and its
 # edge comes this long after the start, in ns. The delayed cells' keeper strengthens for
 # about 2 ns after CLK rises, so an edge soon after a CLK rise read dor16_2's A1 to Z 16 ps
-# fast, and a rise 3 ns before each edge cost a third to five sixths of each run.
+# fast, and a CLK rise and a wait before each edge made each run several times as long.
 DATA_START = 0.1
 
 # the arcs tolerance of signoff; the share of it within which a state or a constraint point is
@@ -572,12 +571,13 @@ class Characteriser:
             return predicted
         return self.search(point, predicted, what, step=4 * RESOLUTION, known=known)
 
-    def shifted_table(self, works, shape, what):
-        """A 3 by 3 table shaped as another: the middle point searched from the other's value, and
-        each other point predicted as the other's value moved by as much, then confirmed."""
+    def shifted_table(self, works, shape, what, known=None):
+        """A 3 by 3 table shaped as another: the middle point searched from the other's value, with
+        the verdicts `known` there, and each other point predicted as the other's value moved by
+        as much, then confirmed."""
         related = constrained = CONSTRAINT_SLEWS[1]
         middle = self.search(lambda value: works(related, constrained, value), shape.values[1][1],
-                             f"{what} at ({related}, {constrained}) ns", step=4 * RESOLUTION)
+                             f"{what} at ({related}, {constrained}) ns", step=4 * RESOLUTION, known=known)
         values = [[None] * 3 for _ in range(3)]
         values[1][1] = middle
         for row, column in itertools.product(range(3), range(3)):
@@ -609,8 +609,8 @@ class Characteriser:
 
         # Each edge's middle is predicted on the line between its corners, plus the bend that the
         # opposite edge showed once found, and the centre on the line between its row's ends,
-        # plus the rows' bends. The tables bend by up to 50 ps, so a plane through the corners
-        # missed most inner points.
+        # plus the rows' bends. The tables are far from planar, and a plane through the corners
+        # missed most inner points of dor4_1's tables.
         share = (CONSTRAINT_SLEWS[1] - CONSTRAINT_SLEWS[0]) / (CONSTRAINT_SLEWS[2] - CONSTRAINT_SLEWS[0])
         line = lambda first, last: first + (last - first) * share
         v = values
@@ -673,7 +673,7 @@ class Characteriser:
                 continue
             works = lambda r, c, v, pin=pin: self.hold_works((pin,), states[pin].held, r, c, v)
             if not works(related, constrained, table.values[1][1]):
-                table = self.shifted_table(works, table, f"hold of {pin}")
+                table = self.shifted_table(works, table, f"hold of {pin}", known={table.values[1][1]: False})
                 own.append(pin)
             tables[pin] = table
         self.notes.append(f"hold: {worst}'s table, confirmed for every other pin"

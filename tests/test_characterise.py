@@ -180,10 +180,15 @@ def test_a_table_shaped_as_another_finds_each_point(dor4_1):
 def test_a_pin_that_fails_the_worst_pins_hold_is_searched_on_its_own(dor4_1, monkeypatch):
     # A1 works at A0's hold, A2 needs more, and A3, needing less than A2, takes A2's table
     needed = {"A0": 0.2, "A1": 0.1, "A2": 0.25, "A3": 0.22}
-    monkeypatch.setattr(dor4_1, "hold_works", lambda driven, held, related, constrained, value:
-                        value >= needed[driven[0]])
+    calls = []
+
+    def works(driven, held, related, constrained, value):
+        calls.append((driven, related, constrained, value))
+        return value >= needed[driven[0]]
+    monkeypatch.setattr(dor4_1, "hold_works", works)
     dor4_1.notes.clear()
     tables = dor4_1.hold_tables("A0", dor4_1.pin_states())
+    assert len(calls) == len(set(calls))
     assert tables["A1"] is tables["A0"] and tables["A3"] is tables["A2"]
     assert 0.25 <= tables["A2"].values[1][1] <= 0.25 + ch.RESOLUTION + 1e-9
     assert 0.2 <= tables["A0"].values[1][1] <= 0.2 + ch.RESOLUTION + 1e-9
