@@ -464,7 +464,8 @@ outputs into clock nets.
      - the pin falling alone
 
 The minimum-delay file holds the same cells, pins and arcs, and differs only in CLK falling
-to Z. The Verilog models carry ``specify`` path delays, each the entry at the middle of
+to Z. Its library is named frond_keeper_min, since OpenSTA warns when it reads a second
+library of a name it holds already, and a test reads each corner's two files together. The Verilog models carry ``specify`` path delays, each the entry at the middle of
 both indexes of its tt_025C_1v80 table, rounded to the picosecond of the models' timescale.
 A comment in each model names the entry, and a test holds each delay to it.
 

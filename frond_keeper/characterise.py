@@ -819,9 +819,10 @@ def characterise(corner, cells, paths, stream=sys.stdout, costs=None):
               f"{characteriser.device_time * 1e6:.1f} element-us, {elapsed:.1f} s, "
               f"{elapsed / max(characteriser.runs, 1):.2f} s a run", file=stream)
         costs.append((short_name(cell), characteriser.runs, characteriser.device_time, elapsed))
-    libraries = [Library("frond_keeper", corner, 1.0, vdd, temperature, tuple(cells))
-                 for cells in (main, minimum)]
-    return libraries
+    # OpenSTA warns when a second library of the same name is read, as the minimum-delay file is
+    # beside the main one with read_liberty -min
+    return [Library(name, corner, 1.0, vdd, temperature, tuple(cells))
+            for name, cells in (("frond_keeper", main), ("frond_keeper_min", minimum))]
 
 
 # the own check of the constraints, which signoff does not simulate for a precharged cell

@@ -281,3 +281,15 @@ def test_models_with_specify_simulate_as_without(written, tmp_path, cell, bench)
                              capture_output=True, text=True)
         assert run.returncode == 0, run.stdout + run.stderr
         assert "warning" not in (run.stdout + run.stderr).lower()
+
+
+@pytest.mark.parametrize("corner", ["tt_025C_1v80", "ss_100C_1v60"])
+def test_committed_main_and_minimum_delay_files_read_together_in_opensta(corner, tmp_path):
+    assert shutil.which("sta"), "OpenSTA (sta) is needed on PATH"
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty -max {ROOT / 'lib' / f'frond_keeper__{corner}.lib'}\n"
+                      f"read_liberty -min {ROOT / 'lib' / f'frond_keeper__{corner}_min.lib'}\n"
+                      f"puts \"libraries [llength [get_libs *]]\"\n")
+    run = subprocess.run(["sta", "-no_splash", "-no_init", "-exit", str(script)], capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert run.stdout + run.stderr == "libraries 2\n"
