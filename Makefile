@@ -26,7 +26,7 @@ MAKEFLAGS += --no-print-directory
 # is relative, so a copy of the project that signoff makes writes into its own build/.
 export PYTHONPYCACHEPREFIX := build/pycache
 
-.PHONY: library views check install install-test test build-cells characterise constraints signoff-run
+.PHONY: library views check install install-test test build-cells characterise constraints block signoff-run
 .DELETE_ON_ERROR:
 
 # Runs one stage and prints its elapsed time, also when it fails.
@@ -59,6 +59,21 @@ characterise: install
 constraints: install
 	$(call timed,constraints (tt and ss),$(FROND_KEEPER) constraints ss_100C_1v60 $(CELLS) > build/constraints.ss.txt & ss=$$!; $(FROND_KEEPER) constraints tt_025C_1v80 $(CELLS); tt=$$?; wait $$ss; ss=$$?; cat build/constraints.ss.txt; [ $$tt -eq 0 ] && [ $$ss -eq 0 ])
 
+# The flow starts afresh each time, on two cores as in CI, with the router's seed fixed in
+# block/config.mk. Its log stays in build/block/flow.log.
+BLOCK = build/block
+BLOCK_RUN = $(BLOCK)/orfs/results/sky130hd/read_port_central/base
+BLOCK_LOGS = $(BLOCK)/orfs/logs/sky130hd/read_port_central/base
+
+block: install
+	rm -rf $(BLOCK)
+	mkdir -p $(BLOCK)
+	$(call timed,block flow,PYTHONPYCACHEPREFIX=$(abspath build/pycache) $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath block/config.mk) WORK_HOME=$(abspath $(BLOCK)/orfs) NUM_CORES=2 > $(BLOCK)/flow.log 2>&1 || { tail -n 40 $(BLOCK)/flow.log; false; })
+	for suffix in odb gds def v sdc spef; do cp $(BLOCK_RUN)/6_final.$$suffix $(BLOCK)/ || exit 1; done
+	cp $(BLOCK_LOGS)/5_2_route.log $(BLOCK)/
+	$(call timed,taps,$(FROND_KEEPER) taps)
+	$(call timed,block timing,$(FROND_KEEPER) block-timing)
+
 views:
 	cp build/views/cells/* cells/
 	cp build/views/lef/* lef/
@@ -68,7 +83,7 @@ views:
 # pytest's exit code 5 (no tests collected) fails the check like any other.
 check:
 	@status=0; \
-	$(MAKE) test && $(MAKE) library && $(MAKE) constraints && $(MAKE) signoff-run || status=$$?; \
+	$(MAKE) test && $(MAKE) library && $(MAKE) constraints && $(MAKE) block && $(MAKE) signoff-run || status=$$?; \
 	echo; \
 	if [ -f signoff/pending ]; then \
 		echo "signoff/pending:"; cat signoff/pending; \

@@ -106,6 +106,30 @@ def command_constraints(args):
     return 1 if failed else 0
 
 
+def command_taps(args):
+    from frond_keeper.block import BUILD, BlockError, check_taps, hd_lefs
+    paths = Paths(args.root)
+    lefs = [*hd_lefs(), *sorted((paths.root / "lef").glob("frond_keeper__*.lef"))]
+    try:
+        return 0 if check_taps(args.def_file or paths.root / BUILD / "6_final.def", lefs) else 1
+    except BlockError as error:
+        raise CommandError(str(error)) from None
+
+
+def command_block_timing(args):
+    from frond_keeper.block import BlockError, timing_report
+    paths = Paths(args.root)
+    try:
+        text = timing_report(paths.root, "frond-keeper block-timing")
+    except BlockError as error:
+        raise CommandError(str(error)) from None
+    report = paths.views / "reports" / "block_timing.txt"
+    report.parent.mkdir(parents=True, exist_ok=True)
+    report.write_text(text)
+    print(text, end="")
+    return 0
+
+
 def command_views(args):
     from frond_keeper.build import build_models
     paths = Paths(args.root)
@@ -151,6 +175,13 @@ def parser():
     constraints.add_argument("cells", nargs="*", help="cells by short or full name (default: every cell)")
     constraints.add_argument("--lib", help="read this Liberty instead of the built one")
     constraints.set_defaults(run=command_constraints)
+
+    taps = commands.add_parser("taps", help="every cell of the routed block within reach of a tap in each row")
+    taps.add_argument("--def", dest="def_file", help="read this DEF instead of build/block/6_final.def")
+    taps.set_defaults(run=command_taps)
+
+    block_timing = commands.add_parser("block-timing", help="reports/block_timing.txt from OpenSTA at tt and ss")
+    block_timing.set_defaults(run=command_block_timing)
 
     views = commands.add_parser("views", help="Verilog models of catalogue cells")
     views.add_argument("cells", nargs="*")
