@@ -33,14 +33,21 @@ Targets
      - Simulates setup and hold again at the middle of each built table of both corners
        (``frond-keeper constraints``), and fails when a cell does not work at a value or
        is not disturbed 30% short of it.
+   * - ``make block``
+     - Places and routes the read-port slice through OpenROAD-flow-scripts on two cores,
+       into build/block (doc: Read-port block), checks every cell's distance to its taps
+       (``frond-keeper taps``) and writes build/views/reports/block_timing.txt from
+       OpenSTA at tt and ss (``frond-keeper block-timing``), failing on a negative slack.
    * - ``make views``
      - Copies build/views/cells, build/views/lef, build/views/reports and build/views/lib
-       over cells/, lef/, reports/ and lib/, after a change that moves a view. signoff's rebuilt check
+       over cells/, lef/, reports/ and lib/, after a change that moves a view. The block's
+       timing report is not among the views that signoff's rebuilt check compares, since
+       the router's result may differ from machine to machine. signoff's rebuilt check
        compares every one of these committed copies with its fresh build.
    * - ``make check``
-     - Installs the test requirements, runs pytest, then ``make library``, then ``make
-       constraints``, then ``signoff run signoff/frond_keeper.toml``, and prints
-       signoff/pending.
+     - Installs the test requirements, runs pytest, then ``make library``, ``make
+       constraints``, ``make block`` and ``signoff run signoff/frond_keeper.toml``, and
+       prints signoff/pending.
    * - ``make install``
      - Creates build/venv and installs the package into it, editable.
    * - ``make test``
@@ -135,9 +142,10 @@ Continuous integration
 
 CI runs ``.ci/run`` in a fresh clone, without standard input. The script installs the
 Debian packages it uses that are missing (make, patch, rsync and python3-venv) and
-checks that ngspice, Magic, Netgen, KLayout, Yosys, OpenSTA (sta), Icarus Verilog
-(iverilog and vvp) and signoff are on PATH, that the dynamic loader finds libngspice, and
-that ``$PDK_ROOT`` holds sky130A. The tests simulate the Verilog models in Icarus Verilog,
+checks that ngspice, Magic, Netgen, KLayout, Yosys, OpenSTA (sta), OpenROAD, Icarus
+Verilog (iverilog and vvp) and signoff are on PATH, that the dynamic loader finds
+libngspice, that ``$PDK_ROOT`` holds sky130A and that ``$FLOW_HOME`` holds
+OpenROAD-flow-scripts' Makefile. The tests simulate the Verilog models in Icarus Verilog,
 read them in Yosys, and read Liberty files in OpenSTA and Yosys. It stops with a message naming what is missing, since it does not
 install these. When ``HOME`` is unset or not writable it sets ``HOME`` to an empty
 temporary folder. It then runs ``make check`` and fails when that fails, which includes

@@ -372,7 +372,10 @@ for each.
        8-site double-height cells by itself, so the placer now places them, and the tap
        windows of cells wider than about 6 um are to be shown on the full block.
      - signoff routed on the central block and on the full block.
-     - Not run, since the block of section 9 is not built. Listed in signoff/pending.
+     - Run on the central block. ``make block`` on the files of commit fd78a80 placed
+       the 9.2 um dmux8_1 and dor16_2 between taps with nothing fixed, at a core
+       utilisation of 50%, and ``frond-keeper taps`` found every cell within 13.80 um of
+       the taps of its wells (Read-port block). The full block waits for the other cells.
    * - T4
      - Neighbouring points of a 3 by 3 constraint table differ by 200 to 420 ps, so a
        search that starts from its neighbour's result still takes 8 steps or more. The

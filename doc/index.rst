@@ -11,5 +11,6 @@ needs.
    template
    circuits
    characterisation
+   block
    design_review
    build
