@@ -82,7 +82,7 @@ section 9). ORFS sources each hook inside a procedure, so the rows are kept in a
 variable between them. The detailed router runs with seed 1 (``OR_SEED``), and the flow
 runs on two cores, as in CI.
 
-The floorplan sets ``CORE_UTILIZATION`` to 50 and fixes nothing by hand. Architecture
+The floorplan sets ``CORE_UTILIZATION`` to 50 and fixes no cell in place. Architecture
 section 9 records that detailed placement of the double cells passed at 55% and failed in
 some runs at 61%, and that an ORFS probe of a slice shaped like this one passed every stage
 at 50 and 55. The lower figure leaves room for the buffers that the flow adds, which

@@ -36,14 +36,14 @@ def test_rtl_holds_the_central_variants_cells():
 # taps
 
 def test_a_cell_at_the_reach_passes_and_one_just_past_it_fails(capsys):
-    assert not block.check_taps(CASES / "taps.def", [CASES / "cells.lef"])
+    assert not block.check_taps(CASES / "taps_def.txt", [CASES / "cells.lef"])
     out = capsys.readouterr().out
     assert "past (cell_a) in row 2: 15.01 um from its nearest tap" in out
     assert "within" not in out.replace("within 15 um", "") and "double" not in out
 
 
 def test_a_double_cell_is_judged_in_both_its_rows():
-    placed, rows = block.read_def(CASES / "taps.def", block.lef_sizes([CASES / "cells.lef"]))
+    placed, rows = block.read_def(CASES / "taps_def.txt", block.lef_sizes([CASES / "cells.lef"]))
     found = {(name, row): distance for name, _, row, distance in block.tap_distances(placed, rows)}
     assert found[("double", 1)] == found[("double", 2)] == pytest.approx(4.6)
     assert found[("within", 1)] == pytest.approx(15.0) and ("fill", 3) not in found
@@ -71,7 +71,7 @@ def test_a_well_with_no_tap_reaches_infinitely_far():
 ])
 def test_a_garbled_def_fails(tmp_path, change, message):
     garbled = tmp_path / "garbled.def"
-    garbled.write_text((CASES / "taps.def").read_text().replace(*change))
+    garbled.write_text((CASES / "taps_def.txt").read_text().replace(*change))
     with pytest.raises(BlockError, match=message):
         block.check_taps(garbled, [CASES / "cells.lef"])
 
@@ -80,7 +80,7 @@ def test_a_missing_def_or_lef_fails(tmp_path):
     with pytest.raises(BlockError, match="cannot read"):
         block.check_taps(tmp_path / "missing.def", [CASES / "cells.lef"])
     with pytest.raises(BlockError, match="cannot read"):
-        block.check_taps(CASES / "taps.def", [tmp_path / "missing.lef"])
+        block.check_taps(CASES / "taps_def.txt", [tmp_path / "missing.lef"])
 
 
 def test_a_garbled_size_fails(tmp_path):
@@ -93,7 +93,7 @@ def test_a_garbled_size_fails(tmp_path):
 # the router's log
 
 def test_route_passes_and_the_violations_left(tmp_path):
-    assert block.route_passes(CASES / "route.log") == (2, 0)
+    assert block.route_passes(CASES / "route_log.txt") == (2, 0)
     empty = tmp_path / "route.log"
     empty.write_text("[INFO DRT-0165] Start pin access.\n")
     with pytest.raises(BlockError, match="shows no pass of the detailed router"):
