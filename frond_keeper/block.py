@@ -22,6 +22,9 @@ PLACEMENT = re.compile(r"\+\s+(?:PLACED|FIXED)\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)\s+(
 
 CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
 
+# where make block leaves the routed slice, from the project's root
+BUILD = Path("build") / "block"
+
 
 class BlockError(RuntimeError):
     pass
@@ -211,5 +214,3 @@ def check_slacks(text, corner):
     if missed:
         raise BlockError(f"at {corner}: {', '.join(missed)}")
 
-
-BUILD = Path("build") / "block"
