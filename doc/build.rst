@@ -156,8 +156,8 @@ and ``.ci/run`` repeats these lines and the total at the end of the log.
 
 The budget below is for a two-core machine, which is what CI may get. It assumes nine
 cells, one routed block variant and characterisation runs shaped as the plan's section 6
-gives them. A stage that outgrows
-its budget is a defect of that stage and stands in signoff/pending until it is fixed.
+gives them. A stage that outgrows its budget is a defect of that stage and stands in
+signoff/pending until it is fixed.
 
 .. list-table::
    :header-rows: 1
@@ -168,41 +168,47 @@ its budget is a defect of that stage and stands in signoff/pending until it is f
      - 2 cores
    * - system packages and install
      - 3 min
-     - 27 s
+     - 57 s
    * - pytest (unit tests, and benches of the committed schematics at tt)
      - 5 min
-     - 28 s
+     - 81 s
    * - layout, CDL, LEF, pin check (the four central cells)
      - 1 min
-     - 2 s
+     - 3 s
    * - ``signoff extract`` (the same four)
      - 2 min
-     - 4 s
+     - 5 s
    * - characterisation, tt and ss side by side (at most 1,500 runs per corner)
      - 10 min
-     - not built
+     - 2207 s
    * - views (the same four)
      - 1 min
-     - 1 s
-   * - block place and route (one variant)
+     - 4 s
+   * - constraints, tt and ss side by side
+     - none given
+     - 19 s
+   * - block place and route (one variant), taps and timing
      - 10 min
-     - not built
+     - 243 s
    * - ``signoff run``, whole, with four benches at tt and ss and four faults
      - 25 min
-     - 178 s
+     - 371 s
    * - total
      - 57 min
-     - 240 s
+     - 2747 s
 
-The figures come from a run of ``.ci/run`` on a fresh clone of commit 20043bf, beside a
+The figures come from a run of ``.ci/run`` on a fresh clone of commit cf3d749, beside a
 copy of shared/ and with an empty ``HOME``, pinned to cores 0 and 1 of an 8-core machine
 with ``taskset -c 0,1``, so ``nproc`` and the extraction's ``-j`` saw two. The install
-stage fetches klayout, numpy and pytest from PyPI. pytest ran 667 tests. The run ended
-with SIGNOFF OPEN, with routed, liberty, arcs, spec and goals open as signoff/pending
-lists them. In signoff's report the spec check took 127 s and the faults 50 s. The same
-run of commit ff75053, with three cells, took 261 s, that of commit b1e4305, before the
-pins were redrawn, 216 s, and that of commit 0d16a04, before the benches took their
-present run shape, 712 s with a spec check of 506 s.
+stage fetches klayout, numpy, liberty-parser and pytest from PyPI. pytest ran 742 tests.
+The run ended with SIGNOFF OPEN, with routed, arcs, spec and goals open as signoff/pending
+then listed them. In signoff's report the spec check took 192 s, arcs 314 s, logic 141 s
+and the faults 54 s. That commit did not route the block yet. Its row gives ``make
+block`` pinned to two cores on the files of commit fd78a80, 241 s for the flow and 1 s
+each for the tap check and the timing report, and its total leaves the block out.
 
-Characterisation and the routed block are not part of the build yet, so CI prints no
-time for them.
+Characterisation takes 37 minutes, more than three times its budget, and is listed in
+signoff/pending (doc: Characterisation, Cost). With it and the block, CI's total comes to
+about 50 minutes, within ten of its 60, so a slower machine, or the other five cells, will
+not fit until the characteriser is cut further. The same run of commit 20043bf, before characterisation
+joined the build, took 240 s.
