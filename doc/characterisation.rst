@@ -622,10 +622,9 @@ own. One run of CLK to Z on dmux16_1's schematic, the largest netlist of the rel
 Sign-off of the Liberty
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The figures of this section come from ``signoff run --only liberty,arcs,rebuilt,logic``
-and ``frond-keeper constraints`` at both corners, run on the files of commit 1bd0e93, whose
-Liberty is that of the cost study's run. Such a partial run signs nothing off. CI runs
-signoff whole.
+The figures of this section come from the run of ``.ci/run`` on a fresh clone of commit
+cf3d749 (Build, Continuous integration), from its constraints stage and its whole
+``signoff run``. Its Liberty files are those of the cost study's run.
 
 .. list-table::
    :header-rows: 1

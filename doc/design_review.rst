@@ -234,7 +234,7 @@ until its part is built, or the run that settles it is made.
        single input.
      - The characteriser searches setup so, and the committed Liberty carries these tables.
        ``frond-keeper constraints`` simulated each cell again at the middle of its setup
-       table on the files of commit 1bd0e93, at tt and ss, and each cell worked at the
+       table in CI's run of commit cf3d749, at tt and ss, and each cell worked at the
        value and was disturbed 30% short of it (Characterisation, Sign-off of the
        Liberty).
    * - **Hold at the capture flip-flops** (``plan:review:hold_fastest_state``).
@@ -343,7 +343,7 @@ for each.
      - The project's constraint test on the extracted netlists, and signoff's printed
        note that it simulated no constraint.
      - ``frond-keeper constraints`` runs as CI's constraints stage on the built Liberty,
-       and on the files of commit 1bd0e93 all 12 checks at each corner passed. signoff
+       and in CI's run of commit cf3d749 all 12 checks at each corner passed. signoff
        printed its note that it simulated no setup or hold of these cells.
    * - T2
      - With one row of gates in each nfet band and about 0.43 g + 0.52 um for g gates at
@@ -476,7 +476,7 @@ site budget of T2 and the packed constraint tables of T4, as sections 4 and 6 no
      - That check in the characteriser's tests, and signoff arcs.
      - The test runs dor4_1's schematic at tt and passes with a step limit of a fifth
        of the fastest ramp and an eighteenth of Z's edge. The fifth alone missed by up to
-       86 ps on a 1.5 ns ramp into 0.5 fF. On the files of commit 1bd0e93 signoff arcs
+       86 ps on a 1.5 ns ramp into 0.5 fF. In CI's run of commit cf3d749 signoff arcs
        passed 344 of 346 items, and the two misses lie in signoff's sample of side states
        (Characterisation, Sign-off of the Liberty).
    * - U5
