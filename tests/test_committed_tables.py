@@ -1,0 +1,46 @@
+"""The committed Liberty simulated again on a fresh extraction of its cell, at the points and in
+the states where it was once found wrong."""
+
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from frond_keeper.build import build_layout
+from frond_keeper.characterise import HELD, Characteriser
+from frond_keeper.circuits import circuit
+from frond_keeper.paths import Paths
+from frond_keeper.spice import model_header
+from frond_keeper.views.liberty import read_tables
+
+ROOT = Path(__file__).resolve().parent.parent
+TT = ROOT / "lib" / "frond_keeper__tt_025C_1v80.lib"
+
+
+@pytest.fixture(scope="module")
+def dmux8_1(tmp_path_factory):
+    """dmux8_1 drawn and extracted in a folder of its own, in the characteriser at tt. signoff
+    extract runs from a root that holds the configuration and the committed schematics."""
+    assert shutil.which("signoff"), "signoff is needed on PATH for its extraction"
+    root = tmp_path_factory.mktemp("root")
+    for folder in ("signoff", "cells", "lef"):
+        shutil.copytree(ROOT / folder, root / folder)
+    paths = Paths(root)
+    build_layout("dmux8_1", paths)
+    run = subprocess.run(["signoff", "extract", "--out", "build/extracted/logs", "signoff/frond_keeper.toml",
+                          "frond_keeper__dmux8_1"], cwd=root, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    netlist = paths.extracted("dmux8_1")
+    return Characteriser(None, circuit("dmux8_1"), netlist.read_text(), model_header("tt", 25, 1.8),
+                         f".include {netlist}", "tt_025C_1v80", str(netlist), root / "build" / "char")
+
+
+# A word read as 0 after a 1, with every other word's D low: the unselected stacks leave FOOT
+# bare, so the footer pulls it low while D1 is still falling.
+@pytest.mark.parametrize("pin, held, row, column", [("D1", ("S1",), 2, 2)])
+def test_setup_holds_z_low_in_a_one_hot_read(dmux8_1, pin, held, row, column):
+    table = read_tables(TT)[dmux8_1.netlist.name][pin, "CLK", "setup_rising"]["fall_constraint"]
+    related, constrained, value = table.index_1[row], table.index_2[column], table.values[row][column]
+    assert dmux8_1.setup_works((pin,), held, related, constrained, value), \
+        f"Z rises past {HELD:.0%} of VDD with {pin} falling at its setup of {value * 1e3:.1f} ps"
