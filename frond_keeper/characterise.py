@@ -631,30 +631,64 @@ class Characteriser:
 
     def setup_cases(self):
         """The falling inputs of the setup search: every input of an OR together, and for a mux the
-        last-read word's S, the next word's D, and both (plan section 6)."""
+        last-read word's S, the next word's D, and both (plan section 6), each with the other words'
+        D high and with them low."""
         if self.kind != "mux":
             return [("every input", tuple(self.inputs), ())]
         selects, data = mux_words(self.inputs)
-        others = tuple(data[2:])
-        return [(f"{selects[0]} falling", (selects[0],), (data[0], *others)),
-                (f"{data[1]} falling", (data[1],), (selects[1], *others)),
-                (f"{selects[0]} and {data[1]} falling", (selects[0], data[1]), (data[0], selects[1], *others))]
+        cases = []
+        for level, others in (("high", tuple(data[2:])), ("low", ())):
+            cases += [(f"{selects[0]} falling, other D {level}", (selects[0],), (data[0], *others)),
+                      (f"{data[1]} falling, other D {level}", (data[1],), (selects[1], *others)),
+                      (f"{selects[0]} and {data[1]} falling, other D {level}", (selects[0], data[1]),
+                       (data[0], selects[1], *others))]
+        return cases
 
     def setup_table(self):
+        """The setup table of the worst case at the middle point, and every other case run once at
+        each other point of it. A case that is disturbed there is searched from that value, so each
+        point holds the worst case's value."""
         cases = self.setup_cases()
         if len(cases) == 1:
             name, driven, held = cases[0]
             self.notes.append(f"setup: {name}")
             return self.constraint_table(lambda r, c, v: self.setup_works(driven, held, r, c, v), 0.0,
                                          f"setup of {name}")
-        related, constrained = CONSTRAINT_SLEWS[1], CONSTRAINT_SLEWS[1]
-        found = [self.search(lambda value, case=case: self.setup_works(case[1], case[2], related, constrained, value),
-                             0.0, f"setup of {case[0]} at the middle point") for case in cases]
-        worst = cases[slowest(found, [case[0] for case in cases])]
-        self.notes.append(f"setup: {worst[0]}, " + ", ".join(
+
+        # the later cases start from the first case's value, with a narrower first step
+        related = constrained = CONSTRAINT_SLEWS[1]
+        found = []
+        for case in cases:
+            guess, step = (found[0], FIRST_STEP / 2) if found else (0.0, FIRST_STEP)
+            found.append(self.search(lambda value, case=case: self.setup_works(case[1], case[2], related,
+                                                                               constrained, value),
+                                     guess, f"setup of {case[0]} at the middle point", step=step))
+        worst = slowest(found, [case[0] for case in cases])
+        table = self.constraint_table(lambda r, c, v: self.setup_works(cases[worst][1], cases[worst][2], r, c, v),
+                                      0.0, f"setup of {cases[worst][0]}")
+        values = [list(row) for row in table.values]
+        values[1][1] = max(values[1][1], *found)
+
+        raised = []
+        for index, (name, driven, held) in enumerate(cases):
+            if index == worst:
+                continue
+            for row, column in itertools.product(range(3), range(3)):
+                if (row, column) == (1, 1):
+                    continue
+                related, constrained = CONSTRAINT_SLEWS[row], CONSTRAINT_SLEWS[column]
+
+                def works(value, driven=driven, held=held, related=related, constrained=constrained):
+                    return self.setup_works(driven, held, related, constrained, value)
+                value = values[row][column]
+                if not works(value):
+                    values[row][column] = self.search(works, value, f"setup of {name} at ({related}, {constrained}) ns",
+                                                      step=4 * RESOLUTION, known={value: False})
+                    raised.append(f"{name} at ({related}, {constrained}) ns")
+        self.notes.append(f"setup: {cases[worst][0]}, " + ", ".join(
             f"{case[0]} {value * 1e3:.0f} ps" for case, value in zip(cases, found)))
-        return self.constraint_table(lambda r, c, v: self.setup_works(worst[1], worst[2], r, c, v), 0.0,
-                                     f"setup of {worst[0]}")
+        self.notes.append("setup points raised by another case: " + (", ".join(raised) if raised else "none"))
+        return Table(CONSTRAINT_SLEWS, CONSTRAINT_SLEWS, tuple(tuple(row) for row in values))
 
     def hold_table(self, pin, state):
         return self.constraint_table(lambda r, c, v: self.hold_works((pin,), state.held, r, c, v), 0.05,

@@ -177,6 +177,47 @@ def test_a_table_shaped_as_another_finds_each_point(dor4_1):
                 exact[related, constrained] + ch.RESOLUTION + 1e-9
 
 
+@pytest.fixture(scope="module")
+def dmux8_1(tmp_path_factory):
+    return schematic("dmux8_1", tmp_path_factory.mktemp("dmux8_1"))
+
+
+def test_mux_setup_cases_hold_the_other_words_data_high_and_low(dmux8_1):
+    cases = dmux8_1.setup_cases()
+    others = ("D2", "D3", "D4", "D5", "D6", "D7")
+    assert [case[1:] for case in cases] == [
+        (("S0",), ("D0", *others)), (("D1",), ("S1", *others)), (("S0", "D1"), ("D0", "S1", *others)),
+        (("S0",), ("D0",)), (("D1",), ("S1",)), (("S0", "D1"), ("D0", "S1"))]
+    assert cases[4][0] == "D1 falling, other D low"
+
+
+@pytest.mark.parametrize("middle, corner", [(0, 4), (4, 0)])
+def test_setup_table_takes_the_worst_case_at_every_point(dmux8_1, monkeypatch, middle, corner):
+    # one case is the worst at the middle point and another by 30 ps at the slow corner; the
+    # other four need 200 ps less
+    cases = [case[1:] for case in dmux8_1.setup_cases()]
+
+    def needed(case, related, constrained):
+        value = 0.1 * related - 0.05 * constrained
+        if case == middle:
+            return value
+        if case == corner:
+            return value - 0.01 + (0.04 if related == constrained == 1.5 else 0.0)
+        return value - 0.2
+
+    def works(driven, held, related, constrained, value):
+        return value >= needed(cases.index((driven, held)), related, constrained)
+    monkeypatch.setattr(dmux8_1, "setup_works", works)
+    dmux8_1.notes.clear()
+    table = dmux8_1.setup_table()
+    for row, related in enumerate(ch.CONSTRAINT_SLEWS):
+        for column, constrained in enumerate(ch.CONSTRAINT_SLEWS):
+            exact = max(needed(case, related, constrained) for case in range(len(cases)))
+            assert exact <= table.values[row][column] <= exact + ch.RESOLUTION + 1e-9, (related, constrained)
+    name = dmux8_1.setup_cases()[corner][0]
+    assert dmux8_1.notes[-1] == f"setup points raised by another case: {name} at (1.5, 1.5) ns"
+
+
 def test_a_pin_that_fails_the_worst_pins_hold_is_searched_on_its_own(dor4_1, monkeypatch):
     # A1 works at A0's hold, A2 needs more, and A3, needing less than A2, takes A2's table
     needed = {"A0": 0.2, "A1": 0.1, "A2": 0.25, "A3": 0.22}
