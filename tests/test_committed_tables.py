@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from frond_keeper.build import build_layout
-from frond_keeper.characterise import HELD, Characteriser
+from frond_keeper.characterise import HELD, TOLERANCE_PS, TOLERANCE_SHARE, Characteriser
 from frond_keeper.circuits import circuit
 from frond_keeper.paths import Paths
 from frond_keeper.spice import model_header
@@ -44,3 +44,14 @@ def test_setup_holds_z_low_in_a_one_hot_read(dmux8_1, pin, held, row, column):
     related, constrained, value = table.index_1[row], table.index_2[column], table.values[row][column]
     assert dmux8_1.setup_works((pin,), held, related, constrained, value), \
         f"Z rises past {HELD:.0%} of VDD with {pin} falling at its setup of {value * 1e3:.1f} ps"
+
+
+# A word line rising on its own, in the characteriser's data-arc state: CLK held high, every D
+# high and every other S low.
+@pytest.mark.parametrize("pin, row, column", [("S2", 6, 0)])
+def test_data_arc_agrees_with_its_pin(dmux8_1, pin, row, column):
+    table = read_tables(TT)[dmux8_1.netlist.name]["Z", pin, "combinational"]["cell_rise"]
+    slew, load, value = table.index_1[row], table.index_2[column], table.values[row][column]
+    simulated = dmux8_1.data_run(pin, dmux8_1.pin_states()[pin], load, slew)["cell_rise"]
+    assert abs(value - simulated) <= max(TOLERANCE_SHARE * simulated, TOLERANCE_PS * 1e-3), \
+        f"{pin} at {slew} ns and {load * 1e3:.2f} fF: table {value * 1e3:.1f} ps, simulated {simulated * 1e3:.1f} ps"
