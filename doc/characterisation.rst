@@ -363,8 +363,53 @@ hold it. In the delayed cells the keeper is still off at that time.
 For a mux cell the one-hot rule leaves at most two stacks partly on as CLK rises. One is
 the word read last, with its S falling and its D high. The other is the word about to be
 read, with its S high and its D falling. The setup search takes each of these alone and
-both together, and the worst is found by simulation as the slowest state is, with tests
-that hold the choice to the worst with unequal values in both orders.
+both together, and each of the three with the other words' D high and with them low.
+
+The other words' D matter because of FOOT. With them high, the inner nodes of the seven
+unselected stacks hang on FOOT and hold it up until the falling input is down. With them
+low, those nodes are cut off from FOOT, which then carries only its own capacitance. The
+footer pulls it low soon after CLK rises, while the falling input is still part way down,
+and the stack that is still partly on discharges DYN. The state that is slowest for delay
+is therefore not the worst for setup.
+
+Each of the six cases is searched at the middle of the table, and the table is searched
+in the case that needs the latest fall there. Every other case is then run once at each
+other point of that table. A case that is disturbed at a point is searched from the
+table's value there, and the point takes the value found, so every point holds the worst
+of the six cases. Tests hold each point to the worst case with the worst at the middle and
+at a corner in both orders. The characteriser prints each case's value at the middle and
+any point that another case raised.
+
+.. list-table:: dmux8_1's setup at the middle of the table, 0.5 ns on CLK and the data pin
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Falling inputs
+     - tt_025C_1v80
+     - ss_100C_1v60
+   * - S0, other D high
+     - -364 ps
+     - -522 ps
+   * - D1, other D high
+     - -347 ps
+     - -495 ps
+   * - S0 and D1, other D high
+     - -317 ps
+     - -466 ps
+   * - S0, other D low
+     - -328 ps
+     - -483 ps
+   * - D1, other D low
+     - -306 ps
+     - -452 ps
+   * - S0 and D1, other D low
+     - -281 ps
+     - -424 ps
+
+The figures come from ``make characterise`` on the characteriser of commit 215c171.
+S0 and D1 falling together with the other words' D low was the worst case at both
+corners, and no other case raised a point of its table. ``frond-keeper constraints``
+runs all six cases at the middle value, and the cell must work in each of them.
 
 Hold stays on the slowest single input, as the plan defines it.
 

@@ -496,3 +496,22 @@ site budget of T2 and the packed constraint tables of T4, as sections 4 and 6 no
        earlier widths, and on the kit's nor4_1, nand4_1 and or4_1 in the tests (Template,
        Pin check). dmux8_1 was drawn to it and passes too. No routing probe has been run
        on the redrawn cells.
+
+Faults found after sign-off
+---------------------------
+
+These faults were found in the committed Liberty after it had passed the sign-off. Each
+was mended in the characteriser, and a test in tests/test_committed_tables.py simulates
+the committed table again, on a fresh extraction of the cell, where it had failed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 30 20
+
+   * - Fault
+     - Mend
+     - Test
+   * - dmux8_1's setup search held the other words' D high only. With them low, FOOT
+       falls early, and Z rose to 91% of VDD at the tt table's value.
+     - Six one-hot cases, each point taking the worst.
+     - D1 at 1.5 ns
