@@ -54,6 +54,12 @@ CONSTRAINT_OUTPUT_SHARE = 1 / 4
 # the grid point at which states and pins are compared: the middle of both indexes
 PROBE = (3, 3)
 
+# The rows at which a data pin is also compared with a head's table, at the probe's load: the
+# ends of the transition index. A mux's word-line and data devices sit at either end of a stack,
+# so their delays grow differently with the input's transition, and pins that agree at the
+# probe point can part by 7% at 1.5 ns.
+ENDS = (0, len(SLEWS) - 1)
+
 # constraint searches: resolution and the cap on runs of one search
 RESOLUTION = 0.002
 SEARCH_CAP = 14
@@ -407,15 +413,17 @@ class Characteriser:
         return {"cell_rise": (z_rise - middle) * 1e9, "rise_transition": (high - low) * 1e9,
                 "rise_power": (self._energy(waves, DATA_START * 1e-9, end * 1e-9) - charge) * 1e12}
 
-    def table(self, run, kinds):
+    def table(self, run, kinds, known=None):
         """7 by 7 tables over the transitions and loads, one run for each point, which starts from
         the operating point. Later pulses of one run read CLK rising to Z fast, by 3 to 7 ps on
         dor8_1 at 1.263 fF (reports/precharge_history.txt), since a precharge of a few ns
-        leaves the network's inner nodes short of the charge of the operating point."""
+        leaves the network's inner nodes short of the charge of the operating point. A point
+        whose result `known` holds, by row and column, is not run again."""
+        known = {} if known is None else known
         values = {kind: [[None] * len(self.loads) for _ in SLEWS] for kind in kinds}
         for column, load in enumerate(self.loads):
             for row, slew in enumerate(SLEWS):
-                result = run(load, slew)
+                result = known[row, column] if (row, column) in known else run(load, slew)
                 for kind in kinds:
                     values[kind][row][column] = result[kind]
         return {kind: Table(SLEWS, self.loads, tuple(tuple(row) for row in rows)) for kind, rows in values.items()}
@@ -466,22 +474,35 @@ class Characteriser:
         return states
 
     def data_arcs(self):
-        """Data pin to Z tables: the worst pin's at every point, and the pins that differ from it at
-        the probe point by more than a quarter of the arcs tolerance each head a table of their own,
-        which the pins within a quarter of them share."""
+        """Data pin to Z tables: the worst pin's at every point, and each other pin takes the table
+        of the first head that it lies within a quarter of the arcs tolerance of, at the probe point
+        and at both ends of the transition index. A pin that agrees with no head heads a table of
+        its own."""
         states = self.pin_states()
-        slew, load = SLEWS[PROBE[0]], self.loads[PROBE[1]]
-        probe = {pin: self.data_run(pin, states[pin], load, slew) for pin in self.inputs}
-        order = sorted(self.inputs, key=lambda pin: (-probe[pin]["cell_rise"], self.inputs.index(pin)))
+        runs = {pin: {} for pin in self.inputs}
+
+        def figures(pin, point):
+            if point not in runs[pin]:
+                runs[pin][point] = self.data_run(pin, states[pin], self.loads[point[1]], SLEWS[point[0]])
+            return runs[pin][point]
+
+        # the ends are run only for a pin that agrees with a head at the probe point
+        points = (PROBE, *((row, PROBE[1]) for row in ENDS))
+
+        def agrees(pin, head):
+            return all(abs(figures(pin, point)[kind] - tables[head][kind].values[point[0]][point[1]])
+                       <= within(tables[head][kind].values[point[0]][point[1]], PIN_SHARE)
+                       for point in points for kind in ("cell_rise", "rise_transition"))
+
+        order = sorted(self.inputs, key=lambda pin: (-figures(pin, PROBE)["cell_rise"], self.inputs.index(pin)))
         tables, heads = {}, []
         kinds = ("cell_rise", "rise_transition", "rise_power")
         for pin in order:
-            head = next((head for head in heads if all(
-                abs(probe[pin][kind] - probe[head][kind]) <= within(probe[head][kind], PIN_SHARE)
-                for kind in ("cell_rise", "rise_transition"))), None)
+            head = next((head for head in heads if agrees(pin, head)), None)
             if head is None:
                 heads.append(pin)
-                tables[pin] = self.table(lambda load, slew, pin=pin: self.data_run(pin, states[pin], load, slew), kinds)
+                tables[pin] = self.table(lambda load, slew, pin=pin: self.data_run(pin, states[pin], load, slew), kinds,
+                                         known=runs[pin])
             else:
                 tables[pin] = tables[head]
         self.notes.append(f"data arcs: worst pin {order[0]}, tables of their own for {', '.join(heads)}")

@@ -42,13 +42,18 @@ def costed(cell):
     states = len(ch.mux_candidates(inputs) if params.kind == "mux" else ch.or_candidates(inputs))
     table = len(ch.SLEWS) * len(ch.loads(params.drive))
     constraint = 4 * SEARCH_RUNS + 5 * CONFIRM_RUNS
+
+    # every data pin runs the probe point and the two ends of the transitions, which a head's
+    # table takes without running them again
+    data = 3 * len(inputs) + HEADS[params.kind] * (table - 3)
+
     # a mux searches six setup cases at the middle point and runs the other five once at each
     # other point of the worst one's table
     setup_cases = 6 if params.kind == "mux" else 1
     return {
         "state search": states,
         "CLK tables, two states": 2 * table,
-        "data pins": len(inputs) + HEADS[params.kind] * table,
+        "data pins": data,
         "setup": (SEARCH_RUNS * setup_cases + 8 * (setup_cases - 1) if setup_cases > 1 else 0) + constraint,
         "hold": constraint + len(inputs) - 1,
         "CLK energy": len(ch.groups(ch.LOAD_LEAST)),

@@ -10,7 +10,7 @@ spec.loader.exec_module(study)
 def test_costing_follows_the_run_shapes():
     dor16_2, dmux8_1 = study.costed("dor16_2"), study.costed("dmux8_1")
     assert dor16_2["CLK tables, two states"] == 2 * 49
-    assert dor16_2["data pins"] == 16 + 2 * 49 and dmux8_1["data pins"] == 16 + 3 * 49
+    assert dor16_2["data pins"] == 3 * 16 + 2 * 46 and dmux8_1["data pins"] == 3 * 16 + 3 * 46
     assert dor16_2["state search"] == 16 + 4 + 1
     assert dmux8_1["state search"] == 16
     assert dmux8_1["setup"] == 6 * 9 + 5 * 8 + 4 * 9 + 5 * 2

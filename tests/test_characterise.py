@@ -305,6 +305,46 @@ def test_tables_take_one_run_for_each_point(dor4_1):
     assert tables["cell_rise"].values[6][0] == ch.SLEWS[6] * dor4_1.loads[0]
 
 
+def test_tables_take_known_points_without_a_run(dor4_1):
+    asked = []
+    known = {(3, 3): {"cell_rise": -1.0}}
+    tables = dor4_1.table(lambda load, slew: asked.append((load, slew)) or {"cell_rise": slew * load}, ("cell_rise",),
+                          known=known)
+    assert len(asked) == 48 and (dor4_1.loads[3], ch.SLEWS[3]) not in asked
+    assert tables["cell_rise"].values[3][3] == -1.0
+
+
+@pytest.mark.parametrize("end", ch.ENDS)
+@pytest.mark.parametrize("share, heads", [(0.9, ["A0"]), (1.1, ["A0", "A1"])])
+def test_a_pin_shares_a_head_only_within_a_quarter_of_the_tolerance_at_each_end(dor4_1, monkeypatch, end, share,
+                                                                                 heads):
+    # A1 matches A0 at the probe point and parts from it at one end of the transitions by a
+    # share of a quarter of the arcs tolerance; A2 and A3 lie 0.5 ps under A0 everywhere
+    def figures(pin, load, slew):
+        delay = 0.2 + 0.1 * slew + 2 * load
+        if pin in ("A2", "A3"):
+            delay -= 0.0005
+        if pin == "A1" and slew == ch.SLEWS[end]:
+            delay += share * within(delay, ch.PIN_SHARE)
+        return {"cell_rise": delay, "rise_transition": 0.05 + load, "rise_power": 0.001}
+    calls = []
+
+    def data_run(pin, state, load, slew):
+        calls.append((pin, load, slew))
+        return figures(pin, load, slew)
+    monkeypatch.setattr(dor4_1, "data_run", data_run)
+    dor4_1.notes.clear()
+    tables, worst, _ = dor4_1.data_arcs()
+    assert worst == "A0" and len(calls) == len(set(calls))
+    assert dor4_1.notes[-1] == f"data arcs: worst pin A0, tables of their own for {', '.join(heads)}"
+    assert tables["A2"] is tables["A0"] and tables["A3"] is tables["A0"]
+    assert (tables["A1"] is tables["A0"]) == (heads == ["A0"])
+    for pin in heads:
+        for row, slew in enumerate(ch.SLEWS):
+            for column, load in enumerate(dor4_1.loads):
+                assert tables[pin]["cell_rise"].values[row][column] == figures(pin, load, slew)["cell_rise"]
+
+
 def test_energy_runs_share_only_transitions_whose_step_the_load_sets(dor4_1):
     assert ch.groups(dor4_1.loads[0]) == (tuple(range(7)),)
 
