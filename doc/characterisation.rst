@@ -568,11 +568,40 @@ each word with the other words' D high and low for a mux. A table takes the stat
 rising to Z where that lies within a tenth of the arcs tolerance of the extreme, so that
 one set of runs serves both, and the characteriser prints each table's spread.
 
-Each data pin is run once at the middle of the grid. The slowest pin heads a table run at
-every point, and each pin that lies within a quarter of the arcs tolerance of a head, in
-delay and transition, takes that head's table. Any other pin heads a table of its own.
-The quarter leaves the rest of the tolerance to the spread of a shared table away from the
-middle and to the step limit's tenth. The characteriser prints the heads of each cell.
+Each data pin is run at the middle of the grid. The slowest pin heads a table that is run
+at every point. Each other pin takes the table of the first head that it lies within a
+quarter of the arcs tolerance of, in delay and transition, at the middle of the grid and at
+the fastest and the slowest transition of the middle load. A pin that agrees with no head
+heads a table of its own, which takes the runs already made at those three points. The
+ends of the transitions matter most in a mux. Its word-line device sits at the top of a
+stack and its data device at the foot, so their delays grow differently with the input's
+transition, and pins of the two kinds that agree at the middle of the grid can part by
+more than the arcs tolerance at 1.5 ns. The quarter leaves the rest of the tolerance to
+the spread of a shared table between the points compared and to the step limit's tenth.
+The characteriser prints the heads of each cell.
+
+.. list-table:: Heads of the data tables
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Cell
+     - tt_025C_1v80
+     - ss_100C_1v60
+   * - dor4_1
+     - A1, A0
+     - A1
+   * - dor8_1
+     - A1, A3
+     - A1, A3
+   * - dor16_2
+     - A1, A7
+     - A1, A7
+   * - dmux8_1
+     - D1, D3, S0, S7
+     - D1, D3, S5, S7
+
+The heads come from ``make characterise`` on the characteriser of commit e125eea. Each
+head's group holds either word-line pins or data pins of dmux8_1, never both.
 
 Constraints
 ~~~~~~~~~~~

@@ -515,3 +515,7 @@ the committed table again, on a fresh extraction of the cell, where it had faile
        falls early, and Z rose to 91% of VDD at the tt table's value.
      - Six one-hot cases, each point taking the worst.
      - D1 at 1.5 ns
+   * - dmux8_1's S2 and S6 took D3's table at tt, matched at the grid's middle only. It lay
+       7% under S2 at 1.5 ns.
+     - Pins share a table only if they also match at both transition ends.
+     - S2 at 1.5 ns
