@@ -37,13 +37,15 @@ def dmux8_1(tmp_path_factory):
 
 
 # A word read as 0 after a 1, with every other word's D low: the unselected stacks leave FOOT
-# bare, so the footer pulls it low while D1 is still falling.
-@pytest.mark.parametrize("pin, held, row, column", [("D1", ("S1",), 2, 2)])
-def test_setup_holds_z_low_in_a_one_hot_read(dmux8_1, pin, held, row, column):
-    table = read_tables(TT)[dmux8_1.netlist.name][pin, "CLK", "setup_rising"]["fall_constraint"]
+# bare, so the footer pulls it low while D1 is still falling. Across the halves, the word read
+# last and the word read next each discharge DYN through a footer of their own.
+@pytest.mark.parametrize("driven, held, row, column", [(("D1",), ("S1",), 2, 2),
+                                                       (("S0", "D4"), ("D0", "S4"), 1, 1)])
+def test_setup_holds_z_low_in_a_one_hot_read(dmux8_1, driven, held, row, column):
+    table = read_tables(TT)[dmux8_1.netlist.name][driven[0], "CLK", "setup_rising"]["fall_constraint"]
     related, constrained, value = table.index_1[row], table.index_2[column], table.values[row][column]
-    assert dmux8_1.setup_works((pin,), held, related, constrained, value), \
-        f"Z rises past {HELD:.0%} of VDD with {pin} falling at its setup of {value * 1e3:.1f} ps"
+    assert dmux8_1.setup_works(driven, held, related, constrained, value), \
+        f"Z rises past {HELD:.0%} of VDD with {' and '.join(driven)} falling at the setup of {value * 1e3:.1f} ps"
 
 
 # A word line rising on its own, in the characteriser's data-arc state: CLK held high, every D
