@@ -653,16 +653,20 @@ class Characteriser:
     def setup_cases(self):
         """The falling inputs of the setup search: every input of an OR together, and for a mux the
         last-read word's S, the next word's D, and both (plan section 6), each with the other words'
-        D high and with them low."""
+        D high and with them low. Both are searched with the next word in the same half as the last
+        and in the other half, where its stack discharges DYN through a footer of its own."""
         if self.kind != "mux":
             return [("every input", tuple(self.inputs), ())]
         selects, data = mux_words(self.inputs)
+        other_half = len(selects) // 2
         cases = []
-        for level, others in (("high", tuple(data[2:])), ("low", ())):
-            cases += [(f"{selects[0]} falling, other D {level}", (selects[0],), (data[0], *others)),
-                      (f"{data[1]} falling, other D {level}", (data[1],), (selects[1], *others)),
-                      (f"{selects[0]} and {data[1]} falling, other D {level}", (selects[0], data[1]),
-                       (data[0], selects[1], *others))]
+        for level in ("high", "low"):
+            def others(*words):
+                return tuple(d for index, d in enumerate(data) if index not in words) if level == "high" else ()
+            cases += [(f"{selects[0]} falling, other D {level}", (selects[0],), (data[0], *others(0, 1))),
+                      (f"{data[1]} falling, other D {level}", (data[1],), (selects[1], *others(0, 1)))]
+            cases += [(f"{selects[0]} and {data[word]} falling, other D {level}", (selects[0], data[word]),
+                       (data[0], selects[word], *others(0, word))) for word in (1, other_half)]
         return cases
 
     def setup_table(self):

@@ -47,9 +47,9 @@ def costed(cell):
     # table takes without running them again
     data = 3 * len(inputs) + HEADS[params.kind] * (table - 3)
 
-    # a mux searches six setup cases at the middle point and runs the other five once at each
+    # a mux searches eight setup cases at the middle point and runs the other seven once at each
     # other point of the worst one's table
-    setup_cases = 6 if params.kind == "mux" else 1
+    setup_cases = 8 if params.kind == "mux" else 1
     return {
         "state search": states,
         "CLK tables, two states": 2 * table,

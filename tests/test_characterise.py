@@ -185,16 +185,18 @@ def dmux8_1(tmp_path_factory):
 def test_mux_setup_cases_hold_the_other_words_data_high_and_low(dmux8_1):
     cases = dmux8_1.setup_cases()
     others = ("D2", "D3", "D4", "D5", "D6", "D7")
+    across = ("D1", "D2", "D3", "D5", "D6", "D7")
     assert [case[1:] for case in cases] == [
         (("S0",), ("D0", *others)), (("D1",), ("S1", *others)), (("S0", "D1"), ("D0", "S1", *others)),
-        (("S0",), ("D0",)), (("D1",), ("S1",)), (("S0", "D1"), ("D0", "S1"))]
-    assert cases[4][0] == "D1 falling, other D low"
+        (("S0", "D4"), ("D0", "S4", *across)),
+        (("S0",), ("D0",)), (("D1",), ("S1",)), (("S0", "D1"), ("D0", "S1")), (("S0", "D4"), ("D0", "S4"))]
+    assert cases[5][0] == "D1 falling, other D low" and cases[7][0] == "S0 and D4 falling, other D low"
 
 
 @pytest.mark.parametrize("middle, corner", [(0, 4), (4, 0)])
 def test_setup_table_takes_the_worst_case_at_every_point(dmux8_1, monkeypatch, middle, corner):
     # one case is the worst at the middle point and another by 30 ps at the slow corner; the
-    # other four need 200 ps less
+    # other six need 200 ps less
     cases = [case[1:] for case in dmux8_1.setup_cases()]
 
     def needed(case, related, constrained):
