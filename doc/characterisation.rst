@@ -363,22 +363,33 @@ hold it. In the delayed cells the keeper is still off at that time.
 For a mux cell the one-hot rule leaves at most two stacks partly on as CLK rises. One is
 the word read last, with its S falling and its D high. The other is the word about to be
 read, with its S high and its D falling. The setup search takes each of these alone and
-both together, and each of the three with the other words' D high and with them low.
+both together. Both together are taken with the next word in the same half as the last,
+words 0 and 1, and in the other half, words 0 and 4. Each of these four cases is taken
+with the other words' D high and with them low, which makes eight.
 
-The other words' D matter because of FOOT. With them high, the inner nodes of the seven
+The other words' D matter because of FOOT. With them high, the inner nodes of the
 unselected stacks hang on FOOT and hold it up until the falling input is down. With them
 low, those nodes are cut off from FOOT, which then carries only its own capacitance. The
 footer pulls it low soon after CLK rises, while the falling input is still part way down,
 and the stack that is still partly on discharges DYN. The state that is slowest for delay
-is therefore not the worst for setup.
+is therefore not the worst for setup. The halves matter because each has a footer of its
+own. Two words in one half share a footer, while two words in different halves each
+discharge DYN through their own.
 
-Each of the six cases is searched at the middle of the table, and the table is searched
+A probe of the extracted dmux8_1 at tt, made while the pair across the halves was added
+and not kept, searched the middle point with the other words' D low for twenty of the 32
+ordered pairs of words across the halves and for four pairs within a half. The pairs
+across the halves needed -231 to -234 ps, within a step or two of the search. The pairs
+within a half needed -273 to -283 ps, so the pair across the halves sets the table for
+both kinds.
+
+Each of the eight cases is searched at the middle of the table, and the table is searched
 in the case that needs the latest fall there. Every other case is then run once at each
 other point of that table. A case that is disturbed at a point is searched from the
 table's value there, and the point takes the value found, so every point holds the worst
-of the six cases. Tests hold each point to the worst case with the worst at the middle and
-at a corner in both orders. The characteriser prints each case's value at the middle and
-any point that another case raised.
+of the eight cases. Tests hold each point to the worst case with the worst at the middle
+and at a corner in both orders. The characteriser prints each case's value at the middle
+and any point that another case raised.
 
 .. list-table:: dmux8_1's setup at the middle of the table, 0.5 ns on CLK and the data pin
    :header-rows: 1
@@ -396,6 +407,9 @@ any point that another case raised.
    * - S0 and D1, other D high
      - -317 ps
      - -466 ps
+   * - S0 and D4, other D high
+     - -291 ps
+     - -438 ps
    * - S0, other D low
      - -328 ps
      - -483 ps
@@ -405,11 +419,22 @@ any point that another case raised.
    * - S0 and D1, other D low
      - -281 ps
      - -424 ps
+   * - S0 and D4, other D low
+     - -233 ps
+     - -370 ps
 
-The figures come from ``make characterise`` on the characteriser of commit 215c171.
-S0 and D1 falling together with the other words' D low was the worst case at both
+The figures come from ``make characterise`` on the characteriser of commit 45e1175.
+S0 and D4 falling together with the other words' D low was the worst case at both
 corners, and no other case raised a point of its table. ``frond-keeper constraints``
-runs all six cases at the middle value, and the cell must work in each of them.
+runs all eight cases at the middle value, and the cell must work in each of them.
+
+The pairs across the halves that need a step or two more than words 0 and 4 are disturbed
+a little at the table's values. A probe of these tables, made at the same commit and not
+kept, ran all 32 pairs across the halves at the middle point and eight of them at the
+other points. Of these 96 states, 27 at tt and 26 at ss let Z rise past a tenth of VDD,
+to at most 13.1% at tt and 13.6% at ss, both with S3 and D7 falling at 0.01 ns on both
+pins. This stands in signoff/pending, and a test of that state at tt is listed as a known
+miss.
 
 Hold stays on the slowest single input, as the plan defines it.
 
@@ -644,10 +669,11 @@ The characteriser prints each cell's runs, its device-time, the elements of its 
 times the simulated time, and its time. The study ``studies/characterisation_cost.py``
 costs the runs from the run shapes and then runs the characteriser on the four central
 cells, both corners side by side, and ``reports/characterisation_cost.txt`` holds its
-output. Its run at commit 4250c3c on an 8-core machine is summed up below, against plan
-section 6's budget of 750 runs and 5 minutes a corner for the central cells.
+output. Its run at commit 45e1175 on an 8-core machine, beside a ``make characterise`` of
+the same commit, is summed up below, against plan section 6's budget of 750 runs and 5
+minutes a corner for the central cells.
 
-.. list-table:: Characterisation cost, run at 4250c3c
+.. list-table:: Characterisation cost, run at 45e1175
    :header-rows: 1
    :widths: 20 20 20 20 20
 
@@ -657,41 +683,41 @@ section 6's budget of 750 runs and 5 minutes a corner for the central cells.
      - Runs ss
      - Seconds ss
    * - dor4_1
-     - 301
+     - 352
      - 68
-     - 311
-     - 75
-   * - dor8_1
-     - 379
-     - 277
-     - 378
      - 316
+     - 70
+   * - dor8_1
+     - 389
+     - 200
+     - 388
+     - 215
    * - dor16_2
-     - 483
-     - 704
-     - 480
-     - 817
+     - 507
+     - 476
+     - 504
+     - 523
    * - dmux8_1
-     - 720
-     - 830
-     - 678
-     - 875
+     - 824
+     - 608
+     - 793
+     - 652
    * - central cells
-     - 1883
-     - 1879
-     - 1847
-     - 2083
+     - 2072
+     - 1352
+     - 2001
+     - 1459
 
-The central cells miss the budget at both corners, by 2.5 times in runs and 6.3 and 6.9
-times in time. The costing from the run shapes comes to 1434 runs a corner, and it was
-written after the characteriser, not before. The run shapes were cut for time rather than
-for runs. A data table takes 49 runs, one edge each from CLK held high, because a run of
-several data edges needs a CLK rise and a wait for the keeper before each. A CLK table
+The central cells miss the budget at both corners, by 2.8 and 2.7 times in runs and 4.5
+and 4.9 times in time. The costing from the run shapes comes to 1596 runs a corner, and it
+was written after the characteriser, not before. The run shapes were cut for time rather
+than for runs. A data table takes 49 runs, one edge each from CLK held high, because a run
+of several data edges needs a CLK rise and a wait for the keeper before each. A CLK table
 takes 49 runs, one pulse each from the operating point, for the reason given under Runs.
 The runs made exceed the costing because the constraint searches take more runs than its
-nine a search and two an inner point, and because some pins take hold tables of their
-own. One run of CLK to Z on dmux16_1's schematic, the largest netlist of the release, took
-0.48 s.
+nine a search and two an inner point, because some pins take hold tables of their own,
+and because dmux8_1's data pins take four tables where the costing counts three. One run of CLK to Z on dmux16_1's schematic, the largest netlist of the release, took
+0.28 s.
 
 Sign-off of the Liberty
 ~~~~~~~~~~~~~~~~~~~~~~~

@@ -288,8 +288,8 @@ until its part is built, or the run that settles it is made.
        from the neighbouring table point's result, and the other pins are confirmed in
        one run.
      - The characteriser prints runs, device-time and time per cell and corner, and it
-       runs in the library's build. The cost study's run at commit 4250c3c took
-       1879 s at tt and 2083 s at ss for the four central cells, over the budget
+       runs in the library's build. The cost study's run at commit 45e1175 took
+       1352 s at tt and 1459 s at ss for the four central cells, over the budget
        (Characterisation, Cost). Listed in signoff/pending.
 
 After the review, the hold and setup cases were probed on dor4_1, the one cell built so
@@ -440,8 +440,8 @@ site budget of T2 and the packed constraint tables of T4, as sections 4 and 6 no
        pin and confirmed on the others (section 6).
      - The cost report, reports/characterisation_cost.txt, and the run counts in CI's
        log.
-     - The costing comes to 1434 runs a corner for the central cells, and the study's
-       run at commit 4250c3c made 1883 at tt and 1847 at ss (Characterisation,
+     - The costing comes to 1596 runs a corner for the central cells, and the study's
+       run at commit 45e1175 made 2072 at tt and 2001 at ss (Characterisation,
        Cost). The costing was written after the characteriser, not before. The design
        was cut for time rather than runs, since one data edge for each run from CLK held
        high and one CLK pulse for each run from the operating point cost runs but save
@@ -511,10 +511,10 @@ the committed table again, on a fresh extraction of the cell, where it had faile
    * - Fault
      - Mend
      - Test
-   * - dmux8_1's setup search held the other words' D high only. With them low, FOOT
-       falls early, and Z rose to 91% of VDD at the tt table's value.
-     - Six one-hot cases, each point taking the worst.
-     - D1 at 1.5 ns
+   * - dmux8_1's setup runs held the other words' D high. With them low, FOOT falls
+       early and Z rose to 91% of VDD.
+     - Eight one-hot cases, pairs within and across halves, each point the worst.
+     - D1, S0 with D4
    * - dmux8_1's S2 and S6 took D3's table at tt, matched at the grid's middle only. It lay
        7% under S2 at 1.5 ns.
      - Pins share a table only if they also match at both transition ends.
