@@ -124,7 +124,7 @@ CLK-to-Z arc that launches it. The command fails when a slack is negative or a d
 cell has no constrained path. A test compares the capture path's CLK-to-Z delay at tt with
 the Liberty table interpolated at the report's slew and load.
 
-The figures below come from ``make block`` on the files of commit fd78a80.
+The figures below come from ``make block`` on the files of commit 1a84759.
 
 .. list-table:: Worst slack in ns
    :header-rows: 1
@@ -151,7 +151,7 @@ The figures below come from ``make block`` on the files of commit fd78a80.
      - 1.009
      - 2.043
    * - capture
-     - 1.518
+     - 1.520
      - 0.155
      - 1.213
      - 0.250
