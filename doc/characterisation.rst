@@ -528,7 +528,7 @@ outputs into clock nets.
      - CLK held high and the other inputs as the pin needs them
    * - setup_rising from CLK
      - fall_constraint
-     - every input of an OR falling together, and the worst one-hot case of a mux
+     - every input of an OR falling together, and the worst of eight one-hot cases of a mux
    * - hold_rising from CLK
      - fall_constraint
      - the pin falling alone
@@ -722,9 +722,9 @@ and because dmux8_1's data pins take four tables where the costing counts three.
 Sign-off of the Liberty
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The figures of this section come from the run of ``.ci/run`` on a fresh clone of commit
-cf3d749 (Build, Continuous integration), from its constraints stage and its whole
-``signoff run``. Its Liberty files are those of the cost study's run.
+The figures of this section come from a whole ``signoff run`` at commit 33199cc on an
+8-core machine, and from ``make constraints`` on the same Liberty files. They are those of
+``make characterise`` on the characteriser of commit 45e1175.
 
 .. list-table::
    :header-rows: 1

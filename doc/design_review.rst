@@ -232,11 +232,13 @@ until its part is built, or the run that settles it is made.
      - OR-cell setup is searched with every data input falling together, and mux setup
        in the worst combination that the one-hot rule allows. Hold stays on the slowest
        single input.
-     - The characteriser searches setup so, and the committed Liberty carries these tables.
-       ``frond-keeper constraints`` simulated each cell again at the middle of its setup
-       table in CI's run of commit cf3d749, at tt and ss, and each cell worked at the
-       value and was disturbed 30% short of it (Characterisation, Sign-off of the
-       Liberty).
+     - The characteriser searches setup so, a mux in eight one-hot cases, and the
+       committed Liberty carries these tables. ``make constraints`` simulated each cell
+       again at the middle of its setup table on the Liberty files of commit 1a84759, at
+       tt and ss, and each cell worked at the value and was disturbed 30% short of it
+       (Characterisation, Sign-off of the Liberty). Pairs of words across the halves at
+       other positions than words 0 and 4 need a step or two of the search more, which
+       stands in signoff/pending (Characterisation, Setup and hold).
    * - **Hold at the capture flip-flops** (``plan:review:hold_fastest_state``).
        The capture flip-flops sample Z on the CLK falling edge that starts precharge, so
        their hold check needs the earliest fall of Z. The only CLK falling to Z falling
@@ -342,9 +344,10 @@ for each.
        be disturbed 30% short of it (section 6).
      - The project's constraint test on the extracted netlists, and signoff's printed
        note that it simulated no constraint.
-     - ``frond-keeper constraints`` runs as CI's constraints stage on the built Liberty,
-       and in CI's run of commit cf3d749 all 12 checks at each corner passed. signoff
-       printed its note that it simulated no setup or hold of these cells.
+     - ``frond-keeper constraints`` runs as CI's constraints stage on the built Liberty.
+       On the Liberty files of commit 1a84759 all 12 checks at each corner passed, and
+       signoff's whole run at commit 33199cc printed its note that it simulated no setup
+       or hold of these cells.
    * - T2
      - With one row of gates in each nfet band and about 0.43 g + 0.52 um for g gates at
        the kit minimum, the 15 nfet gates of dor8_1 need 9 sites and the 24 of dor16_2
@@ -476,7 +479,7 @@ site budget of T2 and the packed constraint tables of T4, as sections 4 and 6 no
      - That check in the characteriser's tests, and signoff arcs.
      - The test runs dor4_1's schematic at tt and passes with a step limit of a fifth
        of the fastest ramp and an eighteenth of Z's edge. The fifth alone missed by up to
-       86 ps on a 1.5 ns ramp into 0.5 fF. In CI's run of commit cf3d749 signoff arcs
+       86 ps on a 1.5 ns ramp into 0.5 fF. In the whole signoff run at commit 33199cc arcs
        passed 344 of 346 items, and the two misses lie in signoff's sample of side states
        (Characterisation, Sign-off of the Liberty).
    * - U5
