@@ -68,6 +68,11 @@ FIRST_STEP = 0.05
 # Z within this share of a rail counts as held there
 HELD = 0.1
 
+# A setup run judges Z over at least the read-port block's evaluation, half its 4 ns period, in
+# ns. Near the setup, DYN hangs near half of VDD while the keeper that is turning on and the
+# partly-on stacks balance, and Z goes on rising for 1 to 1.5 ns after CLK.
+EVALUATION = 2.0
+
 # a cycle's settling time after an edge, in ns: a fixed part and a part per pF of load on
 # each unit of drive, stretched at the slower corners by SETTLE_SCALE.
 # Z must reach its rail before the next edge. At 12 ns per pF, dor8_1's Z stood short of VDD
@@ -511,14 +516,14 @@ class Characteriser:
     # constraints
 
     def setup_works(self, driven, held, related, constrained, value):
-        """Z stays within a tenth of VDD of VGND when the driven inputs, high since the start,
-        fall `value` ns before CLK rises."""
+        """Z stays within a tenth of VDD of VGND over the evaluation when the driven inputs, high
+        since the start, fall `value` ns before CLK rises."""
         settle = self.settle(LOAD_LEAST)
         clock_edge, data_edge = ramp(related), ramp(constrained)
         clock_start = 0.2 + max(value, 0) + data_edge
         middle = clock_start + clock_edge / 2
         fall_start = middle - value - data_edge / 2
-        end = max(clock_start + clock_edge, fall_start + data_edge) + settle
+        end = max(clock_start + clock_edge + settle, fall_start + data_edge + settle, middle + EVALUATION)
         clock = [(clock_start, clock_edge, end - clock_start - clock_edge + 0.1)]
         data = [(fall_start, data_edge, end - fall_start)]
         waves = self.run(LOAD_LEAST, end + PAST, (related, constrained), CONSTRAINT_OUTPUT_SHARE, clock=clock,
@@ -651,31 +656,37 @@ class Characteriser:
         return Table(CONSTRAINT_SLEWS, CONSTRAINT_SLEWS, tuple(tuple(row) for row in values))
 
     def setup_cases(self):
-        """The falling inputs of the setup search: every input of an OR together, and for a mux the
-        last-read word's S, the next word's D, and both (plan section 6), each with the other words'
-        D high and with them low. Both are searched with the next word in the same half as the last
-        and in the other half, where its stack discharges DYN through a footer of its own."""
+        """The falling inputs of the setup search, as the cases searched at the middle point and
+        those run at each point of the table. An OR has every input falling together. A mux takes
+        the last-read word's S, the next word's D, and both (plan section 6), each with the other
+        words' D high and with them low, and both with the next word in the same half as the last
+        and in the other half, where its stack discharges DYN through a footer of its own. Every
+        other pair of words across the halves, with the other D low, is run at each point."""
         if self.kind != "mux":
-            return [("every input", tuple(self.inputs), ())]
+            return [("every input", tuple(self.inputs), ())], []
         selects, data = mux_words(self.inputs)
         other_half = len(selects) // 2
-        cases = []
+        searched = []
         for level in ("high", "low"):
             def others(*words):
                 return tuple(d for index, d in enumerate(data) if index not in words) if level == "high" else ()
-            cases += [(f"{selects[0]} falling, other D {level}", (selects[0],), (data[0], *others(0, 1))),
-                      (f"{data[1]} falling, other D {level}", (data[1],), (selects[1], *others(0, 1)))]
-            cases += [(f"{selects[0]} and {data[word]} falling, other D {level}", (selects[0], data[word]),
-                       (data[0], selects[word], *others(0, word))) for word in (1, other_half)]
-        return cases
+            searched += [(f"{selects[0]} falling, other D {level}", (selects[0],), (data[0], *others(0, 1))),
+                         (f"{data[1]} falling, other D {level}", (data[1],), (selects[1], *others(0, 1)))]
+            searched += [(f"{selects[0]} and {data[word]} falling, other D {level}", (selects[0], data[word]),
+                          (data[0], selects[word], *others(0, word))) for word in (1, other_half)]
+        screened = [(f"{selects[last]} and {data[following]} falling, other D low", (selects[last], data[following]),
+                     (data[last], selects[following]))
+                    for last, following in itertools.product(range(len(selects)), repeat=2)
+                    if (last < other_half) != (following < other_half) and (last, following) != (0, other_half)]
+        return searched, screened
 
     def setup_table(self):
-        """The setup table of the worst case at the middle point, and every other case run once at
-        each other point of it. A case that is disturbed there is searched from that value, so each
-        point holds the worst case's value."""
-        cases = self.setup_cases()
-        if len(cases) == 1:
-            name, driven, held = cases[0]
+        """The setup table of the worst searched case at the middle point, and every other case
+        run once at each point of it where it was not searched. A case that is disturbed there is
+        searched from that value, so each point holds the worst case's value."""
+        searched, screened = self.setup_cases()
+        if len(searched) == 1 and not screened:
+            name, driven, held = searched[0]
             self.notes.append(f"setup: {name}")
             return self.constraint_table(lambda r, c, v: self.setup_works(driven, held, r, c, v), 0.0,
                                          f"setup of {name}")
@@ -683,23 +694,24 @@ class Characteriser:
         # the later cases start from the first case's value, with a narrower first step
         related = constrained = CONSTRAINT_SLEWS[1]
         found = []
-        for case in cases:
+        for case in searched:
             guess, step = (found[0], FIRST_STEP / 2) if found else (0.0, FIRST_STEP)
             found.append(self.search(lambda value, case=case: self.setup_works(case[1], case[2], related,
                                                                                constrained, value),
                                      guess, f"setup of {case[0]} at the middle point", step=step))
-        worst = slowest(found, [case[0] for case in cases])
-        table = self.constraint_table(lambda r, c, v: self.setup_works(cases[worst][1], cases[worst][2], r, c, v),
-                                      0.0, f"setup of {cases[worst][0]}")
+        worst = slowest(found, [case[0] for case in searched])
+        table = self.constraint_table(
+            lambda r, c, v: self.setup_works(searched[worst][1], searched[worst][2], r, c, v), 0.0,
+            f"setup of {searched[worst][0]}")
         values = [list(row) for row in table.values]
         values[1][1] = max(values[1][1], *found)
 
         raised = []
-        for index, (name, driven, held) in enumerate(cases):
+        for index, (name, driven, held) in enumerate([*searched, *screened]):
             if index == worst:
                 continue
             for row, column in itertools.product(range(3), range(3)):
-                if (row, column) == (1, 1):
+                if (row, column) == (1, 1) and index < len(searched):
                     continue
                 related, constrained = CONSTRAINT_SLEWS[row], CONSTRAINT_SLEWS[column]
 
@@ -710,8 +722,8 @@ class Characteriser:
                     values[row][column] = self.search(works, value, f"setup of {name} at ({related}, {constrained}) ns",
                                                       step=4 * RESOLUTION, known={value: False})
                     raised.append(f"{name} at ({related}, {constrained}) ns")
-        self.notes.append(f"setup: {cases[worst][0]}, " + ", ".join(
-            f"{case[0]} {value * 1e3:.0f} ps" for case, value in zip(cases, found)))
+        self.notes.append(f"setup: {searched[worst][0]}, " + ", ".join(
+            f"{case[0]} {value * 1e3:.0f} ps" for case, value in zip(searched, found)))
         self.notes.append("setup points raised by another case: " + (", ".join(raised) if raised else "none"))
         return Table(CONSTRAINT_SLEWS, CONSTRAINT_SLEWS, tuple(tuple(row) for row in values))
 
@@ -917,11 +929,12 @@ def check_constraints(characteriser, tables):
     name = short_name(characteriser.netlist.name)
     checks = []
     value = tables["setup"].values[1][1]
-    cases = characteriser.setup_cases()
+    cases = [case for group in characteriser.setup_cases() for case in group]
     works = all(characteriser.setup_works(case[1], case[2], related, constrained, value) for case in cases)
     disturbed = any(not characteriser.setup_works(case[1], case[2], related, constrained, short_of(value))
                     for case in cases)
-    checks.append(ConstraintCheck(name, "setup", ", ".join(case[0] for case in cases), value, works, disturbed))
+    checks.append(ConstraintCheck(name, "setup", cases[0][0] if len(cases) == 1 else f"its {len(cases)} cases",
+                                  value, works, disturbed))
     pins = characteriser.pin_states()
     for pin, table in tables["hold"].items():
         state, value = pins[pin], table.values[1][1]

@@ -47,14 +47,18 @@ def costed(cell):
     # table takes without running them again
     data = 3 * len(inputs) + HEADS[params.kind] * (table - 3)
 
-    # a mux searches eight setup cases at the middle point and runs the other seven once at each
-    # other point of the worst one's table
-    setup_cases = 8 if params.kind == "mux" else 1
+    # A mux searches eight setup cases at the middle point and runs the other seven once at each
+    # other point of the worst one's table. Every other pair of words across the halves is run
+    # once at every point.
+    setup = constraint
+    if params.kind == "mux":
+        half = len(inputs) // 4
+        setup += SEARCH_RUNS * 8 + 8 * 7 + 9 * (2 * half * half - 1)
     return {
         "state search": states,
         "CLK tables, two states": 2 * table,
         "data pins": data,
-        "setup": (SEARCH_RUNS * setup_cases + 8 * (setup_cases - 1) if setup_cases > 1 else 0) + constraint,
+        "setup": setup,
         "hold": constraint + len(inputs) - 1,
         "CLK energy": len(ch.groups(ch.LOAD_LEAST)),
         "capacitance": len(inputs) + 1,

@@ -13,7 +13,7 @@ def test_costing_follows_the_run_shapes():
     assert dor16_2["data pins"] == 3 * 16 + 2 * 46 and dmux8_1["data pins"] == 3 * 16 + 3 * 46
     assert dor16_2["state search"] == 16 + 4 + 1
     assert dmux8_1["state search"] == 16
-    assert dmux8_1["setup"] == 8 * 9 + 7 * 8 + 4 * 9 + 5 * 2
+    assert dmux8_1["setup"] == 8 * 9 + 7 * 8 + 31 * 9 + 4 * 9 + 5 * 2
     assert dor16_2["setup"] == 4 * 9 + 5 * 2
     assert dor16_2["hold"] == 4 * 9 + 5 * 2 + 15 and dor16_2["CLK energy"] == 1
 

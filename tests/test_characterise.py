@@ -183,21 +183,34 @@ def dmux8_1(tmp_path_factory):
 
 
 def test_mux_setup_cases_hold_the_other_words_data_high_and_low(dmux8_1):
-    cases = dmux8_1.setup_cases()
+    searched, screened = dmux8_1.setup_cases()
     others = ("D2", "D3", "D4", "D5", "D6", "D7")
     across = ("D1", "D2", "D3", "D5", "D6", "D7")
-    assert [case[1:] for case in cases] == [
+    assert [case[1:] for case in searched] == [
         (("S0",), ("D0", *others)), (("D1",), ("S1", *others)), (("S0", "D1"), ("D0", "S1", *others)),
         (("S0", "D4"), ("D0", "S4", *across)),
         (("S0",), ("D0",)), (("D1",), ("S1",)), (("S0", "D1"), ("D0", "S1")), (("S0", "D4"), ("D0", "S4"))]
-    assert cases[5][0] == "D1 falling, other D low" and cases[7][0] == "S0 and D4 falling, other D low"
+    assert searched[5][0] == "D1 falling, other D low" and searched[7][0] == "S0 and D4 falling, other D low"
 
 
-@pytest.mark.parametrize("middle, corner", [(0, 4), (4, 0)])
+def test_mux_setup_runs_every_other_pair_of_words_across_the_halves(dmux8_1):
+    _, screened = dmux8_1.setup_cases()
+    pairs = [case[1] for case in screened]
+    assert len(pairs) == 31 and len(set(pairs)) == 31 and ("S0", "D4") not in pairs
+    assert ("S3", "D7") in pairs and ("S7", "D0") in pairs and ("S1", "D2") not in pairs
+    assert screened[pairs.index(("S3", "D7"))][1:] == (("S3", "D7"), ("D3", "S7"))
+
+
+def test_or_setup_has_every_input_falling_together(dor4_1):
+    assert dor4_1.setup_cases() == ([("every input", ("A0", "A1", "A2", "A3"), ())], [])
+
+
+# One case is the worst at the middle point and another by 30 ps at the slow corner; the other
+# cases need 200 ps less. The cases are numbered as the searched ones followed by the others.
+@pytest.mark.parametrize("middle, corner", [(0, 4), (4, 0), (7, 20), (20, 7), (3, 5)])
 def test_setup_table_takes_the_worst_case_at_every_point(dmux8_1, monkeypatch, middle, corner):
-    # one case is the worst at the middle point and another by 30 ps at the slow corner; the
-    # other six need 200 ps less
-    cases = [case[1:] for case in dmux8_1.setup_cases()]
+    searched, screened = dmux8_1.setup_cases()
+    cases = [case[1:] for case in [*searched, *screened]]
 
     def needed(case, related, constrained):
         value = 0.1 * related - 0.05 * constrained
@@ -216,8 +229,13 @@ def test_setup_table_takes_the_worst_case_at_every_point(dmux8_1, monkeypatch, m
         for column, constrained in enumerate(ch.CONSTRAINT_SLEWS):
             exact = max(needed(case, related, constrained) for case in range(len(cases)))
             assert exact <= table.values[row][column] <= exact + ch.RESOLUTION + 1e-9, (related, constrained)
-    name = dmux8_1.setup_cases()[corner][0]
-    assert dmux8_1.notes[-1] == f"setup points raised by another case: {name} at (1.5, 1.5) ns"
+
+    # a worst case that is only run at the middle point raises it, and the slow corner is raised
+    # unless its case is the one whose table was searched
+    names = [case[0] for case in [*searched, *screened]]
+    raised = dmux8_1.notes[-1]
+    assert (f"{names[middle]} at (0.5, 0.5) ns" in raised) == (middle >= len(searched))
+    assert (f"{names[corner]} at (1.5, 1.5) ns" in raised) == (middle < len(searched) or corner >= len(searched))
 
 
 def test_a_pin_that_fails_the_worst_pins_hold_is_searched_on_its_own(dor4_1, monkeypatch):
@@ -439,6 +457,27 @@ def test_input_edges_take_the_index_slew_between_20_and_80_percent(dor4_1, monke
     assert transition(setup.time[window], setup.voltage("data")[window], "fall") == pytest.approx(slew, rel=0.01)
 
 
+class Waves:
+    def __init__(self, time, z):
+        self.time, self.z = time, z
+
+    def voltage(self, node):
+        return self.z
+
+
+# Z peaks 1.9 ns after CLK's 50% point, late in the evaluation, just under and just over a tenth
+# of VDD
+@pytest.mark.parametrize("peak, works", [(0.1 * VDD - 0.005, True), (0.1 * VDD + 0.005, False)])
+def test_setup_judges_z_over_the_evaluation(dor4_1, monkeypatch, peak, works):
+    def run(load, stop, ramps, share, clock, **settings):
+        middle = clock[0][0] + clock[0][1] / 2
+        time = np.linspace(0, stop, 4001)
+        return Waves(time * 1e-9, peak * np.exp(-((time - middle - 1.9) / 0.1) ** 2))
+
+    monkeypatch.setattr(dor4_1, "run", run)
+    assert dor4_1.setup_works(tuple(dor4_1.inputs), (), 0.01, 0.01, -0.05) is works
+
+
 # figures against hand calculations and a second simulation
 
 @pytest.fixture(scope="module")
@@ -495,7 +534,7 @@ class Stand:
         self.inputs = ["A0", "A1"]
 
     def setup_cases(self):
-        return [("every input", ("A0", "A1"), ())]
+        return [("every input", ("A0", "A1"), ())], []
 
     def pin_states(self):
         return {"A0": State("A0 alone"), "A1": State("A1 alone")}
