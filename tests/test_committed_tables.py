@@ -71,9 +71,7 @@ def peak_over_evaluation(characteriser, driven, held, slew, value):
 @pytest.mark.parametrize("driven, held, row, column", [
     (("D1",), ("S1",), 2, 2),
     (("S0", "D4"), ("D0", "S4"), 1, 1),
-    pytest.param(("S3", "D7"), ("D3", "S7"), 0, 0, marks=pytest.mark.xfail(
-        strict=True, reason="a known miss: words 0 and 4 stand for the pairs across the halves, and S3 and D7 need "
-                            "a step or two of the search more (signoff/pending)")),
+    (("S3", "D7"), ("D3", "S7"), 0, 0),
 ])
 def test_setup_holds_z_low_in_a_one_hot_read(dmux8_1, driven, held, row, column):
     table = read_tables(TT)[dmux8_1.netlist.name][driven[0], "CLK", "setup_rising"]["fall_constraint"]
