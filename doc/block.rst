@@ -124,7 +124,7 @@ CLK-to-Z arc that launches it. The command fails when a slack is negative or a d
 cell has no constrained path. A test compares the capture path's CLK-to-Z delay at tt with
 the Liberty table interpolated at the report's slew and load.
 
-The figures below come from ``make block`` on the files of commit 1a84759.
+The figures below come from ``make block`` on the files of commit 0dab6bb.
 
 .. list-table:: Worst slack in ns
    :header-rows: 1
@@ -136,24 +136,24 @@ The figures below come from ``make block`` on the files of commit 1a84759.
      - ss setup
      - ss hold
    * - inputs
-     - 3.109
-     - 0.750
-     - 2.997
-     - 0.704
+     - 3.105
+     - 0.742
+     - 2.990
+     - 0.687
    * - outputs
-     - 1.891
-     - 1.959
-     - 0.826
-     - 2.875
+     - 1.866
+     - 1.954
+     - 0.785
+     - 2.871
    * - domino inputs
-     - 1.508
-     - 2.037
-     - 1.009
-     - 2.043
+     - 1.509
+     - 2.040
+     - 1.002
+     - 2.048
    * - capture
-     - 1.520
+     - 1.517
      - 0.155
-     - 1.213
+     - 1.210
      - 0.250
 
 The tightest hold path ends at a capture flip-flop. It is a dor16_2's precharge, CLK

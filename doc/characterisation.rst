@@ -376,20 +376,21 @@ is therefore not the worst for setup. The halves matter because each has a foote
 own. Two words in one half share a footer, while two words in different halves each
 discharge DYN through their own.
 
-A probe of the extracted dmux8_1 at tt, made while the pair across the halves was added
-and not kept, searched the middle point with the other words' D low for twenty of the 32
-ordered pairs of words across the halves and for four pairs within a half. The pairs
-across the halves needed -231 to -234 ps, within a step or two of the search. The pairs
-within a half needed -273 to -283 ps, so the pair across the halves sets the table for
-both kinds.
+Which pair of words across the halves needs the earliest fall differs from point to point
+of the table, so the search also takes the other 31 ordered pairs of words across the
+halves of dmux8_1, each with the other words' D low. Single words and pairs within a half
+are taken at words 0 and 1 only, since they allow far later falls than a pair across the
+halves (the table below). This stands in signoff/pending.
 
 Each of the eight cases is searched at the middle of the table, and the table is searched
-in the case that needs the latest fall there. Every other case is then run once at each
-other point of that table. A case that is disturbed at a point is searched from the
-table's value there, and the point takes the value found, so every point holds the worst
-of the eight cases. Tests hold each point to the worst case with the worst at the middle
-and at a corner in both orders. The characteriser prints each case's value at the middle
-and any point that another case raised.
+in the case that needs the earliest fall there. Every other case is then run once at each
+point of that table where it was not searched, the eight at the other points and the 31
+pairs at all nine. A case that is disturbed at a point is searched from the table's value
+there, and the point takes the value found, so every point holds the worst case that was
+run. Tests hold each point to the worst case, with the worst at the middle and at a
+corner in both orders, and with the worst at the middle among the 31 pairs. The
+characteriser prints each searched case's value at the middle and any point that another
+case raised.
 
 .. list-table:: dmux8_1's setup at the middle of the table, 0.5 ns on CLK and the data pin
    :header-rows: 1
@@ -423,18 +424,20 @@ and any point that another case raised.
      - -233 ps
      - -370 ps
 
-The figures come from ``make characterise`` on the characteriser of commit 45e1175.
-S0 and D4 falling together with the other words' D low was the worst case at both
-corners, and no other case raised a point of its table. ``frond-keeper constraints``
-runs all eight cases at the middle value, and the cell must work in each of them.
+The figures come from ``make characterise`` on the characteriser of commit 0a6b3f5. S0
+and D4 falling together with the other words' D low was the worst of the eight at both
+corners, and at both corners pairs across the halves raised every point of its table. S0
+and D7 set seven points, among them the middle at -230 ps at tt and -368 ps at ss. S0 and
+D5 set the point of 0.5 ns on CLK and 0.01 ns on the data, and S7 and D0 the point of
+0.01 ns on CLK and 1.5 ns on the data. ``frond-keeper constraints`` runs all 39 cases at
+the middle value, and the cell must work in each of them.
 
-The pairs across the halves that need a step or two more than words 0 and 4 are disturbed
-a little at the table's values. A probe of these tables, made at the same commit and not
-kept, ran all 32 pairs across the halves at the middle point and eight of them at the
-other points. Of these 96 states, 27 at tt and 26 at ss let Z rise past a tenth of VDD,
-to at most 13.1% at tt and 13.6% at ss, both with S3 and D7 falling at 0.01 ns on both
-pins. This stands in signoff/pending, and a test of that state at tt is listed as a known
-miss.
+A probe of the tables of commit 0dab6bb, not kept, ran each one-hot transition of dmux8_1
+at every point of both tables, with Z judged over the evaluation in runs at the step
+limit of the delay tables. It took each S falling alone, each D falling alone and each
+ordered pair of words, 72 transitions, each with the other words' D low and with them
+high. None of the 2592 runs let Z pass a tenth of VDD. The highest was 9.9% of VDD at ss,
+with S7 and D0 falling at 0.5 ns on CLK and 1.5 ns on the data.
 
 Hold stays on the slowest single input, as the plan defines it.
 
@@ -636,6 +639,12 @@ run is judged by Z against a tenth of a rail rather than by a crossing time, and
 limit takes a quarter of Z's edge instead of an eighteenth. The test against searches in
 1 ps runs, under Runs above, holds the constraints so.
 
+A setup run judges Z from CLK's 50% point to the end of the read-port block's evaluation,
+2 ns later, or to the settling time after the later edge where that ends later. Near the
+setup, DYN hangs near half of VDD while the keeper that is turning on and the partly-on
+stacks balance, and Z goes on rising for up to 1.5 ns after CLK at ss. A hold run judges Z
+to the settling time after the later edge.
+
 Each table's four corner points are searched from a bracket that doubles outward, down to
 2 ps. The first starts from 0 ps for setup and 50 ps for hold, the next two from the first
 value found and the last from the plane through the other three. Each inner point starts
@@ -669,11 +678,11 @@ The characteriser prints each cell's runs, its device-time, the elements of its 
 times the simulated time, and its time. The study ``studies/characterisation_cost.py``
 costs the runs from the run shapes and then runs the characteriser on the four central
 cells, both corners side by side, and ``reports/characterisation_cost.txt`` holds its
-output. Its run at commit 45e1175 on an 8-core machine, beside a ``make characterise`` of
-the same commit, is summed up below, against plan section 6's budget of 750 runs and 5
-minutes a corner for the central cells.
+output. Its run at commit 0a6b3f5 on an 8-core machine, beside two processes of a probe, is
+summed up below, against plan section 6's budget of 750 runs and 5 minutes a corner for
+the central cells.
 
-.. list-table:: Characterisation cost, run at 45e1175
+.. list-table:: Characterisation cost, run at 0a6b3f5
    :header-rows: 1
    :widths: 20 20 20 20 20
 
@@ -684,47 +693,53 @@ minutes a corner for the central cells.
      - Seconds ss
    * - dor4_1
      - 352
-     - 68
+     - 94
      - 316
-     - 70
+     - 98
    * - dor8_1
-     - 389
-     - 200
-     - 388
-     - 215
+     - 391
+     - 329
+     - 394
+     - 367
    * - dor16_2
      - 507
-     - 476
-     - 504
-     - 523
+     - 641
+     - 506
+     - 698
    * - dmux8_1
-     - 824
-     - 608
-     - 793
-     - 652
+     - 1134
+     - 1253
+     - 1098
+     - 1400
    * - central cells
-     - 2072
-     - 1352
-     - 2001
-     - 1459
+     - 2384
+     - 2317
+     - 2314
+     - 2562
 
-The central cells miss the budget at both corners, by 2.8 and 2.7 times in runs and 4.5
-and 4.9 times in time. The costing from the run shapes comes to 1596 runs a corner, and it
+The central cells miss the budget at both corners, by 3.2 and 3.1 times in runs and 7.7
+and 8.5 times in time. The costing from the run shapes comes to 1875 runs a corner, and it
 was written after the characteriser, not before. The run shapes were cut for time rather
 than for runs. A data table takes 49 runs, one edge each from CLK held high, because a run
 of several data edges needs a CLK rise and a wait for the keeper before each. A CLK table
 takes 49 runs, one pulse each from the operating point, for the reason given under Runs.
-The runs made exceed the costing because the constraint searches take more runs than its
+dmux8_1's setup takes 453 runs of the costing, 279 of them for the 31 pairs across the
+halves at each point, and each setup run lasts at least the 2 ns of the evaluation. The
+runs made exceed the costing because the constraint searches take more runs than its
 nine a search and two an inner point, because some pins take hold tables of their own,
-and because dmux8_1's data pins take four tables where the costing counts three. One run of CLK to Z on dmux16_1's schematic, the largest netlist of the release, took
-0.28 s.
+and because dmux8_1's data pins take four tables where the costing counts three. One run
+of CLK to Z on dmux16_1's schematic, the largest netlist of the release, took 0.48 s.
+
+The seconds vary from run to run on a shared machine. dor8_1 took 329 s at tt in this run
+and 200 s in the study's run at commit 45e1175, with 391 runs against 389 and 4% more
+device-time.
 
 Sign-off of the Liberty
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The figures of this section come from a whole ``signoff run`` at commit 33199cc on an
-8-core machine, and from ``make constraints`` on the same Liberty files. They are those of
-``make characterise`` on the characteriser of commit 45e1175.
+The figures of this section come from a whole ``signoff run`` on the files of commit
+0dab6bb on an 8-core machine, and from ``make constraints`` on the same Liberty files.
+They are those of ``make characterise`` on the characteriser of commit 0a6b3f5.
 
 .. list-table::
    :header-rows: 1

@@ -290,8 +290,8 @@ until its part is built, or the run that settles it is made.
        from the neighbouring table point's result, and the other pins are confirmed in
        one run.
      - The characteriser prints runs, device-time and time per cell and corner, and it
-       runs in the library's build. The cost study's run at commit 45e1175 took
-       1352 s at tt and 1459 s at ss for the four central cells, over the budget
+       runs in the library's build. The cost study's run at commit 0a6b3f5 took
+       2317 s at tt and 2562 s at ss for the four central cells, over the budget
        (Characterisation, Cost). Listed in signoff/pending.
 
 After the review, the hold and setup cases were probed on dor4_1, the one cell built so
@@ -345,9 +345,9 @@ for each.
      - The project's constraint test on the extracted netlists, and signoff's printed
        note that it simulated no constraint.
      - ``frond-keeper constraints`` runs as CI's constraints stage on the built Liberty.
-       On the Liberty files of commit 1a84759 all 12 checks at each corner passed, and
-       signoff's whole run at commit 33199cc printed its note that it simulated no setup
-       or hold of these cells.
+       On the Liberty files of commit 0dab6bb all 12 checks at each corner passed, and
+       signoff's whole run on the files of that commit printed its note that it simulated
+       no setup or hold of these cells.
    * - T2
      - With one row of gates in each nfet band and about 0.43 g + 0.52 um for g gates at
        the kit minimum, the 15 nfet gates of dor8_1 need 9 sites and the 24 of dor16_2
@@ -443,8 +443,8 @@ site budget of T2 and the packed constraint tables of T4, as sections 4 and 6 no
        pin and confirmed on the others (section 6).
      - The cost report, reports/characterisation_cost.txt, and the run counts in CI's
        log.
-     - The costing comes to 1596 runs a corner for the central cells, and the study's
-       run at commit 45e1175 made 2072 at tt and 2001 at ss (Characterisation,
+     - The costing comes to 1875 runs a corner for the central cells, and the study's
+       run at commit 0a6b3f5 made 2384 at tt and 2314 at ss (Characterisation,
        Cost). The costing was written after the characteriser, not before. The design
        was cut for time rather than runs, since one data edge for each run from CLK held
        high and one CLK pulse for each run from the operating point cost runs but save
@@ -479,9 +479,9 @@ site budget of T2 and the packed constraint tables of T4, as sections 4 and 6 no
      - That check in the characteriser's tests, and signoff arcs.
      - The test runs dor4_1's schematic at tt and passes with a step limit of a fifth
        of the fastest ramp and an eighteenth of Z's edge. The fifth alone missed by up to
-       86 ps on a 1.5 ns ramp into 0.5 fF. In the whole signoff run at commit 33199cc arcs
-       passed 344 of 346 items, and the two misses lie in signoff's sample of side states
-       (Characterisation, Sign-off of the Liberty).
+       86 ps on a 1.5 ns ramp into 0.5 fF. In the whole signoff run on the files of
+       commit 0dab6bb arcs passed 344 of 346 items, and the two misses lie in signoff's
+       sample of side states (Characterisation, Sign-off of the Liberty).
    * - U5
      - dmux8_1 would be drawn with sixteen pads at a pitch of 0.51 um and no pin holding
        an mcon landing on a track crossing, and the plan left the pin grid of section 1
@@ -522,3 +522,7 @@ the committed table again, on a fresh extraction of the cell, where it had faile
        7% under S2 at 1.5 ns.
      - Pins share a table only if they also match at both transition ends.
      - S2 at 1.5 ns
+   * - dmux8_1's setup watched Z for 0.66 ns, with words 0 and 4 for all pairs across
+       halves. Z reached 35% of VDD.
+     - Z watched for 2 ns. Every pair across halves run at each point.
+     - S3, D7 at ss

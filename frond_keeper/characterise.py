@@ -70,7 +70,7 @@ HELD = 0.1
 
 # A setup run judges Z over at least the read-port block's evaluation, half its 4 ns period, in
 # ns. Near the setup, DYN hangs near half of VDD while the keeper that is turning on and the
-# partly-on stacks balance, and Z goes on rising for 1 to 1.5 ns after CLK.
+# partly-on stacks balance, and Z goes on rising for up to 1.5 ns after CLK at ss.
 EVALUATION = 2.0
 
 # a cycle's settling time after an edge, in ns: a fixed part and a part per pF of load on
