@@ -47,6 +47,7 @@ library: install
 build-cells: install
 	$(call timed,layout ($(strip $(CELLS))),$(FROND_KEEPER) layout $(CELLS))
 	$(call timed,pins ($(strip $(CELLS))),$(FROND_KEEPER) pins --check $(CELLS))
+	$(call timed,implants ($(strip $(CELLS))),$(FROND_KEEPER) implants $(patsubst %,build/gds/frond_keeper__%.gds,$(CELLS)))
 	$(call timed,extract ($(strip $(CELLS))),signoff extract -j $(JOBS) --out build/extracted/logs $(CONFIG) $(addprefix frond_keeper__,$(CELLS)))
 
 # Each corner is one session in a process of its own; both run side by side, and the stage
@@ -72,6 +73,7 @@ block: install
 	for suffix in odb gds def v sdc spef; do cp $(BLOCK_RUN)/6_final.$$suffix $(BLOCK)/ || exit 1; done
 	cp $(BLOCK_LOGS)/5_2_route.log $(BLOCK)/
 	$(call timed,taps,$(FROND_KEEPER) taps)
+	$(call timed,implants,$(FROND_KEEPER) implants)
 	$(call timed,block timing,$(FROND_KEEPER) block-timing)
 
 views:

@@ -103,6 +103,14 @@ its p-well. An N row shares its n-well with the row above and an FS row with the
 below. The farther of the two distances, from the cell's farthest point, is the cell's
 figure in that row. Fill cells, which hold no diffusion, are left out.
 
+Implants
+~~~~~~~~
+
+signoff's DRC does not report nsd.5a or psd.5a, the enclosure of diffusion and tap by
+nsdm and psdm. ``frond-keeper implants`` checks both in the routed GDS, over the kit's
+cells and ours alike, and fails on any edge of diffusion or tap that lies within the kit
+minimum of the implant's edge. The same command checks each cell's GDS in ``make library``.
+
 Timing
 ------
 

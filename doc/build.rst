@@ -21,8 +21,9 @@ Targets
      - Installs the package into build/venv, then builds the central cells and after
        them the other cells. For each group it writes the layout, CDL, LEF and reports
        (``frond-keeper layout``), checks that every signal pin of the LEF holds an mcon
-       landing on the hd track grid (``frond-keeper pins --check``) and extracts the
-       layout (``signoff extract``). It then characterises every cell (``make
+       landing on the hd track grid (``frond-keeper pins --check``), checks nsd.5a and
+       psd.5a in each GDS (``frond-keeper implants``) and extracts the layout (``signoff
+       extract``). It then characterises every cell (``make
        characterise``) and writes the Verilog models with path delays from the
        tt_025C_1v80 tables (``frond-keeper views --timing tt_025C_1v80``).
    * - ``make characterise``
@@ -36,7 +37,8 @@ Targets
    * - ``make block``
      - Places and routes the read-port slice through OpenROAD-flow-scripts on two cores,
        into build/block (doc: Read-port block), checks every cell's distance to its taps
-       (``frond-keeper taps``) and writes build/views/reports/block_timing.txt from
+       (``frond-keeper taps``) and nsd.5a and psd.5a in the routed GDS (``frond-keeper
+       implants``), and writes build/views/reports/block_timing.txt from
        OpenSTA at tt and ss (``frond-keeper block-timing``), failing on a negative slack.
    * - ``make views``
      - Copies build/views/cells, build/views/lef, build/views/reports and build/views/lib

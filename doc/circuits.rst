@@ -627,9 +627,10 @@ SD3, MD3, FOOT, MF and VGND, so that two words stand mirrored about each DYN str
 stack's data device meets FOOT. A stack's inner node SDi joins its two devices in the
 diffusion alone, with no contact. Those strips keep the 0.36 um of the contacted ones, so
 that the gates, and the sixteen pads over them, keep the pitch of 0.51 um that the pads
-need. The upper half mirrors the lower one with words 4 to 7 and FOOTU. The clock spine,
-the keeper logic, the precharge pfet, the keeper and the inverter stand as in dor8_1, and
-the inner li1 labels are the same.
+need. The row's fingers of 0.65 um fill the nfet band, so it starts 0.235 um from the
+cell edge (Cell template, Wells and device bands). The upper half mirrors the lower one
+with words 4 to 7 and FOOTU. The clock spine, the keeper logic, the precharge pfet, the
+keeper and the inverter stand as in dor8_1, and the inner li1 labels are the same.
 
 The pins land at y = 1.87 in the lower row, D0, S0, S1 and D1 on the x tracks 0.69 to 2.07,
 D2, S2 and S3 on 2.53 to 3.45, D3 on 4.37 and CLK on 4.83. In the upper row they land at
@@ -722,15 +723,18 @@ licon.5c, poly.7, poly.2 and li.3, until the row fits. A rule that shortens noth
 there is then put back to its relaxed value, so the fallback log of the cell
 (reports/CELL.fallbacks.txt) names only rules that changed the row's length, each with
 the place, the two values and the site that it saved. A row that does not fit even with
-all five rules at the minimum stops the generator with an error.
+all five rules at the minimum stops the generator with an error. An outer nfet row whose
+fingers fill the nfet band draws its poly end caps at the kit minimum of poly.8 (Cell
+template, Wells and device bands), and the fallback log names that rule at that row too.
 
 No rule of dor4_1 falls back to the kit minimum, and its fallback log is empty.
 
-The four-band floorplan draws every shape at the relaxed values and finds its own width.
-With every rule that sets a row's pitch or a column's place at the kit minimum, its
-longest rows would end at 6.45 um in dor8_1 and 8.645 um in dor16_2, so both cells would
-still take 15 and 20 sites. No fallback saves a site there, and both fallback logs are
-empty.
+The four-band floorplan sets its rows' pitch and its columns' places at the relaxed values
+and finds its own width. With every rule that sets a row's pitch or a column's place at
+the kit minimum, its longest rows would end at 6.45 um in dor8_1 and 8.645 um in dor16_2,
+so both cells would still take 15 and 20 sites. No fallback saves a site there, and both
+fallback logs are empty. The log of dmux8_1 names poly.8 at its two pull-down rows, whose
+fingers of 0.65 um fill the nfet band.
 
 Contact redundancy
 ------------------

@@ -67,7 +67,12 @@ It straddles the VPWR rail, and the wells of abutted cells merge.
 Devices sit in four bands. A pfet is placed against the band's edge on its rail's side.
 An nfet of the outer bands keeps its diffusion 0.245 from the cell edge, 0.01 inside the
 band, so that its poly end cap of 0.14 ends 0.105 from the edge. A neighbour's poly ends
-at least as far from its own edge, which keeps poly.2 across the shared rail.
+at least as far from its own edge, which keeps poly.2 across the shared rail. A row whose
+tallest finger is over 0.64 would then pass the top of the band, which lies 0.13 under
+the top of the nsdm band and so keeps nsd.5a. Such a row ends at the band's top instead,
+and its poly end caps take the kit minimum of 0.13, so that they still end at least 0.105
+from the edge. The pull-down rows of dmux8_1, whose fingers are 0.65, are drawn in this
+way.
 
 .. list-table::
    :header-rows: 1
@@ -114,6 +119,10 @@ middle rail and are drawn as one box.
    * - psdm
      - 1.355 to 2.91
      - 2.53 to 4.085
+
+Diffusion and tap keep nsd.5a and psd.5a, 0.125 each, inside their implant.
+signoff's DRC does not report either rule, so ``frond-keeper implants`` checks both in
+each cell's GDS (Read-port block, Implants).
 
 hvtp covers every pfet_01v8_hvt, which is the keeper and nothing else. It is one box
 around the keeper's gate, grown by hvtp.3 and kept hvtp.4 from every other pfet gate. The

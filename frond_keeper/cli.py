@@ -116,6 +116,18 @@ def command_taps(args):
         raise CommandError(str(error)) from None
 
 
+def command_implants(args):
+    from frond_keeper.block import BUILD
+    from frond_keeper.implants import check_implants
+    from frond_keeper.rules import load_rules
+    paths = Paths(args.root)
+    rules = load_rules()
+    passed = True
+    for gds in args.gds or [paths.root / BUILD / "6_final.gds"]:
+        passed = check_implants(gds, rules) and passed
+    return 0 if passed else 1
+
+
 def command_block_timing(args):
     from frond_keeper.block import BlockError, timing_report
     paths = Paths(args.root)
@@ -179,6 +191,10 @@ def parser():
     taps = commands.add_parser("taps", help="every cell of the routed block within reach of a tap in each row")
     taps.add_argument("--def", dest="def_file", help="read this DEF instead of build/block/6_final.def")
     taps.set_defaults(run=command_taps)
+
+    implants = commands.add_parser("implants", help="nsd.5a and psd.5a in a GDS, which signoff's DRC does not report")
+    implants.add_argument("gds", nargs="*", help="GDS files of one top cell each (default: build/block/6_final.gds)")
+    implants.set_defaults(run=command_implants)
 
     block_timing = commands.add_parser("block-timing", help="reports/block_timing.txt from OpenSTA at tt and ss")
     block_timing.set_defaults(run=command_block_timing)

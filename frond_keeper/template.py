@@ -38,7 +38,8 @@ NFET_BAND = (0.235, 0.885)
 PFET_BAND = (1.485, 2.485)
 NFET_FINGER_MAX = 0.65
 # nfet diffusion of the outer bands starts this far from the cell edge, so that a poly end
-# cap of 0.14 ends 0.105 from it and meets the next row's poly at poly.2
+# cap of 0.14 ends 0.105 from it and meets the next row's poly at poly.2. A row whose
+# tallest finger would then pass the top of the band starts lower.
 NFET_FROM_EDGE = 0.245
 PFET_FINGER_MAX = 1.00
 

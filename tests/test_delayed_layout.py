@@ -6,6 +6,7 @@ import pytest
 from frond_keeper import template as t
 from frond_keeper.build import build_layout
 from frond_keeper.circuits import build, circuit, data_inputs, load_catalogue
+from frond_keeper.implants import enclosure_errors
 from frond_keeper.layout import layers
 from frond_keeper.layout.canvas import Canvas
 from frond_keeper.layout.delayed import DelayedFloorplan
@@ -48,7 +49,28 @@ def test_cell_is_a_whole_number_of_sites(built):
     _, result, layout, cell, _ = built
     assert result.width == t.cell_width(result.sites)
     assert um(region(layout, cell, layers.PR_BOUNDARY).bbox()) == (0, 0, result.width, 5.44)
-    assert result.fallbacks == []
+
+
+def test_only_the_mux_pull_down_rows_fall_back(built):
+    # dmux8_1's fingers of 0.65 um would pass the nfet band's top from NFET_FROM_EDGE
+    name, result, _, _, _ = built
+    logged = [entry.split(":")[0] for entry in result.fallbacks]
+    if name == "dmux8_1":
+        assert logged == ["poly.8 at the lower pull-down row", "poly.8 at the upper pull-down row"]
+    else:
+        assert logged == []
+
+
+def test_implants_enclose_diffusion_by_nsd5a_and_psd5a(built):
+    _, _, layout, cell, _ = built
+    assert enclosure_errors(layout, cell, RULES) == {"nsd.5a": [], "psd.5a": []}
+
+
+def test_poly_keeps_half_of_poly2_from_the_cell_edges(built):
+    _, _, layout, cell, _ = built
+    poly = um(region(layout, cell, layers.POLY).bbox())
+    half = RULES.minimum("poly.2") / 2
+    assert poly[1] >= half - 1e-9 and poly[3] <= t.CELL_HEIGHT - half + 1e-9
 
 
 def test_labels_name_every_port_and_inner_net(built):

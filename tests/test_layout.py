@@ -1,16 +1,20 @@
+from pathlib import Path
+
 import klayout.db as db
 import pytest
 
 from frond_keeper import template as t
 from frond_keeper.build import build_layout, fallback_text
-from frond_keeper.circuits import NFET, circuit
+from frond_keeper.circuits import NFET, circuit, load_catalogue
+from frond_keeper.implants import enclosure_errors
 from frond_keeper.layout import frame, layers
 from frond_keeper.layout.canvas import Canvas
-from frond_keeper.layout.domino import Floorplan
+from frond_keeper.layout.domino import Floorplan, nfet_anchor
 from frond_keeper.layout.rows import Gate, Row, Strip
 from frond_keeper.paths import Paths
 from frond_keeper.rules import DrawValues, load_rules
 
+CASES = Path(__file__).parent / "cases"
 RULES = load_rules()
 
 
@@ -73,6 +77,41 @@ def test_wells_and_implants_at_the_sides(built):
     assert [um(p.bbox()) for p in region(layout, cell, layers.PSDM).each()] == [(0, 1.355, 3.68, 4.085)]
     hvtp = um(region(layout, cell, layers.HVTP).bbox())
     assert hvtp[0] >= t.IMPLANT_SIDE_CLEARANCE and hvtp[2] <= 3.68 - t.IMPLANT_SIDE_CLEARANCE
+
+
+def test_implants_enclose_diffusion_by_nsd5a_and_psd5a(built):
+    _, layout, cell, _ = built
+    assert enclosure_errors(layout, cell, RULES) == {"nsd.5a": [], "psd.5a": []}
+
+
+def test_poly_keeps_half_of_poly2_from_the_cell_edges(built):
+    _, layout, cell, _ = built
+    poly = um(region(layout, cell, layers.POLY).bbox())
+    half = RULES.minimum("poly.2") / 2
+    assert poly[1] >= half - 1e-9 and poly[3] <= t.CELL_HEIGHT - half + 1e-9
+
+
+@pytest.mark.parametrize("tallest, anchor, fixed", [
+    (0.64, 0.245, []), (0.645, 0.24, ["poly.8"]), (0.65, 0.235, ["poly.8"])])
+def test_outer_nfet_row_ends_inside_the_nfet_band(tallest, anchor, fixed):
+    assert nfet_anchor(RULES, tallest) == (anchor, fixed)
+
+
+def test_nfet_finger_too_tall_for_its_end_cap_fails():
+    # at 0.655 um the diffusion starts 0.23 um from the edge, and a cap of 0.13 um ends 0.1 um from it
+    with pytest.raises(ValueError, match="an nfet finger of 0.655 um leaves no room for its poly end cap"):
+        nfet_anchor(RULES, 0.655)
+
+
+def test_footer_fingers_of_0_65_start_low_enough_for_nsd5a(tmp_path):
+    sized = circuit("widest_two_finger_footer", load_catalogue(CASES / "guards" / "footer.toml"))
+    canvas = Canvas(sized.name)
+    drawn = Floorplan(sized, RULES, canvas, 8).build()
+    canvas.write(tmp_path / "footer.gds")
+    layout = db.Layout()
+    layout.read(str(tmp_path / "footer.gds"))
+    assert enclosure_errors(layout, layout.top_cell(), RULES) == {"nsd.5a": [], "psd.5a": []}
+    assert [entry.split(":")[0] for entry in drawn.fallbacks] == ["poly.8 at the lower nfet row"]
 
 
 def test_labels(built):

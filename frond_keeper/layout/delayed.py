@@ -4,9 +4,10 @@ from dataclasses import dataclass
 
 from frond_keeper import template as t
 from frond_keeper.layout import frame, layers
-from frond_keeper.layout.domino import Drawn, contact_boxes, foot_strap, input_pitch
+from frond_keeper.layout.domino import Drawn, anchor_fallback, contact_boxes, foot_strap, input_pitch, nfet_anchor
 from frond_keeper.layout.landing import pad_landings, reach
 from frond_keeper.layout.rows import Gate, Row, Strip
+from frond_keeper.rules import DrawValues
 from frond_keeper.template import snap
 
 
@@ -76,6 +77,7 @@ class DelayedFloorplan:
         self.upper = Half(canvas, upper=True)
         self.poly_licons = {False: [], True: []}
         self.pin_tracks = {False: {}, True: {}}
+        self.fallbacks = []
 
     def r(self, name):
         return self.rules.relaxed(name)
@@ -141,11 +143,19 @@ class DelayedFloorplan:
         high = high if top is None else max(high, top)
         return self.li1(half, x0, low, x1, high)
 
-    def row(self, items, band, place, anchor=None):
+    def row(self, items, band, place, anchor=None, name=None):
         """A row of the lower hd row's band ('n' or 'p'), placed so that its item at `place[0]` starts at `place[1]`."""
-        default, grows = (t.NFET_FROM_EDGE, "up") if band == "n" else (t.BANDS["lower_pfet"].high, "down")
-        anchor = default if anchor is None else anchor
-        built = Row(self.rules, items, anchor, grows, name=f"{band} row")
+        name = name or f"{band} row"
+        values, grows = self.rules, "up" if band == "n" else "down"
+        if anchor is None and band == "n":
+            tallest = max(item.width for item in items if isinstance(item, Gate))
+            anchor, fixed = nfet_anchor(self.rules, tallest)
+            values = DrawValues(self.rules, fixed)
+            if fixed:
+                self.fallbacks.append(anchor_fallback(self.rules, name, tallest, anchor))
+        elif anchor is None:
+            anchor = t.BANDS["lower_pfet"].high
+        built = Row(values, items, anchor, grows, name=name)
         device, x = place
         if device is None:
             return built.place(snap(x))
@@ -196,8 +206,10 @@ class DelayedFloorplan:
         margin = snap(self.r("difftap.3") / 2)
 
         # pull-down halves, the same columns in both nfet bands
-        lower_pd = self.row(self.pulldown_items(lower_inputs, lower_nets, "MF", "FOOT"), "n", (None, margin))
-        upper_pd = self.row(self.pulldown_items(upper_inputs, upper_nets, "MFU", "FOOTU"), "n", (None, margin))
+        lower_pd = self.row(self.pulldown_items(lower_inputs, lower_nets, "MF", "FOOT"), "n", (None, margin),
+                            name="lower pull-down row")
+        upper_pd = self.row(self.pulldown_items(upper_inputs, upper_nets, "MFU", "FOOTU"), "n", (None, margin),
+                            name="upper pull-down row")
         spine = lower_pd.gate("MF")
         self.spine = (spine.x0, spine.x1)
 
@@ -288,9 +300,8 @@ class DelayedFloorplan:
         self.draw_riser()
         self.draw_npc()
         self.draw_frame()
-        # every shape at its relaxed value, since no fallback here saves a site (doc: Circuits
-        # and layouts, Rule values)
-        return Drawn(self.width, self.sites, [])
+        # no pitch rule falls back here, since none saves a site (doc: Circuits and layouts, Rule values)
+        return Drawn(self.width, self.sites, self.fallbacks)
 
     def draw_pulldown(self, half, row, inputs, foot, clock_pad):
         """FOOT strap, DYN bus and input pads of one half; returns the bus as (x0, y0, x1, y1)."""
@@ -373,7 +384,7 @@ class DelayedFloorplan:
         r, half = self.r, self.lower
         n1, p1, n2, p2 = self.n1, self.p1, self.n2, self.p2
         contact = r("licon.1")
-        low_pad_y = snap(t.NFET_FROM_EDGE + max(g.gate.width for g in n1.gates + n2.gates) + r("licon.14"))
+        low_pad_y = snap(max(g.y1 for g in n1.gates + n2.gates) + r("licon.14"))
         high_pad_top = snap(min(g.y0 for g in p1.gates + p2.gates) - r("licon.9"))
 
         # the CLKB and CLKD wires run as low as the nfet drains' li1 allows
@@ -392,7 +403,7 @@ class DelayedFloorplan:
             columns[nfet] = n
 
         # clock bridge from the spine to the first buffer stage, above the footer's diffusion
-        bridge_y0 = snap(t.NFET_FROM_EDGE + self.circuit.device("MF").finger_width + r("poly.4"))
+        bridge_y0 = snap(self.lower_pd.gate("MF").y1 + r("poly.4"))
         bridge_y1 = snap(bridge_y0 + r("poly.1a"))
         half.box(layers.POLY, self.spine[0], bridge_y0, columns["MB1N"].x1, bridge_y1)
 
@@ -479,7 +490,7 @@ class DelayedFloorplan:
 
         # the drain's li1 and the riser beside it form one block, leaving no notch between them
         self.li1(half, stub[0], bus[1], self.riser[1], stub[3])
-        inverter_y0 = snap(t.NFET_FROM_EDGE + self.circuit.device("MZN").finger_width + r("licon.14"))
+        inverter_y0 = snap(nz.gate("MZN.0").y1 + r("licon.14"))
         inverter_y1 = snap(inverter_y0 + contact)
         self.stub(half, dyn_b, bottom=inverter_y0, flush_top=True)
         self.li1(half, bus[0], bus[1], dyn_b.licon_span_x()[1], bus[3])
@@ -487,7 +498,7 @@ class DelayedFloorplan:
         # second precharge finger takes CLK from the spine
         if "MP.1" in [g.gate.device for g in pb.gates]:
             second = pb.gate("MP.1")
-            bridge_y0 = snap(t.NFET_FROM_EDGE + self.circuit.device("MFU").finger_width + r("poly.4"))
+            bridge_y0 = snap(self.upper_pd.gate("MFU").y1 + r("poly.4"))
             half.box(layers.POLY, self.spine[0], bridge_y0, second.x1, snap(bridge_y0 + r("poly.1a")))
             half.box(layers.POLY, second.x0, bridge_y0, second.x1, second.y0)
 
@@ -508,7 +519,7 @@ class DelayedFloorplan:
         self.li1(half, dyn_b.licon_span_x()[0], inverter_y0, boxes[-1][2] + r("li.5"), inverter_y1)
         if drive == 2:
             second = pb.gate("MZP.1")
-            bridge_y0 = snap(t.NFET_FROM_EDGE + self.circuit.device("MZN").finger_width + r("poly.4"))
+            bridge_y0 = snap(nz.gate("MZN.0").y1 + r("poly.4"))
             half.box(layers.POLY, first.x0, bridge_y0, second.x1, snap(bridge_y0 + r("poly.1a")))
 
         # output: drains joined on one column, with a tab out to an x track for the pin

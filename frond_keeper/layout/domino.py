@@ -22,6 +22,31 @@ def input_pitch(rules):
     return max(pad_width + rules.relaxed("poly.2"), wide_li + rules.relaxed("li.3"))
 
 
+def nfet_anchor(rules, tallest):
+    """Where an outer nfet row's diffusion starts, and the rules that it then draws at the kit minimum.
+
+    A row starts NFET_FROM_EDGE from the cell edge unless its tallest finger would then pass
+    the top of the kit's nfet band, which lies more than nsd.5a inside the nsdm band. Such a
+    row ends at the band's top and draws its poly end caps at the kit minimum of poly.8,
+    which keeps them half of poly.2 from the edge.
+    """
+    anchor = min(t.NFET_FROM_EDGE, snap(t.NFET_BAND[1] - tallest))
+    if anchor > t.NFET_FROM_EDGE - 1e-9:
+        return anchor, []
+    if anchor - rules.minimum("poly.8") < rules.minimum("poly.2") / 2 - 1e-9:
+        raise ValueError(f"an nfet finger of {tallest} um leaves no room for its poly end cap "
+                         f"between the nfet band and the cell edge")
+    return anchor, ["poly.8"]
+
+
+def anchor_fallback(rules, place, tallest, anchor):
+    """The fallback log's line for an outer nfet row drawn below NFET_FROM_EDGE."""
+    rule = rules["poly.8"]
+    return (f"poly.8 at the {place}: {rule.minimum:.3f} um instead of {rule.relaxed:.3f} um; "
+            f"fingers of {tallest:.3f} um start {anchor:.3f} um from the cell edge to end at the nfet "
+            f"band's top, and the end cap keeps half of poly.2 to the edge")
+
+
 def contact_boxes(rules, x0, y0, count, horizontal):
     """Boxes of licons in a line from (x0, y0), along x or along y."""
     size, gap = rules.relaxed("licon.1"), rules.relaxed("licon.2")
@@ -85,10 +110,13 @@ class Floorplan:
         """Length a row may take: the cell less half of difftap.3 at each side."""
         return snap(self.width - self.r("difftap.3"))
 
-    def fit_row(self, place, items, anchor, grows, order=PITCH_RULES):
-        """A row at the relaxed values, or with the fewest pitch rules at the minimum that fit it."""
+    def fit_row(self, place, items, anchor, grows, order=PITCH_RULES, fixed=()):
+        """A row at the relaxed values, or with the fewest pitch rules at the minimum that fit it.
+
+        The rules in `fixed` are drawn at the kit minimum in any case.
+        """
         def row(fallback):
-            values = DrawValues(self.rules, fallback)
+            values = DrawValues(self.rules, list(fixed) + list(fallback))
             return Row(values, items(values), anchor, grows, place)
 
         def fits(drawn):
@@ -185,7 +213,11 @@ class Floorplan:
                     items.append(Strip("DYN" if i % 2 == 0 else "FOOT", min_width=strip))
             return items + [Strip("FOOT", min_width=strip), _gate(circuit, "MF", finger="MF.1"), Strip("VGND")]
 
-        lower = self.fit_row("lower nfet row", lower_items, t.NFET_FROM_EDGE, "up")
+        tallest = max(item.width for item in lower_items(self.rules) if isinstance(item, Gate))
+        anchor, fixed = nfet_anchor(self.rules, tallest)
+        lower = self.fit_row("lower nfet row", lower_items, anchor, "up", fixed=fixed)
+        if fixed:
+            self.fallbacks.append(anchor_fallback(self.rules, "lower nfet row", tallest, anchor))
         lower.place(snap((self.width - lower.length()) / 2))
         lower.draw(self.canvas)
         self.lower = lower
@@ -202,7 +234,12 @@ class Floorplan:
 
         # upper nfet row under the inverter's pfet
         items = [Strip("Z"), _gate(circuit, "MZN"), Strip("VGND")]
-        upper_n = Row(self.rules, items, anchor=t.mirror(t.NFET_FROM_EDGE), grows="down", name="upper nfet row")
+        tallest = circuit.device("MZN").finger_width
+        anchor, fixed = nfet_anchor(self.rules, tallest)
+        upper_n = Row(DrawValues(self.rules, fixed), items, anchor=t.mirror(anchor), grows="down",
+                      name="upper nfet row")
+        if fixed:
+            self.fallbacks.append(anchor_fallback(self.rules, "upper nfet row", tallest, anchor))
         upper_n.place(snap(upper_p.gate("MZP").x0 - upper_n.offset_of("MZN")))
         upper_n.draw(self.canvas)
         self.upper_n = upper_n

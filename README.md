@@ -30,6 +30,8 @@ read-port slice with OpenROAD-flow-scripts, whose flow folder `$FLOW_HOME` must 
 with `openroad` on PATH. The project also needs the command `signoff` on PATH, which is the sign-off
 for DRC, LVS, LEF, Liberty, arcs and the specification table. A run is signed off only
 when the last line that `signoff run signoff/frond_keeper.toml` prints is SIGNOFF PASS.
+Its DRC does not report nsd.5a or psd.5a, so `make library` and `make block` check those
+two rules with `frond-keeper implants`.
 
 ## Views
 
