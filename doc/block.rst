@@ -132,7 +132,7 @@ CLK-to-Z arc that launches it. The command fails when a slack is negative or a d
 cell has no constrained path. A test compares the capture path's CLK-to-Z delay at tt with
 the Liberty table interpolated at the report's slew and load.
 
-The figures below come from ``make block`` on the files of commit 0dab6bb.
+The figures below come from ``make block`` on the files of commit a388ec7.
 
 .. list-table:: Worst slack in ns
    :header-rows: 1
@@ -144,29 +144,29 @@ The figures below come from ``make block`` on the files of commit 0dab6bb.
      - ss setup
      - ss hold
    * - inputs
-     - 3.105
-     - 0.742
-     - 2.990
-     - 0.687
+     - 3.108
+     - 0.749
+     - 2.993
+     - 0.697
    * - outputs
-     - 1.866
-     - 1.954
-     - 0.785
-     - 2.871
+     - 1.893
+     - 1.951
+     - 0.832
+     - 2.865
    * - domino inputs
-     - 1.509
-     - 2.040
-     - 1.002
-     - 2.048
+     - 1.508
+     - 2.038
+     - 0.999
+     - 2.045
    * - capture
-     - 1.517
+     - 1.515
      - 0.155
-     - 1.210
-     - 0.250
+     - 1.208
+     - 0.249
 
 The tightest hold path ends at a capture flip-flop. It is a dor16_2's precharge, CLK
 falling to Z falling, which the minimum-delay file times in the fastest state. The
-detailed router needed 6 passes and left no violation. ``frond-keeper taps`` found every
+detailed router needed 5 passes and left no violation. ``frond-keeper taps`` found every
 cell within 13.80 um of the taps of its wells.
 
 Clock tree
