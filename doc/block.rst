@@ -167,7 +167,8 @@ The figures below come from ``make block`` on the files of commit a388ec7.
 The tightest hold path ends at a capture flip-flop. It is a dor16_2's precharge, CLK
 falling to Z falling, which the minimum-delay file times in the fastest state. The
 detailed router needed 5 passes and left no violation. ``frond-keeper taps`` found every
-cell within 13.80 um of the taps of its wells.
+cell within 13.80 um of the taps of its wells, and ``frond-keeper implants`` found no edge
+that breaks nsd.5a or psd.5a.
 
 Clock tree
 ~~~~~~~~~~
