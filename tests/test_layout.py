@@ -94,13 +94,13 @@ def test_poly_keeps_half_of_poly2_from_the_cell_edges(built):
 @pytest.mark.parametrize("tallest, anchor, fixed", [
     (0.64, 0.245, []), (0.645, 0.24, ["poly.8"]), (0.65, 0.235, ["poly.8"])])
 def test_outer_nfet_row_ends_inside_the_nfet_band(tallest, anchor, fixed):
-    assert nfet_anchor(RULES, tallest) == (anchor, fixed)
+    assert nfet_anchor(RULES, tallest, "test row")[:2] == (anchor, fixed)
 
 
 def test_nfet_finger_too_tall_for_its_end_cap_fails():
     # at 0.655 um the diffusion starts 0.23 um from the edge, and a cap of 0.13 um ends 0.1 um from it
     with pytest.raises(ValueError, match="an nfet finger of 0.655 um leaves no room for its poly end cap"):
-        nfet_anchor(RULES, 0.655)
+        nfet_anchor(RULES, 0.655, "test row")
 
 
 def test_footer_fingers_of_0_65_start_low_enough_for_nsd5a(tmp_path):

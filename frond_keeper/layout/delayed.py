@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 from frond_keeper import template as t
 from frond_keeper.layout import frame, layers
-from frond_keeper.layout.domino import Drawn, anchor_fallback, contact_boxes, foot_strap, input_pitch, nfet_anchor
+from frond_keeper.layout.domino import Drawn, contact_boxes, foot_strap, input_pitch, nfet_anchor
 from frond_keeper.layout.landing import pad_landings, reach
 from frond_keeper.layout.rows import Gate, Row, Strip
 from frond_keeper.rules import DrawValues
@@ -149,10 +149,9 @@ class DelayedFloorplan:
         values, grows = self.rules, "up" if band == "n" else "down"
         if anchor is None and band == "n":
             tallest = max(item.width for item in items if isinstance(item, Gate))
-            anchor, fixed = nfet_anchor(self.rules, tallest)
+            anchor, fixed, logged = nfet_anchor(self.rules, tallest, name)
             values = DrawValues(self.rules, fixed)
-            if fixed:
-                self.fallbacks.append(anchor_fallback(self.rules, name, tallest, anchor))
+            self.fallbacks += logged
         elif anchor is None:
             anchor = t.BANDS["lower_pfet"].high
         built = Row(values, items, anchor, grows, name=name)

@@ -22,8 +22,9 @@ def input_pitch(rules):
     return max(pad_width + rules.relaxed("poly.2"), wide_li + rules.relaxed("li.3"))
 
 
-def nfet_anchor(rules, tallest):
-    """Where an outer nfet row's diffusion starts, and the rules that it then draws at the kit minimum.
+def nfet_anchor(rules, tallest, place):
+    """Where an outer nfet row's diffusion starts, the rules that it then draws at the kit
+    minimum, and the fallback log's lines for them.
 
     A row starts NFET_FROM_EDGE from the cell edge unless its tallest finger would then pass
     the top of the kit's nfet band, which lies more than nsd.5a inside the nsdm band. Such a
@@ -32,19 +33,15 @@ def nfet_anchor(rules, tallest):
     """
     anchor = min(t.NFET_FROM_EDGE, snap(t.NFET_BAND[1] - tallest))
     if anchor > t.NFET_FROM_EDGE - 1e-9:
-        return anchor, []
+        return anchor, [], []
     if anchor - rules.minimum("poly.8") < rules.minimum("poly.2") / 2 - 1e-9:
         raise ValueError(f"an nfet finger of {tallest} um leaves no room for its poly end cap "
                          f"between the nfet band and the cell edge")
-    return anchor, ["poly.8"]
-
-
-def anchor_fallback(rules, place, tallest, anchor):
-    """The fallback log's line for an outer nfet row drawn below NFET_FROM_EDGE."""
     rule = rules["poly.8"]
-    return (f"poly.8 at the {place}: {rule.minimum:.3f} um instead of {rule.relaxed:.3f} um; "
+    line = (f"poly.8 at the {place}: {rule.minimum:.3f} um instead of {rule.relaxed:.3f} um; "
             f"fingers of {tallest:.3f} um start {anchor:.3f} um from the cell edge to end at the nfet "
             f"band's top, and the end cap keeps half of poly.2 to the edge")
+    return anchor, ["poly.8"], [line]
 
 
 def contact_boxes(rules, x0, y0, count, horizontal):
@@ -214,10 +211,9 @@ class Floorplan:
             return items + [Strip("FOOT", min_width=strip), _gate(circuit, "MF", finger="MF.1"), Strip("VGND")]
 
         tallest = max(item.width for item in lower_items(self.rules) if isinstance(item, Gate))
-        anchor, fixed = nfet_anchor(self.rules, tallest)
+        anchor, fixed, logged = nfet_anchor(self.rules, tallest, "lower nfet row")
         lower = self.fit_row("lower nfet row", lower_items, anchor, "up", fixed=fixed)
-        if fixed:
-            self.fallbacks.append(anchor_fallback(self.rules, "lower nfet row", tallest, anchor))
+        self.fallbacks += logged
         lower.place(snap((self.width - lower.length()) / 2))
         lower.draw(self.canvas)
         self.lower = lower
@@ -235,11 +231,10 @@ class Floorplan:
         # upper nfet row under the inverter's pfet
         items = [Strip("Z"), _gate(circuit, "MZN"), Strip("VGND")]
         tallest = circuit.device("MZN").finger_width
-        anchor, fixed = nfet_anchor(self.rules, tallest)
+        anchor, fixed, logged = nfet_anchor(self.rules, tallest, "upper nfet row")
         upper_n = Row(DrawValues(self.rules, fixed), items, anchor=t.mirror(anchor), grows="down",
                       name="upper nfet row")
-        if fixed:
-            self.fallbacks.append(anchor_fallback(self.rules, "upper nfet row", tallest, anchor))
+        self.fallbacks += logged
         upper_n.place(snap(upper_p.gate("MZP").x0 - upper_n.offset_of("MZN")))
         upper_n.draw(self.canvas)
         self.upper_n = upper_n
